@@ -9,6 +9,7 @@ from luzline.layout.spice import number
 
 GRID = 5
 KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
 
 LAYERS = {
@@ -64,9 +65,14 @@ def kit_root():
 
 
 def load_library():
+    root = kit_root() / "libs.tech" / "klayout"
+    os.environ.setdefault("KLAYOUT_PATH", str(root))
+    if TECHNOLOGY not in db.Technology.technology_names():
+        technology = db.Technology.create_technology(TECHNOLOGY)
+        technology.load(str(root / "tech" / f"{TECHNOLOGY}.lyt"))
     if LIBRARY in db.Library.library_names():
         return
-    python = kit_root() / "libs.tech" / "klayout" / "python"
+    python = root / "python"
     library = python / "sg13g2_pycell_lib"
     if not library.is_dir():
         raise DeviceError(f"{library}: the kit's PCell library is missing")
@@ -198,6 +204,15 @@ def pcell(layout, name, params, owner):
     cell = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
     layout.delete_cell(proxy.cell_index())
     cell.name = layout.unique_cell_name(f"{owner}_{name}")
+
+    # the npn13G2 places some of its annotation texts off the grid
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                text = shape.text
+                where = text.trans.disp
+                text.trans = db.Trans(text.trans.rot, text.trans.is_mirror(), snap(where.x), snap(where.y))
+                shape.text = text
     return cell
 
 
