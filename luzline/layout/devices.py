@@ -298,14 +298,14 @@ class Mos:
         source_x = strips[0].center().x
         for strip in sources:
             drawing.box("Metal1", strip.left, -700, strip.right, 0)
-        drawing.box("Metal1", source_x - 150, -700, max(strip.right for strip in sources), -400)
+        drawing.box("Metal1", source_x - 150, -700, max([source_x + 150] + [strip.right for strip in sources]), -400)
         drawing.cuts("Via1", source_x - 150, -700, source_x + 150, -400)
 
         # drain bar above
         drain_x = drains[0].center().x
         for strip in drains:
             drawing.box("Metal1", strip.left, top, strip.right, top + 700)
-        drawing.box("Metal1", drain_x - 150, top + 400, max(strip.right for strip in drains), top + 700)
+        drawing.box("Metal1", drain_x - 150, top + 400, max([drain_x + 150] + [strip.right for strip in drains]), top + 700)
         drawing.cuts("Via1", drain_x - 150, top + 400, drain_x + 150, top + 700)
 
         # gate comb and contact
