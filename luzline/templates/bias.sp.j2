@@ -1,0 +1,39 @@
+dpa_bias bench: VB1 and VB2 on and off, their order, the ramp-down and the off current
+* The bias block has its own supply (vbias) and the cells theirs (vcells, also through
+* the fixture's choke to OUT), so that each current can be read. First the DC point with
+* VCC on and EN low: the block's off current and VB1, VB2 off. Then a transient in
+* which EN rises at 0.5 us and falls at 2 us; python3 -m luzline.measure bias reads
+* VB1 and VB2 on, the order in which VB2 and the cell current come up, the ramp-down
+* of the bias block's current and the highest voltage between the terminals of the
+* sg13_lv_nmos mirror (ng, nm and VSS; the dummies have all four on VSS).
+{% set f = d.fixture %}
+{% set cells = d.block.cells | whole %}
+vbias vccb 0 DC {vdd}
+vcells vcc 0 DC {vdd}
+ven en 0 DC 0 PULSE(0 {{ f.en_high | spice }} 0.5u {{ f.edge | spice }} {{ f.edge | spice }} 1.5u 20u)
+xb en vb1 vb2 vccb 0 dpa_bias
+{% for cell in range(1, cells + 1) %}
+xc{{ cell }} in{{ cell }} out vb1 vb2 vcc 0 dpa_cell
+{% endfor %}
+lch vcc out {{ f.choke | spice }}
+cdc out load {{ f.dc_block | spice }}
+rload load 0 {{ f.load | spice }}
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let ioff_ua = -(i(vbias) + i(vcells)) * 1e6
+let vb1_off_v = v(vb1)
+let vb2_off_v = v(vb2)
+print ioff_ua vb1_off_v vb2_off_v
+tran 0.5n 4u
+let en = v(en)
+let vb1 = v(vb1)
+let vb2 = v(vb2)
+let ng = v(xb.ng)
+let nm = v(xb.nm)
+let icells = -i(vcells)
+let ibias = -i(vbias)
+wrdata bias_tran.txt en vb1 vb2 ng nm icells ibias
+.endc
+.end
