@@ -1,12 +1,4 @@
-"""Figures that the project's benches compute from what ngspice wrote.
-
-python3 -m luzline.measure stress [FOLDER]  reads stress_off.txt and stress_tran.txt
-python3 -m luzline.measure bias [FOLDER]    reads bias_tran.txt
-
-FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number', the way
-signoff reads it; lines that name the worst device start with '*'. Anything that
-cannot be read or decided is an error (exit 1), never a zero.
-"""
+"""Figures that the benches compute from the vectors ngspice wrote."""
 
 import math
 import os

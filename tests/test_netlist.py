@@ -122,3 +122,30 @@ def test_cell_without_its_subcircuit(tmp_path, point):
 
     with pytest.raises(netlist.NetlistError, match="defines no subcircuit lonely"):
         netlist.build_cells(point, tmp_path / "out", tmp_path)
+
+
+def test_design_point_cells(tmp_path):
+    point = design.load(Path(__file__).parent.parent / "design" / "dpa.json")
+    cells = dict(netlist.build_cells(point, tmp_path))
+    assert set(cells) == {"dpa_cell", "dpa_bias"}
+
+    cell = cells["dpa_cell"].read_text().splitlines()
+    assert "xq1 mid IN e1 VSS npn13G2 Nx=2" in cell
+    assert "xrb1 VB1 IN VSS rppd w=500n l=4u" in cell
+
+    bias = cells["dpa_bias"].read_text()
+    top = [line for line in bias.splitlines() if line.startswith("xrht")]
+    bottom = [line for line in bias.splitlines() if line.startswith("xrhb")]
+    assert len(top) == 5 and len(bottom) == 8
+    assert top[0].startswith("xrht1 VCC rht_1 ") and top[-1].startswith("xrht5 rht_4 VB2 ")
+    assert bottom[-1].startswith("xrhb8 rhb_7 VSS ")
+    assert all(" m=" not in line.lower() for line in bias.splitlines() + cell)
+
+
+def test_design_point_benches_hold_every_cell(tmp_path):
+    point = design.load(Path(__file__).parent.parent / "design" / "dpa.json")
+    cells = [name for name, _ in netlist.build_cells(point, tmp_path / "spice")]
+    for bench in netlist.build_benches(point, cells, tmp_path / "benches"):
+        text = bench.read_text()
+        assert text.count("dpa_cell\n") == point["block.cells"]
+        assert "dpa_bias" in text

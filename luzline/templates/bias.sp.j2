@@ -1,11 +1,4 @@
 dpa_bias bench: VB1 and VB2 on and off, their order, the ramp-down and the off current
-* The bias block has its own supply (vbias) and the cells theirs (vcells, also through
-* the fixture's choke to OUT), so that each current can be read. First the DC point with
-* VCC on and EN low: the block's off current and VB1, VB2 off. Then a transient in
-* which EN rises at 0.5 us and falls at 2 us; python3 -m luzline.measure bias reads
-* VB1 and VB2 on, the order in which VB2 and the cell current come up, the ramp-down
-* of the bias block's current and the highest voltage between the terminals of the
-* sg13_lv_nmos mirror (ng, nm and VSS; the dummies have all four on VSS).
 {% set f = d.fixture %}
 {% set cells = d.block.cells | whole %}
 vbias vccb 0 DC {vdd}

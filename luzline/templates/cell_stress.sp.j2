@@ -1,11 +1,4 @@
 dpa_cell stress bench: the cells and the bias block in the output bias tee of the fixture
-* The block's cells share OUT, fed from VCC through the fixture's choke and loaded by
-* 50 ohm through its DC block. Each cell's IN is its own input-line tap, held at DC by
-* its base1_feed from VB1. First the DC point with VCC on and EN low (off levels), then
-* a transient: VCC ramps from 0 within 1 us with EN low, EN rises at 3 us (on levels)
-* and falls at 4.5 us, and the run goes on to 8 us. Every npn13G2's VCE, VCB and VEB
-* (collector over emitter, collector over base, emitter over base) are written out,
-* and python3 -m luzline.measure stress picks the highest of each.
 {% set f = d.fixture %}
 {% set cells = d.block.cells | whole %}
 vvcc vcc 0 DC {vdd} PWL(0 0 1u {vdd})

@@ -1,14 +1,3 @@
-* dpa_bias: bias block of the distributed amplifier
-* EN (1.2 V CMOS) pulls ENB low through level_shift; ENB turns on the reference
-* switch, whose current through reference_top and reference_bottom feeds the
-* sg13_lv_nmos mirror (two units each side, dummies at both ends, laid out
-* common-centroid in the order dummy, 0, 1, 1, 0, dummy). The hv cascode takes the
-* mirror's output up to the PMOS diode, whose gate line PG drives the VB1 and VB2
-* sources. VB1 is the replica diode vb1_replica; VB2 is held by the clamp
-* (vb2_clamp over clamp_follower from a divider of VCC), so it tracks one VBE.
-* With EN low, VB1 falls to VSS through vb1_pull_down and VB2 rests on the hold
-* divider. pull_up_cap keeps ENB at VCC while VCC ramps, and slows ENB on EN's
-* falling edge, so that the reference current ramps down.
 {% set b = d.bias %}
 {% macro chain(name, top, bottom, part) %}
 {% set last = part.segments | whole %}
@@ -23,11 +12,12 @@ x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ part
 * enable level shift and reference switch
 {{ mos("nls", "enb", "EN", "VSS", "VSS", "sg13_hv_nmos", b.level_shift) -}}
 {{ chain("rpu", "VCC", "enb", b.pull_up) -}}
+* pull_up_cap holds ENB at VCC during a VCC ramp and slows its fall, so the reference ramps down
 xcr VCC enb cap_cmim w={{ b.pull_up_cap.width | spice }} l={{ b.pull_up_cap.length | spice }}
 {{ mos("pref", "na", "enb", "VCC", "VCC", "sg13_hv_pmos", b.switch) -}}
 xrra na nc VSS rppd w={{ b.reference_top.width | spice }} l={{ b.reference_top.length | spice }}
 xrrb nc ng VSS rppd w={{ b.reference_bottom.width | spice }} l={{ b.reference_bottom.length | spice }}
-* mirror row: dummy, 0, 1, 1, 0, dummy
+* mirror, common-centroid with dummies
 {{ mos("md1", "VSS", "VSS", "VSS", "VSS", "sg13_lv_nmos", b.mirror) -}}
 {{ mos("m0a", "ng", "ng", "VSS", "VSS", "sg13_lv_nmos", b.mirror) -}}
 {{ mos("m1a", "nm", "ng", "VSS", "VSS", "sg13_lv_nmos", b.mirror) -}}
@@ -44,7 +34,7 @@ xqr1 VB1 VB1 er VSS npn13G2 Nx={{ b.vb1_replica.emitters | whole }}
 xrer er VSS VSS rppd w={{ b.vb1_degeneration.width | spice }} l={{ b.vb1_degeneration.length | spice }}
 xrpd1 VB1 VSS VSS rppd w={{ b.vb1_pull_down.width | spice }} l={{ b.vb1_pull_down.length | spice }}
 xcb1 VB1 VSS cap_cmim w={{ b.vb1_bypass.width | spice }} l={{ b.vb1_bypass.length | spice }}
-* VB2 clamp and its reference divider
+* VB2 clamp, which discharges VB2 as the cell current falls
 xql VB2 VB2 fl VSS npn13G2 Nx={{ b.vb2_clamp.emitters | whole }}
 {{ mos("pf", "VSS", "vref", "fl", "fl", "sg13_hv_pmos", b.clamp_follower) -}}
 {{ chain("rft", "VCC", "vref", b.clamp_top) -}}

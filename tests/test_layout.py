@@ -1,0 +1,72 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from luzline import design, netlist
+from luzline.layout import LayoutErrors, build
+from luzline.layout.devices import GRID, LABEL_DATATYPE, LAYERS
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    number, _ = LAYERS["Metal3"]
+    layer = layout.find_layer(number, LABEL_DATATYPE)
+    top = layout.top_cell()
+    return layout, top, {shape.text.string for shape in top.shapes(layer).each() if shape.is_text()}
+
+
+def off_grid(layout, top):
+    misses = []
+    for index in layout.layer_indexes():
+        iterator = top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            box = shape.bbox().transformed(iterator.trans())
+            if any(value % GRID for value in (box.left, box.bottom, box.right, box.top)):
+                misses.append((layout.get_info(index), box))
+            iterator.next()
+    return misses
+
+
+def test_stand_in_has_every_port_on_grid(tmp_path):
+    output = tmp_path / "layout_standin.gds"
+    build(CASES / "layout_standin.spice", "layout_standin", output)
+    layout, top, found = labels(output)
+    assert top.name == "layout_standin"
+    assert found == {"RFIN", "RFOUT", "VCC", "VB1", "VB2", "EN", "VSS"}
+    assert off_grid(layout, top) == []
+
+
+@pytest.mark.parametrize("cell", ["dpa_cell", "dpa_bias"])
+def test_design_point_cells(tmp_path, cell):
+    point = design.load(ROOT / "design" / "dpa.json")
+    cells = dict(netlist.build_cells(point, tmp_path))
+    output = tmp_path / f"{cell}.gds"
+    builder = build(cells[cell], cell, output)
+    layout, top, found = labels(output)
+    assert found == set(builder.subcircuit.ports)
+    assert off_grid(layout, top) == []
+
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("XQ1 C B E GND npn13G2 Nx=2", "substrate"),
+        ("XQ1 C B E VSS npn13G2 Nx=11", "Nx"),
+        ("XR1 A B VSS rsil w=1u l=2u b=1", "bends"),
+        ("XM1 A B VSS VSS sg13_lv_nmos w=0.8775u l=1u ng=1", "grid"),
+        ("XM1 A B VSS VSS sg13_lv_pmos w=1u l=1u ng=1", "PMOS bulk"),
+        ("XC1 A VSS cap_cmim w=1u l=10u", "1.14"),
+        ("XX1 A VSS nokit_device w=1u", "nokit_device"),
+    ],
+)
+def test_refused_devices(tmp_path, line, message):
+    source = tmp_path / "bad.spice"
+    source.write_text(f".subckt bad A B C E VSS GND\n{line}\n.ends bad\n")
+    with pytest.raises(LayoutErrors, match=message):
+        build(source, "bad", tmp_path / "bad.gds")

@@ -1,0 +1,164 @@
+import pytest
+
+from luzline import measure
+
+
+def write(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def stress_files(folder, off, tran):
+    names = ["time", "vce_a", "vcb_a", "veb_a", "vce_b", "vcb_b", "veb_b"]
+    write(folder / "stress_off.txt", names, [[0] + off])
+    write(folder / "stress_tran.txt", names, [[index * 1e-9] + row for index, row in enumerate(tran)])
+
+
+def test_read_table(tmp_path):
+    table = measure.read_table(write(tmp_path / "t.txt", ["time", "x"], [[0, 1.5], [1e-9, -2]]))
+    assert table == {"time": [0.0, 1e-9], "x": [1.5, -2.0]}
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "time x\n",
+        "0 1\n1 2\n",
+        "time x\n0 1\n1\n",
+        "time x\n0 one\n",
+        "time x\n0 nan\n",
+        "time time\n0 1\n",
+    ],
+)
+def test_read_table_refuses_garbled(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_read_table_refuses_missing(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_table(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.2, 1.5, "b"), (1.5, 1.2, "a")])
+def test_stress_worst_in_both_orders(tmp_path, first, second, worst):
+    stress_files(tmp_path, [first, 0.1, 0.2, second, 0.3, 0.4], [[0.5, 0.1, 0.1, 0.5, 0.1, 0.1]])
+    figures = measure.stress(tmp_path)
+    assert figures["vce_max_v"] == max(first, second)
+    assert figures["* vce worst"] == worst
+    assert figures["vcb_max_v"] == 0.3
+    assert figures["veb_max_v"] == 0.4
+
+
+def test_stress_takes_the_transient_peak(tmp_path):
+    stress_files(
+        tmp_path,
+        [1.0, 0.1, 0.1, 1.0, 0.1, 0.1],
+        [[1.0, 0.1, 0.1, 1.0, 0.1, 0.1], [1.0, 0.1, 0.1, 1.61, 0.1, 0.1], [1.0, 0.1, 0.1, 1.0, 0.1, 0.1]],
+    )
+    assert measure.stress(tmp_path)["vce_max_v"] == 1.61
+
+
+def test_stress_refuses_a_missing_file_or_column(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.stress(tmp_path)
+    stress_files(tmp_path, [1.0] * 6, [[1.0] * 6])
+    write(tmp_path / "stress_off.txt", ["time", "vce_a", "vcb_a", "veb_a", "vce_b", "vcb_b"], [[0] + [1.0] * 5])
+    with pytest.raises(measure.MeasureError, match="veb_b"):
+        measure.stress(tmp_path)
+
+
+def bias_rows(vb2_late=0.0, fall_time=200e-9, mirror=(0.5, 0.3)):
+    """EN high from 10 to 110 ns; VB2 steps up at 15 ns (+vb2_late), the cells at 20 ns.
+
+    After EN falls the bias current ramps linearly from 1 mA to 0 over fall_time, so
+    the 90 % to 10 % time is 0.8 * fall_time.
+    """
+    rows = []
+    for step in range(0, 1201):
+        time = step * 1e-9
+        en = 1.2 if 10e-9 <= time < 110e-9 else 0.0
+        vb2 = 2.4 if 15e-9 + vb2_late <= time < 110e-9 else 1.6
+        icells = 0.02 if 20e-9 <= time < 110e-9 else 0.0
+        vb1 = 1.17 if icells else 0.0
+        if time < 10e-9:
+            ibias = 0.0
+        elif time < 110e-9:
+            ibias = 1e-3
+        else:
+            ibias = max(0.0, 1e-3 * (1 - (time - 110e-9) / fall_time))
+        rows.append([time, en, vb1, vb2, mirror[0], mirror[1], icells, ibias])
+    return rows
+
+
+BIAS_NAMES = ["time", "en", "vb1", "vb2", "ng", "nm", "icells", "ibias"]
+
+
+def test_bias_figures_by_hand(tmp_path):
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows())
+    figures = measure.bias(tmp_path)
+    assert figures["vb1_on_v"] == pytest.approx(1.17)
+    assert figures["vb2_on_v"] == pytest.approx(2.4)
+    assert figures["order_ns"] == pytest.approx(5)
+    assert figures["ramp_ns"] == pytest.approx(160, abs=2)
+    assert figures["mos_vmax_v"] == pytest.approx(0.5)
+
+
+def test_bias_order_is_signed(tmp_path):
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows(vb2_late=8e-9))
+    assert measure.bias(tmp_path)["order_ns"] == pytest.approx(-3)
+
+
+def test_bias_ramp_just_under_100_ns(tmp_path):
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows(fall_time=124e-9))
+    assert measure.bias(tmp_path)["ramp_ns"] < 100
+
+
+@pytest.mark.parametrize("mirror, worst", [((1.33, 0.2), 1.33), ((0.2, 1.33), 1.33), ((1.0, -0.4), 1.4), ((-0.4, 1.0), 1.4)])
+def test_bias_mirror_voltage_in_both_orders(tmp_path, mirror, worst):
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows(mirror=mirror))
+    assert measure.bias(tmp_path)["mos_vmax_v"] == pytest.approx(worst)
+
+
+def test_bias_refuses_a_missing_column(tmp_path):
+    rows = [row[:-1] for row in bias_rows()]
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES[:-1], rows)
+    with pytest.raises(measure.MeasureError, match="ibias"):
+        measure.bias(tmp_path)
+
+
+def test_bias_refuses_an_enable_that_never_falls(tmp_path):
+    rows = bias_rows()
+    for row in rows:
+        row[1] = 1.2 if row[0] >= 10e-9 else 0.0
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
+    with pytest.raises(measure.MeasureError, match="EN"):
+        measure.bias(tmp_path)
+
+
+def test_bias_refuses_a_current_that_never_ramps_down(tmp_path):
+    rows = bias_rows()
+    for row in rows:
+        if row[0] >= 110e-9:
+            row[7] = 1e-3
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.bias(tmp_path)
+
+
+def test_main_fails_without_a_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["stress"]) == 1
+    assert measure.main(["nothing"]) == 2
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    stress_files(tmp_path, [1.0, 0.1, 0.1, 1.2, 0.1, 0.1], [[1.0, 0.1, 0.1, 1.0, 0.1, 0.1]])
+    assert measure.main(["stress", str(tmp_path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "vce_max_v = 1.2" in out
+    assert "* vce worst: b" in out
