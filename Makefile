@@ -1,16 +1,22 @@
 PYTHON ?= python3
 SPEC ?= signoff/dpa.limits.toml
+INSTALLED = build/.installed
 
 .PHONY: all check signoff clean
 
-all:
+all: $(INSTALLED)
 	$(PYTHON) -m luzline.cli size $(SPEC)
 
-check:
+check: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: all
 	signoff run signoff/dpa.toml
+
+# the pinned packages, installed once for each change of pyproject.toml
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --no-input -q -e '.[test]'
+	mkdir -p $(dir $@) && touch $@
 
 clean:
 	rm -rf build .pytest_cache
