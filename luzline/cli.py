@@ -54,7 +54,15 @@ def parser():
     sizing.add_argument("--design", default=DEFAULT_DESIGN)
     sizing.set_defaults(run=size)
 
-    searching = commands.add_parser("study", help="search the design space with optuna")
+    searching = commands.add_parser(
+        "study",
+        help="search the design space with optuna",
+        description=(
+            "Search the design space with optuna. Every trial runs the stress bench and holds the process "
+            "limits of the locked rows vce, vcb, veb and mos as hard constraints, whether or not the "
+            "specification lists them. Not built yet."
+        ),
+    )
     searching.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
     searching.set_defaults(run=study)
     return top

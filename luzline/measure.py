@@ -153,6 +153,7 @@ def bias(folder):
     figures["order_ns"] = (released - vb2_up) * 1e9
 
     bias_on = value_at(times, table["ibias"], on)
+    figures["ion_ma"] = (cells_on + bias_on) * 1e3
     bias_off = table["ibias"][-1]
     span = bias_on - bias_off
     if span <= 0:

@@ -106,6 +106,7 @@ def test_bias_figures_by_hand(tmp_path):
     assert figures["order_ns"] == pytest.approx(5)
     assert figures["ramp_ns"] == pytest.approx(160, abs=2)
     assert figures["mos_vmax_v"] == pytest.approx(0.5)
+    assert figures["ion_ma"] == pytest.approx(21)
 
 
 def test_bias_order_is_signed(tmp_path):
