@@ -4,13 +4,7 @@ luzline_sizer sizes wideband drivers in the IHP SG13G2 process. It reads a speci
 
 ## Set-up
 
-The project runs on Python 3.11 with the SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The Python packages are pinned in pyproject.toml and are installed with:
-
-```
-pip install -e '.[test]'
-```
-
-The same step, together with the system packages, is in .ci/run. SciPy is pinned at 1.17.1, because 1.18.1 is not served for Python 3.11 and 1.17.1 is the nearest version that is.
+The project runs on Python 3.11 with the SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice and KLayout. `make` and `make check` install the Python packages pinned in pyproject.toml on their first run, with `pip install -e '.[test]'`. .ci/run installs the system packages as well. SciPy is pinned at 1.17.1, because 1.18.1 is not served for Python 3.11 and 1.17.1 is the nearest version that is.
 
 | Command | Result |
 |---|---|
@@ -20,6 +14,17 @@ The same step, together with the system packages, is in .ci/run. SciPy is pinned
 | `make clean` | removes build/ |
 
 `luzline study` is the optimiser and is not built yet.
+
+## Cells
+
+The design point design/dpa.json holds every device size. luzline renders the cells' SPICE subcircuits from it with Jinja2 (luzline/templates) and lays them out with KLayout from the kit's SG13_dev PCells, one row of devices with substrate taps between them and the wiring on Metal2 and Metal3. No GDS is committed.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `dpa_cell` | IN OUT VB1 VB2 VCC VSS | the half-size npn13G2 cascode, its emitter drop and bypass, the base feeds and the split VB2 bypass |
+| `dpa_bias` | EN VB1 VB2 VCC VSS | the EN level shift and reference switch, the sg13_lv_nmos mirror with dummies, the hv cascode and PMOS sources, the VB1 replica, the VB2 clamp and the VB2 hold divider |
+
+Two benches run on the extracted cells at the four corners, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage and the off and on currents. doc/design_review.rst holds the review findings, their fixes and the figures of the last full run.
 
 ## Sign-off
 
