@@ -129,7 +129,9 @@ Cases of the second review
      - Each cell splits its VB2 bypass between ``base2_top`` (to VCC) and
        ``base2_bottom`` (to VSS), so Q2's base follows a VCC ramp. With
        ``base2_bottom`` at 11 um the 1 us ramp still gave VCE(Q2) of 1.65 V at
-       fast_cold (``signoff sim``, extracted). At 8 um it gives 1.52 V.
+       fast_cold (``signoff sim``, extracted). At 8 um the highest VCE from the
+       start of the ramp until EN rises is 1.47 V at fast_cold (``signoff sim``,
+       extracted, 2026-12-22).
      - ``cell_stress``, which ramps VCC from 0 within 1 us with EN low.
    * - C3
      - A specification without stress rows lets the optimiser size the cell
@@ -150,8 +152,12 @@ Cases of the second review
 Known weaknesses
 ----------------
 
-The cell rows are met with thin margins. VCE reaches 1.52 V against 1.6 V at
-fast_cold, on the VCC ramp, and VB2 with EN low falls to 1.40 V at slow_hot.
+The cell rows are met with thin margins. The highest VCE is Q1's, 13 to 26 ns
+after EN rises, when VB2 is already up and the cell current is still small: 1.52 V
+against 1.6 V at fast_cold. Q2 stands 1.49 V at the DC point with EN low at
+fast_cold. VB2 with EN low falls to 1.40 V at slow_hot. The times and the Q2 figure
+come from ``signoff sim signoff/dpa.toml cell_stress`` at each corner on the
+extracted netlists, run on 2026-12-22 from the committed design point.
 
 The reference current is the supply less the switch's and the mirror's gate
 voltages, over the rppd reference resistor, so it follows VCC, the resistor corner

@@ -27,11 +27,7 @@ def read_table(path):
     names = lines[0].split()
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names")
-    try:
-        [float(name) for name in names]
-    except ValueError:
-        pass
-    else:
+    if all(_number(name) for name in names):
         raise MeasureError(f"{path}: no header line of vector names")
     columns = {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
@@ -49,6 +45,14 @@ def read_table(path):
     if not columns[names[0]]:
         raise MeasureError(f"{path}: no rows")
     return columns
+
+
+def _number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
 
 
 def worst(tables, kind):

@@ -63,6 +63,15 @@ def test_stress_takes_the_transient_peak(tmp_path):
     assert measure.stress(tmp_path)["vce_max_v"] == 1.61
 
 
+def test_stress_takes_the_off_point_when_it_is_higher(tmp_path):
+    stress_files(
+        tmp_path,
+        [1.0, 0.1, 0.1, 1.62, 0.1, 0.1],
+        [[1.0, 0.1, 0.1, 1.0, 0.1, 0.1], [1.0, 0.1, 0.1, 1.59, 0.1, 0.1]],
+    )
+    assert measure.stress(tmp_path)["vce_max_v"] == 1.62
+
+
 def test_stress_refuses_a_missing_file_or_column(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.stress(tmp_path)

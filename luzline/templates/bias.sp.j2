@@ -1,16 +1,10 @@
 dpa_bias bench: VB1 and VB2 on and off, their order, the ramp-down and the off current
+{% from "fixture.inc.j2" import fixture %}
 {% set f = d.fixture %}
-{% set cells = d.block.cells | whole %}
 vbias vccb 0 DC {vdd}
 vcells vcc 0 DC {vdd}
 ven en 0 DC 0 PULSE(0 {{ f.en_high | spice }} 0.5u {{ f.edge | spice }} {{ f.edge | spice }} 1.5u 20u)
-xb en vb1 vb2 vccb 0 dpa_bias
-{% for cell in range(1, cells + 1) %}
-xc{{ cell }} in{{ cell }} out vb1 vb2 vcc 0 dpa_cell
-{% endfor %}
-lch vcc out {{ f.choke | spice }}
-cdc out load {{ f.dc_block | spice }}
-rload load 0 {{ f.load | spice }}
+{{ fixture(d, "vccb") -}}
 .control
 set wr_vecnames
 set wr_singlescale

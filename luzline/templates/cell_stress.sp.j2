@@ -1,15 +1,10 @@
 dpa_cell stress bench: the cells and the bias block in the output bias tee of the fixture
+{% from "fixture.inc.j2" import fixture %}
 {% set f = d.fixture %}
 {% set cells = d.block.cells | whole %}
 vvcc vcc 0 DC {vdd} PWL(0 0 1u {vdd})
 ven en 0 DC 0 PULSE(0 {{ f.en_high | spice }} 3u {{ f.edge | spice }} {{ f.edge | spice }} 1.5u 20u)
-xb en vb1 vb2 vcc 0 dpa_bias
-{% for cell in range(1, cells + 1) %}
-xc{{ cell }} in{{ cell }} out vb1 vb2 vcc 0 dpa_cell
-{% endfor %}
-lch vcc out {{ f.choke | spice }}
-cdc out load {{ f.dc_block | spice }}
-rload load 0 {{ f.load | spice }}
+{{ fixture(d, "vcc") -}}
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,0 +1,10 @@
+{% macro fixture(d, supply) %}
+{% set f = d.fixture %}
+xb en vb1 vb2 {{ supply }} 0 dpa_bias
+{% for cell in range(1, (d.block.cells | whole) + 1) %}
+xc{{ cell }} in{{ cell }} out vb1 vb2 vcc 0 dpa_cell
+{% endfor %}
+lch vcc out {{ f.choke | spice }}
+cdc out load {{ f.dc_block | spice }}
+rload load 0 {{ f.load | spice }}
+{% endmacro %}
