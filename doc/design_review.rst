@@ -117,7 +117,7 @@ Cases of the second review
      - held, fixed
      - The case was reproduced by slowing VB1 (``vb1_bypass`` of 90 um) so that
        VB2 led the cell current by 10 to 22 ns. ``signoff sim signoff/dpa.toml
-       cell_stress`` on the extracted netlists then gave VCE(Q1) of 1.82 to
+       cell_stress`` on the extracted netlists (2026-12-22) gave VCE(Q1) of 1.82 to
        1.95 V. With ``vb1_bypass`` at 40 um, VB2 leaves its off level with
        the reference current and reaches its on level with the cell current,
        and the clamp lowers it with the cell current on turn-off.
@@ -129,7 +129,7 @@ Cases of the second review
      - Each cell splits its VB2 bypass between ``base2_top`` (to VCC) and
        ``base2_bottom`` (to VSS), so Q2's base follows a VCC ramp. With
        ``base2_bottom`` at 11 um the 1 us ramp still gave VCE(Q2) of 1.65 V at
-       fast_cold (``signoff sim``, extracted). At 8 um the highest VCE from the
+       fast_cold (``signoff sim``, extracted, 2026-12-22). At 8 um the highest VCE from the
        start of the ramp until EN rises is 1.47 V at fast_cold (``signoff sim``,
        extracted, 2026-12-22).
      - ``cell_stress``, which ramps VCC from 0 within 1 us with EN low.
