@@ -75,16 +75,30 @@ Findings of the plan's review
    * - R5
      - Cin summed from operating-point capacitances is twice the AC value.
      - serious
-     - None yet. Cin and Cout from the small-signal admittance belong to the
-       line equations.
-     - Not covered yet (proof ``atl_vs_ac`` on the pending list).
+     - luzline/opcap.py builds the cell's small-signal network from the
+       operating point of every device and takes Cin = Im(Y11)/w and
+       Cout = Im(Y22)/w. The plain sums are printed beside them (22.47 fF
+       against 13.47 fF for Cin at tt, ``luzline size``, 2026-12-22).
+     - tests/test_opcap.py, which holds Cin and Cout to ngspice AC of the
+       biased cell at 2, 7 and 12 GHz within 10 % at tt, and
+       tests/test_atl.py, which holds the tool's node capacitance, Z0, fc and
+       Bragg cutoff to ngspice AC of the ladder with its biased cells within
+       10 %. Both are described in the line equations reference.
    * - R6
      - A taper of inductors alone does nothing near the lumped limit, so a
        reversed-taper fault would pass.
      - serious
-     - None yet. The impedance profile and its own check belong to the output
-       line.
-     - Not covered yet (fault ``reversed_taper`` on the pending list).
+     - The node capacitance holds stubs, pins and loop capacitance besides the
+       cells. The impedance profile covers the back termination with the
+       drain inductors, and an own check recomputes \|ZL\| and \|ZR\| at every
+       output node from the rendered ladder netlist. The ladder proof sweeps to
+       2.5 times the highest Bragg cutoff. The loops' capacitance is an
+       estimate until the loop model exists.
+     - tests/test_atl.py (the default profile passes, a reversed one and a
+       case just past the condition fail) and the fault ``reversed_taper``,
+       whose patch reverses the profile in the design point and which
+       ``luzline size`` catches in ``signoff run``. The high-band S21 part of
+       the fault's cover needs the S-parameter bench.
    * - R7
      - Multi-turn spirals are misread by the kit's LVS deck, and the own
        extraction holds no loop capacitance.

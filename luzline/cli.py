@@ -3,11 +3,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-from luzline import design, kit, netlist, spec
+import numpy as np
+
+from luzline import atl, design, kit, netlist, ngspice, opcap, spec
 
 DEFAULT_SPEC = "signoff/dpa.limits.toml"
 DEFAULT_DESIGN = "design/dpa.json"
 BUILD = Path("build")
+# the band grid of the S-parameter rows
+STEP = 50e6
 
 
 class LayoutError(Exception):
@@ -37,7 +41,39 @@ def size(arguments):
 
     for bench in netlist.build_benches(point, [cell for cell, _ in cells], BUILD / "benches"):
         print(f"bench {bench}")
+
+    lines(target, point, process_kit, dict(cells))
     return 0
+
+
+def lines(target, point, process_kit, cells):
+    low, high = target.band
+    grid = np.arange(low, high + STEP / 2, STEP)
+    corner = target.typical()
+    cell = opcap.operating_point(point, cells, process_kit, corner, BUILD / "opcap")
+    cin, cout = cell.band_capacitance(grid)
+    sums = cell.plain_sums()
+    print(f"gain cell at {corner.name}, collector current {cell.current * 1e3:.3f} mA")
+    print("  GHz   Cin fF  Cout fF")
+    for frequency in (low, (low + high) / 2, high):
+        at = cell.capacitance(frequency)
+        print(f"  {frequency / 1e9:4g}  {at[0] * 1e15:7.2f}  {at[1] * 1e15:7.2f}")
+    print(f"  band mean, used for the lines: Cin {cin * 1e15:.2f} fF, Cout {cout * 1e15:.2f} fF")
+    print(f"  plain sums of the device capacitances: Cin {sums[0] * 1e15:.2f} fF, Cout {sums[1] * 1e15:.2f} fF")
+
+    sized = atl.size(point, cin, cout, high)
+    print(atl.report(sized))
+    ladder = BUILD / "spice" / f"{atl.LADDER}.cir"
+    ladder.write_text(netlist.note(point) + "\n" + atl.render(point, sized))
+    print(f"ladder {ladder}")
+
+    ports = netlist.subcircuit(Path(cells[atl.CELL]).read_text(), atl.CELL)[0]
+    shunts = {"ports": ports, "shunts": {"IN": cin, "OUT": cout}}
+    splits = atl.norton(ladder.read_text(), shunts, point["fixture.load"], grid)
+    print("impedance looking left and right from each output node, ohm")
+    print(atl.split_report(splits, (low, (low + high) / 2, high)))
+    ratio, node, frequency = atl.check_norton(splits)
+    print(f"Norton condition met: least |ZL|/|ZR| {ratio:.3f} at node {node}, {frequency / 1e9:g} GHz")
 
 
 def study(arguments):
@@ -72,7 +108,16 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (spec.SpecError, design.DesignError, kit.KitError, netlist.NetlistError, LayoutError) as error:
+    except (
+        spec.SpecError,
+        design.DesignError,
+        kit.KitError,
+        netlist.NetlistError,
+        ngspice.NgspiceError,
+        opcap.OpcapError,
+        atl.AtlError,
+        LayoutError,
+    ) as error:
         print(f"luzline: {error}", file=sys.stderr)
         return 1
 

@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
@@ -48,10 +49,10 @@ def environment(folder):
     return environment
 
 
-def render(template, design, own=()):
+def render(template, design, own=(), **context):
     template = Path(template)
     try:
-        text = environment(template.parent).get_template(template.name).render(d=design.tree)
+        text = environment(template.parent).get_template(template.name).render(d=design.tree, **context)
     except (jinja2.TemplateError, NetlistError) as error:
         raise NetlistError(f"{template}: {error}") from None
     check_multipliers(text, set(own) | subcircuits(text), template.name)
@@ -80,18 +81,65 @@ def subcircuits(text):
     return names
 
 
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple[str, ...]
+    model: str
+    parameters: dict
+
+
+def element(statement):
+    """One element line as its name, nodes, model (the subcircuit, or an R, L or C value) and parameters."""
+    tokens = re.sub(r"\s*=\s*", "=", statement).split()
+    positional = [token for token in tokens if "=" not in token and token.lower() != "params:"]
+    parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
+    parameters = {name.lower(): value for name, value in parameters.items()}
+    if len(positional) < 3:
+        raise NetlistError(f"{statement!r}: too few fields for an element")
+    return Element(positional[0].lower(), tuple(positional[1:-1]), positional[-1], parameters)
+
+
+def subcircuit(text, name):
+    """Ports and elements of the subcircuit NAME in TEXT."""
+    ports, elements, inside = None, [], False
+    for statement in statements(text):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if ports is not None:
+                raise NetlistError(f"subcircuit {name} is defined twice")
+            ports, inside = tuple(words[2:]), True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("."):
+            raise NetlistError(f"subcircuit {name}: {statement!r} is not an element")
+        elif inside:
+            elements.append(element(statement))
+    if ports is None:
+        raise NetlistError(f"no subcircuit {name}")
+    if inside:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    return ports, elements
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    scale = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
+    return float(match.group(1)) * 10.0 ** scale.get(match.group(2), 0)
+
+
 def check_multipliers(text, own, where):
     own = {name.lower() for name in own}
     for statement in statements(text):
         if statement[0] not in "xX":
             continue
-        tokens = re.sub(r"\s*=\s*", "=", statement).split()
-        positional = [token for token in tokens if "=" not in token and token.lower() != "params:"]
-        parameters = [token.split("=", 1)[0].lower() for token in tokens if "=" in token]
-        subcircuit = positional[-1].lower()
-        if subcircuit in own and "m" in parameters:
+        instance = element(statement)
+        if instance.model.lower() in own and "m" in instance.parameters:
             raise NetlistError(
-                f"{where}: instance {tokens[0]} of the project subcircuit {positional[-1]} carries m=; "
+                f"{where}: instance {statement.split()[0]} of the project subcircuit {instance.model} carries m=; "
                 "repeat the instance instead"
             )
 
@@ -103,7 +151,7 @@ def build_cells(design, folder=Path("build/spice"), templates=TEMPLATES):
         text = render(template, design)
         if cell.lower() not in subcircuits(text):
             raise NetlistError(f"{template}: defines no subcircuit {cell}")
-        path = _write(folder / f"{cell}.spice", _note(design) + "\n" + text)
+        path = _write(folder / f"{cell}.spice", note(design) + "\n" + text)
         cells.append((cell, path))
     return cells
 
@@ -113,7 +161,7 @@ def build_benches(design, cells, folder=Path("build/benches"), templates=TEMPLAT
     for template in _templates(templates, BENCH_SUFFIX, "bench"):
         title, _, body = render(template, design, own=cells).partition("\n")
         # the first line of a deck is its title, so the note goes below it
-        benches.append(_write(folder / template.name.removesuffix(".j2"), f"{title}\n{_note(design)}\n{body}"))
+        benches.append(_write(folder / template.name.removesuffix(".j2"), f"{title}\n{note(design)}\n{body}"))
     return benches
 
 
@@ -124,7 +172,7 @@ def _templates(folder, suffix, what):
     return found
 
 
-def _note(design):
+def note(design):
     return f"* generated by luzline from {design.path}, so do not edit"
 
 

@@ -48,6 +48,13 @@ class Spec:
     band: tuple[float, float]
     tone: float
 
+    def typical(self):
+        """The corner at typical process, devices and passives, where the line equations are sized."""
+        for corner in self.corners:
+            if (corner.process, corner.hbt, corner.res, corner.cap) == ("tt", "typ", "typ", "typ"):
+                return corner
+        raise SpecError(f"{self.path}: no corner has typical process, HBT, resistors and capacitors")
+
     def row(self, name):
         for row in self.rows:
             if row.name == name:

@@ -1,4 +1,7 @@
+import os
 from pathlib import Path
+
+import pytest
 
 from luzline import cli
 
@@ -21,3 +24,52 @@ def test_size_with_unknown_kit(tmp_path, capsys):
 
     assert cli.main(["size", str(spec), "--design", str(CASES / "design.json")]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+ROOT = Path(__file__).parent.parent
+
+
+def test_size_of_the_default_design(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(ROOT / "design" / "dpa.json")]) == 0
+
+    printed = capsys.readouterr().out
+    assert "band mean, used for the lines: Cin " in printed
+    assert "plain sums of the device capacitances" in printed
+    assert "output line, terminated in 75 ohm" in printed
+    assert "RFIN sees the two input lines in parallel, 50.0 ohm" in printed
+    assert "Norton condition met" in printed
+    assert (tmp_path / "build" / "spice" / "dpa_lines.cir").is_file()
+
+
+def test_size_with_a_failed_ngspice_run(tmp_path, monkeypatch, capsys):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: no licence for this'\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(ROOT / "design" / "dpa.json")]) == 1
+
+    error = capsys.readouterr().err
+    assert "ngspice failed (Error: no licence for this)" in error
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("GHz grid", "GHz", "no row names the band"),
+        ("min = 4\n", 'min = "four"\n', "finite number"),
+    ],
+)
+def test_size_with_a_broken_specification(tmp_path, capsys, old, new, message):
+    text = (CASES / "spec" / "uwb.limits.toml").read_text()
+    assert old in text
+    path = tmp_path / "broken.limits.toml"
+    path.write_text(text.replace(old, new))
+
+    assert cli.main(["size", str(path), "--design", str(ROOT / "design" / "dpa.json")]) == 1
+    assert message in capsys.readouterr().err

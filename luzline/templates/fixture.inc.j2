@@ -8,3 +8,8 @@ lch vcc out {{ f.choke | spice }}
 cdc out load {{ f.dc_block | spice }}
 rload load 0 {{ f.load | spice }}
 {% endmacro %}
+{% macro copies() %}
+* ideal copies of the bias rails, so that what hangs on them does not load the bias block
+ecopy1 cvb1 0 vb1 0 1
+ecopy2 cvb2 0 vb2 0 1
+{% endmacro %}
