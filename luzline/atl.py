@@ -474,6 +474,6 @@ def compare(lines, measured, tolerance):
                 misses.append(f"{line.label} line: {len(shown[name])} values of {name} for {len(values)}")
                 continue
             for index, (value, seen) in enumerate(zip(values, shown[name]), start=1):
-                if not abs(value / seen - 1) <= tolerance:
+                if not (seen > 0 and abs(value / seen - 1) <= tolerance):
                     misses.append(f"{line.label} line, {name} {index}: tool {value:.4g}, ngspice AC {seen:.4g}")
     return misses

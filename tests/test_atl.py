@@ -264,6 +264,18 @@ def test_compare_just_past_tolerance(ladder_proof):
     ]
 
 
+@pytest.mark.parametrize("seen", [0.0, float("nan")])
+def test_compare_refuses_a_void_measurement(ladder_proof, seen):
+    _, _, lines, measured = ladder_proof
+    out = measured["output"]
+    void = atl.Measured(list(out.capacitance), list(out.impedance), list(out.resonance), list(out.bragg))
+    void.bragg[0] = seen
+
+    misses = atl.compare(lines, {**measured, "output": void}, 0.1)
+
+    assert len(misses) == 1 and misses[0].startswith("output line, Bragg cutoff 1:")
+
+
 def test_compare_unmeasured_line(ladder_proof):
     _, _, lines, measured = ladder_proof
 
