@@ -217,7 +217,8 @@ the ABCD matrix of every node with the inductor that follows it, from the node
 voltages and the inductor currents. The C element over jw is the node
 capacitance at 7 GHz, the square root of B over C is Z0, and the frequencies where
 (A + D)/2 falls through 0.5 and -1 are fc and the Bragg cutoff. All agree with
-the tool within 10 %. On the default design at tt (the same run), the node
+the tool within 10 %. On the default design at tt (the calls of tests/test_atl.py, run once
+by hand on 2026-12-22), the node
 capacitance read 58.98 fF on the input lines and 60.93 fF on the output line
 against 58.47 and 60.85 fF, Z0 read 98.9 ohm against 100.0 ohm, and every fc and
 Bragg cutoff agreed within 0.4 %. The same test takes the cutoff as

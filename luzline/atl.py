@@ -297,6 +297,8 @@ def worst(splits):
     """The least |ZL|/|ZR| over every node and frequency, with its node and frequency."""
     least = None
     for split in splits:
+        if not np.all(np.isfinite(split.ratio)):
+            raise AtlError(f"node {split.node}: |ZL|/|ZR| is not a finite number at every frequency")
         index = int(np.argmin(split.ratio))
         ratio = float(split.ratio[index])
         if least is None or ratio < least[0]:

@@ -149,6 +149,14 @@ def test_worst_in_both_orders(order):
     assert worst.node == "o2" and index == 2 and ratio == pytest.approx(1.1)
 
 
+@pytest.mark.parametrize("order", [("o1", "o2"), ("o2", "o1")])
+def test_worst_refuses_a_void_ratio(order):
+    table = {"o1": split("o1", [1.5, 1.2, 1.4]), "o2": split("o2", [1.3, float("nan"), 1.1])}
+
+    with pytest.raises(atl.AtlError, match="node o2"):
+        atl.worst([table[name] for name in order])
+
+
 def test_norton_needs_a_split():
     with pytest.raises(atl.AtlError, match="no output node"):
         atl.worst([])
@@ -190,6 +198,15 @@ def test_abcd_of_a_known_section():
     a, b, c, d = atl._abcd(solutions)
 
     assert np.allclose(a, 1) and np.allclose(b, z) and np.allclose(c, y) and np.allclose(d, 1 + y * z)
+
+
+@pytest.mark.parametrize("step, independent", [(3e-6, True), (1e-6, False)])
+def test_abcd_condition_just_past(step, independent):
+    # the determinant is step against terms of about 2, so the bound of 1e-6 of them lies at step 2e-6
+    ones = np.ones(1, dtype=complex)
+    a, b, c, d = atl._abcd([(ones, ones, ones, ones), (ones, ones, ones, (1 + step) * ones)])
+
+    assert np.isfinite(c[0]) == independent
 
 
 def test_abcd_of_dependent_solutions():
@@ -274,6 +291,26 @@ def test_compare_refuses_a_void_measurement(ladder_proof, seen):
     misses = atl.compare(lines, {**measured, "output": void}, 0.1)
 
     assert len(misses) == 1 and misses[0].startswith("output line, Bragg cutoff 1:")
+
+
+def test_compare_counts_values(ladder_proof):
+    _, _, lines, measured = ladder_proof
+    out = measured["output"]
+    short = atl.Measured(list(out.capacitance), list(out.impedance), list(out.resonance), list(out.bragg[:2]))
+
+    assert atl.compare(lines, {**measured, "output": short}, 0.1) == ["output line: 2 values of Bragg cutoff for 3"]
+
+
+def test_measure_line_refuses_dependent_excitations(default_point):
+    lines = atl.size(default_point, CIN, COUT, 12e9)
+    line = lines.inputs[0]
+    columns = {"frequency": [1e9, 7e9, 20e9]}
+    for name, _ in atl._probes(lines):
+        columns[f"{name}_re"] = [1.0, 1.0, 1.0]
+        columns[f"{name}_im"] = [0.0, 0.0, 0.0]
+
+    with pytest.raises(atl.AtlError, match="not independent at the band centre"):
+        atl._measure_line(line, [columns, dict(columns)], 7e9)
 
 
 def test_compare_unmeasured_line(ladder_proof):

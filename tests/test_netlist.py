@@ -149,3 +149,40 @@ def test_design_point_benches_hold_every_cell(tmp_path):
         text = bench.read_text()
         assert text.count("dpa_cell\n") == point["block.cells"]
         assert "dpa_bias" in text
+
+
+@pytest.mark.parametrize(
+    "text, value",
+    [("100p", 1e-10), ("2.5meg", 2.5e6), ("2.5m", 2.5e-3), ("75", 75.0), ("1e-3", 1e-3), ("4.7kohm", 4700.0), (".5u", 5e-7)],
+)
+def test_spice_value(text, value):
+    assert netlist.spice_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["one", "p100", "1..5", ""])
+def test_spice_value_refuses(text):
+    with pytest.raises(netlist.NetlistError, match="not a SPICE number"):
+        netlist.spice_value(text)
+
+
+def test_subcircuit_elements():
+    ports, elements = netlist.subcircuit(".subckt top a b\nr1 a b 50\nx1 a b 0 inner w=1u\n+ l=2u\n.ends top\n", "TOP")
+
+    assert ports == ("a", "b")
+    assert elements[0] == netlist.Element("r1", ("a", "b"), "50", {})
+    assert elements[1] == netlist.Element("x1", ("a", "b", "0"), "inner", {"w": "1u", "l": "2u"})
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (".subckt top a\nr1 a 0 1\n.ends\n.subckt top a\n.ends\n", "defined twice"),
+        (".subckt top a\nr1 a 0 1\n", "has no .ends"),
+        (".subckt top a\n.model rx r\n.ends\n", "is not an element"),
+        (".subckt top a\nr1 a\n.ends\n", "too few fields"),
+        (".subckt other a\n.ends\n", "no subcircuit top"),
+    ],
+)
+def test_subcircuit_refuses(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.subcircuit(text, "top")
