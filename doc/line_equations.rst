@@ -43,8 +43,10 @@ stubs and two pins, so its cell share is twice Cout. Each loop's capacitance is
 split between its two ends, so every node gets one whole loop and each line end
 gets half of one.
 
-Until the block is laid out and the loops have their own model, the stub, pin and
-loop capacitances are estimates in ``lines.estimates`` of the design point.
+Until the block is laid out, the stub, pin and loop capacitances are estimates in
+``lines.estimates`` of the design point. The loops have a model now (see the loop
+inductor model reference), which gives 34 to 88 fF of oxide capacitance for the
+default loops, but the line sizing does not use it yet.
 
 ==========  =====  =====================================================
 Estimate    Value  Basis

@@ -5,13 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from luzline import atl, design, kit, netlist, ngspice, opcap, spec
+from luzline import atl, design, extract, inductor, kit, netlist, ngspice, opcap, spec
+from luzline.layout import devices, loop
 
 DEFAULT_SPEC = "signoff/dpa.limits.toml"
 DEFAULT_DESIGN = "design/dpa.json"
 BUILD = Path("build")
 # the band grid of the S-parameter rows
 STEP = 50e6
+LOOP_CELL = "dpa_drain_loop"
+MODEL_LIBRARY = BUILD / "spice" / f"{inductor.MODEL}.lib"
 
 
 class LayoutError(Exception):
@@ -42,7 +45,8 @@ def size(arguments):
     for bench in netlist.build_benches(point, [cell for cell, _ in cells], BUILD / "benches"):
         print(f"bench {bench}")
 
-    lines(target, point, process_kit, dict(cells))
+    sized = lines(target, point, process_kit, dict(cells))
+    loops(target, point, process_kit, sized)
     return 0
 
 
@@ -74,6 +78,46 @@ def lines(target, point, process_kit, cells):
     print(atl.split_report(splits, (low, (low + high) / 2, high)))
     ratio, node, frequency = atl.check_norton(splits)
     print(f"Norton condition met: least |ZL|/|ZR| {ratio:.3f} at node {node}, {frequency / 1e9:g} GHz")
+    return sized
+
+
+def loops(target, point, process_kit, sized):
+    low, high = target.band
+    centre = (low + high) / 2
+    MODEL_LIBRARY.parent.mkdir(parents=True, exist_ok=True)
+    MODEL_LIBRARY.write_text(inductor.library(centre))
+    print(f"loop model {MODEL_LIBRARY}, skin effect at {centre / 1e9:g} GHz")
+
+    width, space = point["loops.width"], point["loops.space"]
+    print(f"single-turn loops on TopMetal2, w {width * 1e6:g} um, s {space * 1e6:g} um")
+    print("  name    L pH     d um   Cox fF  R ohm")
+    drawn = {}
+    for line in sized.all:
+        for index, inductance in enumerate(line.inductors):
+            name = f"l{line.prefix}{index}"
+            try:
+                geometry = loop.for_inductance(inductance, width, space)
+            except loop.LoopError as error:
+                print(f"  {name:5s} {inductance * 1e12:7.1f}  not drawn: {error}")
+                continue
+            drawn[name] = (line, inductance, geometry)
+            print(
+                f"  {name:5s} {inductance * 1e12:7.1f}  {geometry.diameter * 1e6:7.2f}  "
+                f"{inductor.oxide_capacitance(geometry) * 1e15:6.1f}  {inductor.resistance(geometry, centre):5.2f}"
+            )
+
+    drains = [(inductance, name) for name, (line, inductance, _) in drawn.items() if line is sized.output]
+    if not drains:
+        raise loop.LoopError("no drain loop of the output line can be drawn")
+    name = max(drains)[1]
+    geometry = drawn[name][2]
+    schematic = BUILD / "spice" / f"{LOOP_CELL}.spice"
+    schematic.write_text(netlist.note(point) + "\n" + loop.schematic(LOOP_CELL, geometry))
+    layout = loop.write(loop.build_cell(LOOP_CELL, geometry), BUILD / "gds" / f"{LOOP_CELL}.gds")
+    extracted = extract.extract_loop_cell(
+        process_kit, layout, LOOP_CELL, loop.PORTS, BUILD / "extract" / f"{LOOP_CELL}.spice", BUILD / "extract" / LOOP_CELL
+    )
+    print(f"loop cell {LOOP_CELL}: {name}, {geometry.parameters()}; {schematic}, {layout}, {extracted}")
 
 
 def study(arguments):
@@ -116,6 +160,10 @@ def main(argv=None):
         ngspice.NgspiceError,
         opcap.OpcapError,
         atl.AtlError,
+        inductor.InductorError,
+        loop.LoopError,
+        devices.DeviceError,
+        extract.ExtractError,
         LayoutError,
     ) as error:
         print(f"luzline: {error}", file=sys.stderr)

@@ -42,6 +42,12 @@ def test_size_of_the_default_design(tmp_path, monkeypatch, capsys):
     assert "Norton condition met" in printed
     assert (tmp_path / "build" / "spice" / "dpa_lines.cir").is_file()
 
+    assert "single-turn loops on TopMetal2, w 10 um, s 5 um" in printed
+    assert "lo4      76.1  not drawn: 76.1 pH lies outside the single-turn loops of 100 to 600 pH" in printed
+    assert "loop cell dpa_drain_loop: lo1, w=10u s=5u d=122.02u nr_r=1" in printed
+    for path in ("spice/inductor2.lib", "spice/dpa_drain_loop.spice", "gds/dpa_drain_loop.gds", "extract/dpa_drain_loop.spice"):
+        assert (tmp_path / "build" / path).is_file()
+
 
 def test_size_with_a_failed_ngspice_run(tmp_path, monkeypatch, capsys):
     tools = tmp_path / "tools"

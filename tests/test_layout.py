@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -70,3 +73,13 @@ def test_refused_devices(tmp_path, line, message):
     source.write_text(f".subckt bad A B C E VSS GND\n{line}\n.ends bad\n")
     with pytest.raises(LayoutErrors, match=message):
         build(source, "bad", tmp_path / "bad.gds")
+
+
+def test_pcell_library_loads_in_a_folder_of_its_own(tmp_path):
+    # a folder where the kit writes its preprocessed module makes a load from the shared temporary folder fail
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    command = [sys.executable, "-c", "from luzline.layout import devices; devices.load_library()"]
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["bondpad_code_pre.py"]

@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -79,7 +81,16 @@ def load_library():
     for folder in (python / "pycell4klayout-api" / "source" / "python", python):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # the library writes its preprocessed modules under fixed names in the temporary folder and deletes
+    # them, so two processes that load it at once break each other; each load gets a folder of its own
+    private = tempfile.mkdtemp(prefix="luzline-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     if LIBRARY not in db.Library.library_names():
         raise DeviceError(f"{library} did not register the {LIBRARY} library")
