@@ -103,25 +103,26 @@ Findings of the plan's review
      - Multi-turn spirals are misread by the kit's LVS deck, and the own
        extraction holds no loop capacitance.
      - serious
-     - Every line inductor is a single-turn TopMetal2 loop drawn by
-       luzline/layout/loop.py with the kit's IND marker, so the kit's deck
-       reads w, s, d and nr_r = 1 as drawn. The model inductor2 has a variant
-       without capacitance (cap=0) for extracted netlists, where
-       luzline/extract.py writes each loop's oxide and substrate branches as
-       explicit capacitors and resistors. The drain loop ``dpa_drain_loop``
-       passes ``signoff`` drc, lvs and pex with that netlist, which holds
-       77.1 fF (``signoff run``, 2026-12-22) where Magic finds 42.5 fF in the
-       same GDS (the extraction of tests/test_loop.py, run by hand the same
-       day). The deck
-       also reads a loop with a closed ring as an inductor between LA and LB,
-       so an own loop check refuses metal under the marker that is not one
-       open piece carrying both pins. That gap of the deck is a ``tool:`` row
-       on the pending list.
+     - The line inductors from 0.1 to 0.6 nH are single-turn TopMetal2 loops
+       drawn by luzline/layout/loop.py with the kit's IND marker, so the
+       kit's deck reads w, s, d and nr_r = 1 as drawn. The model inductor2
+       has a variant without capacitance (cap=0) for extracted netlists,
+       where luzline/extract.py writes the oxide and substrate branches of
+       each loop as explicit capacitors and resistors. The drain loop
+       ``dpa_drain_loop`` passes ``signoff`` drc, lvs and pex with that
+       netlist. Its 49.4 fF of oxide capacitance stands against the 42.5 fF
+       that Magic finds in the same GDS (the extraction of tests/test_loop.py,
+       run by hand on 2026-12-22). The deck also reads a loop with a closed
+       ring as an inductor between LA and LB, so the project's loop check
+       refuses metal under the marker that is not one open piece carrying
+       both pins. That gap of the deck is a ``tool:`` row on the pending
+       list.
      - tests/test_loop.py (the deck measures what the generator meant, for
-       two geometries), tests/test_extract.py (the loop check and the own
-       extraction, whose admittance equals the full model's), the fault
-       ``shorted_line`` and ``signoff`` lvs and pex of ``dpa_drain_loop``.
-       Both are described in the inductor model reference.
+       two geometries), tests/test_extract.py (the loop check, and the
+       extracted netlist, whose admittance equals the full model's), the
+       fault ``shorted_line`` and ``signoff`` lvs and pex of
+       ``dpa_drain_loop``. Both are described in the loop inductor model
+       reference.
    * - R8
      - The 1.6 V VCE limit is the typical BVCEO while the process minimum is
        1.4 V.

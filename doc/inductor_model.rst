@@ -1,13 +1,13 @@
 Loop inductor model
 ===================
 
-Every inductor on the dpa block's RF path is a single-turn octagonal loop on
+The inductors of the dpa block's lines are single-turn octagonal loops on
 TopMetal2. The project draws the loops itself (luzline/layout/loop.py) and models
 them with its own lumped subcircuit ``inductor2`` (luzline/inductor.py and the
 template luzline/templates/inductor2.lib.j2), because no field solver is
 installed. ``luzline size`` writes the model to ``build/spice/inductor2.lib``,
-which signoff/dpa.toml names as its ``spice.include``, so every simulation of the
-project reads the same model.
+which signoff/dpa.toml names as its ``spice.include``. All simulations of the
+project therefore read the same model.
 
 Layout
 ------
@@ -25,15 +25,15 @@ The loop carries the layers that the SG13G2 Layout Rules ask for in section 6.12
 leads, where one IND:pin rectangle (1 um tall) on each lead touches its edge with
 the text LA or LB on IND:text. The text ``inductor2`` on TEXT names the device.
 The kit's KLayout LVS deck then extracts the loop as an ``inductor`` device with
-the parameters below. The deck cuts the metal under the marker from every net,
-so it reads a loop whose ring is closed as an inductor between LA and LB all the
-same. luzline/extract.py therefore checks, before it extracts, that the metal
-under each marker is one open piece of TopMetal2 without a hole and that both
+the parameters below. The deck cuts the metal under the marker from the nets, so
+it reads a loop whose ring is closed as an inductor between LA and LB all the
+same. Before it extracts, luzline/extract.py therefore checks that the TopMetal2
+and TopMetal1 under each marker form one open piece without a hole and that both
 pins lie on it.
 
-``luzline size`` gives every line inductor of the design point a loop of the
-design point's ``loops.width`` and ``loops.space`` and searches d on a 10 nm step
-for the model inductance nearest the line's value. Loops are drawn from 0.1 to
+``luzline size`` gives each line inductor a loop of the design point's
+``loops.width`` and ``loops.space``, and searches d on a 10 nm step for the model
+inductance nearest the line's value. Loops are drawn from 0.1 to
 0.6 nH. An inductor outside that range, or a w or s off the grid, is refused with
 an error, and the table marks the inductor as not drawn.
 
@@ -58,10 +58,10 @@ Model
      - inner diameter, between opposite inner edges of the octagon
    * - nr_r
      - 1
-     - turns; the model covers one turn only
+     - turns (the model covers one turn only)
    * - cap
      - 1
-     - 0 leaves out the oxide and substrate branches, for extracted netlists
+     - 0 leaves out the oxide and substrate branches (for extracted netlists)
 
 The defaults are the kit's smallest inductor2. luzline/inductor.py refuses w
 outside 2 to 30 um, s under 2.1 um, d under 15.48 um and any nr_r other than 1
@@ -69,8 +69,8 @@ with an error. The SPICE subcircuit itself does not check its parameters.
 
 The subcircuit is a series inductance L and resistance R from LA to LB. Each end
 has half of the oxide capacitance Cox in series with a substrate branch of Rsub
-in parallel with Csub to SUB. With cap=0 both capacitors of each end are 0 F and
-the ends carry Rsub alone.
+in parallel with Csub to SUB. With cap=0 both capacitors of each end are 0 F,
+so no current flows from LA or LB to SUB.
 
 Inductance
 ~~~~~~~~~~
@@ -118,10 +118,11 @@ Capacitance to the substrate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bottom of TopMetal2 lies h = 11.23 um above the substrate. That is the sum
-of the shallow trench and every isolator and metal below TopMetal2 in section
+of the shallow trench and all isolators and metals below TopMetal2 in section
 2.16 of the SG13G2 Process Specification, because the loop's area holds no
-active area and no lower metal. The relative permittivity of 4.11 is the one that
-the TopMetal2 to TopMetal1 area capacitance of 13 aF/um² (section 2.17) gives
+active area and no lower metal. The relative permittivity is the 4.1 of the
+isolators in the cross-section of section 1.1 of the same document. The
+TopMetal2 to TopMetal1 area capacitance of 13 aF/um² (section 2.17) gives 4.11
 over its 2.8 um isolator. Cox is the line capacitance of *Simple Formulas for
 Two- and Three-Dimensional Capacitances* (Sakurai and Tamaru) over the
 centreline:
@@ -135,16 +136,17 @@ Note that t/h is 0.27, just under the 0.3 for which the expression was fitted.
 Each half of the loop meets the substrate through the spreading resistance of a
 strip of length l/2 and width w on a half space of the substrate resistivity
 ρsub = 50 ohm cm (section 2.13). The strip is taken as a cylinder of radius w/4.
-Csub has the substrate's own time constant ρsub εSi with εSi = 11.7, which holds
-for any electrode shape on a uniform substrate:
+Csub has the substrate's time constant ρsub εSi with εSi = 11.9 (section 1.1),
+which holds for any electrode shape on a uniform substrate:
 
 .. math::
 
    R_{sub} = \frac{\rho_{sub} \ln(4 l / w)}{\pi \, l / 2}, \qquad
    C_{sub} = \frac{\rho_{sub} \varepsilon_0 \varepsilon_{Si}}{R_{sub}}
 
-The substrate branch is an estimate. The loop's ground return runs through the
-substrate taps around it, which this half-space picture does not see.
+The substrate branch is an estimate. It leaves out the 3.75 um epitaxial layer
+of 20 ohm cm that section 1.1 shows over the bulk, and the loop's return runs
+through the substrate taps around it, which the half space does not see.
 
 Default loops
 -------------
@@ -152,22 +154,22 @@ Default loops
 ``luzline size`` on the default design point (w = 10 um, s = 5 um) printed this
 table on 2026-12-22. Cox is the whole loop's, R is at 7 GHz and 27 °C.
 
-=========  =======  ======  =======  =====
-Inductor   L pH     d um    Cox fF   R ohm
-=========  =======  ======  =======  =====
-la0, la4   292.3    126.63  51.3     1.46
-la1 - la3  584.7    223.85  87.8     2.50
-lo0        171.1    81.45   34.3     0.98
-lo1        279.5    122.02  49.6     1.41
-lo2        228.2    103.28  42.5     1.21
-lo3        186.3    87.38   36.6     1.04
-lo4        76.1     not drawn, under 0.1 nH
-=========  =======  ======  =======  =====
+=========  =======  =========  =======  =====
+Inductor   L pH     d um       Cox fF   R ohm
+=========  =======  =========  =======  =====
+la0, la4   292.3    126.63     51.2     1.46
+la1 - la3  584.7    223.85     87.6     2.50
+lo0        171.1    81.45      34.2     0.98
+lo1        279.5    122.02     49.4     1.41
+lo2        228.2    103.28     42.4     1.21
+lo3        186.3    87.38      36.5     1.04
+lo4        76.1     not drawn  \-       \-
+=========  =======  =========  =======  =====
 
 Line B's loops equal line A's. The output line's end inductor lo4 lies under
-the loops' range and is not drawn yet. The line sizing still takes each node's
-loop capacitance as the 40 fF estimate of the design point, while the model
-gives 34 to 88 fF of Cox per loop.
+the loops' range of 0.1 to 0.6 nH and is not drawn yet. The line sizing still
+takes the loop capacitance at each node as the 40 fF estimate of the design
+point, while the model gives 34 to 88 fF of Cox per loop.
 
 Loop cell and extraction
 ------------------------
@@ -185,7 +187,7 @@ LB    TopMetal2   the loop's right lead
 VSS   Metal1      the substrate tie
 ====  ==========  ========================================
 
-Magic cannot extract an inductor, so signoff/dpa.toml names the project's own
+Magic cannot extract an inductor, so signoff/dpa.toml names the project's
 extracted netlist ``build/extract/dpa_drain_loop.spice`` as the cell's
 ``extracted``. luzline/extract.py runs the kit's KLayout LVS deck alone
 (``run_lvs.py --net_only``) on the cell, joins the nets that a substrate tie
@@ -211,15 +213,15 @@ and from ``signoff run signoff/dpa.toml`` on the same day.
      - Greenhouse's sum over the drawn centreline's straight segments, each
        segment's own partial inductance for a w × t bar and the Neumann
        integral between every pair (tests/test_inductor.py)
-     - model 2.0 to 3.4 % above the sum; the test allows 10 %
+     - model 2.0 to 3.4 % above the sum (the test allows 10 %)
    * - the partial sum itself
      - Grover's closed form for a square loop of rectangular section
      - within 0.01 %
    * - Cox of ``dpa_drain_loop``
      - Magic's extraction of the same GDS with the kit's technology
        (tests/test_loop.py)
-     - 49.6 fF against 42.5 fF, which includes the pin stubs; the test
-       allows 0.75 to 1.33 times
+     - 49.4 fF against 42.5 fF, which includes the pin stubs (the test
+       allows 0.75 to 1.33 times)
    * - Rdc, Rac, L, Cox, Rsub and Csub of w = 10, s = 5, d = 120 um
      - hand calculation written in tests/test_inductor.py
      - within 0.1 %
@@ -235,7 +237,8 @@ and from ``signoff run signoff/dpa.toml`` on the same day.
      - equal within 1e-6
    * - ``signoff`` drc, lvs and pex of ``dpa_drain_loop``
      - the kit's rules, the schematic and Magic's capacitance
-     - passed; the own netlist holds 77.1 fF (Cox plus both Csub)
+     - passed, with 77.5 fF summed over the netlist's capacitors (Cox and
+       both Csub, which are in series with it)
 
 Not verified: the inductance and resistance against a field solver or a
 measurement, the current crowding that lowers L at high frequency, the substrate

@@ -106,10 +106,10 @@ def loops(target, point, process_kit, sized):
                 f"{inductor.oxide_capacitance(geometry) * 1e15:6.1f}  {inductor.resistance(geometry, centre):5.2f}"
             )
 
-    drains = [(inductance, name) for name, (line, inductance, _) in drawn.items() if line is sized.output]
+    drains = [(name, inductance) for name, (line, inductance, _) in drawn.items() if line is sized.output]
     if not drains:
         raise loop.LoopError("no drain loop of the output line can be drawn")
-    name = max(drains)[1]
+    name = loop.largest(drains)
     geometry = drawn[name][2]
     schematic = BUILD / "spice" / f"{LOOP_CELL}.spice"
     schematic.write_text(netlist.note(point) + "\n" + loop.schematic(LOOP_CELL, geometry))

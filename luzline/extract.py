@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 import sys
@@ -9,7 +10,7 @@ import klayout.db as db
 from luzline import inductor, netlist
 
 TIES = ("ptap1", "ntap1")
-TOP_METAL = (134, 0)
+TOP_METALS = ((134, 0), (126, 0))
 MARKER = (27, 0)
 MARKER_PIN = (27, 2)
 _DEVICE = re.compile(r"^(\S+)\s+(.*?)\s+(inductor|ptap1|ntap1)((?:\s+\w+=\S+)*)\s*$", re.IGNORECASE)
@@ -36,6 +37,8 @@ def run_deck(process_kit, layout, cell, folder):
         raise ExtractError(f"{layout}: no such layout")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    found = folder / f"{cell}_extracted.cir"
+    found.unlink(missing_ok=True)
     command = [
         sys.executable,
         str(script),
@@ -48,7 +51,6 @@ def run_deck(process_kit, layout, cell, folder):
         command, cwd=script.parent, env=process_kit.environment(), stdin=subprocess.DEVNULL, capture_output=True, text=True
     )
     (folder / "deck.log").write_text(result.stdout + result.stderr)
-    found = folder / f"{cell}_extracted.cir"
     if result.returncode != 0:
         raise ExtractError(f"the kit's LVS deck failed on {layout} (exit status {result.returncode}); see {folder / 'deck.log'}")
     if not found.is_file():
@@ -73,6 +75,8 @@ def read_deck(text, cell):
                 continue
             raise ExtractError(f"the deck's netlist holds another subcircuit, {words[1] if len(words) > 1 else '?'}")
         if keyword == ".ends":
+            if not inside or (len(words) > 1 and words[1] != cell):
+                raise ExtractError(f"the deck's netlist has a stray {line!r}")
             inside = False
             continue
         if not inside:
@@ -81,8 +85,13 @@ def read_deck(text, cell):
         if not match:
             raise ExtractError(f"the own extraction covers loops and substrate ties only, not {line!r}")
         nets = tuple(match.group(2).split())
-        parameters = dict(word.split("=", 1) for word in match.group(4).split())
-        devices.append(Device(match.group(3).lower(), nets, {name.lower(): value for name, value in parameters.items()}))
+        parameters = {}
+        for word in match.group(4).split():
+            name, value = word.split("=", 1)
+            if name.lower() in parameters:
+                raise ExtractError(f"{name} is given twice in {line!r}")
+            parameters[name.lower()] = value
+        devices.append(Device(match.group(3).lower(), nets, parameters))
     if ports is None:
         raise ExtractError(f"the deck's netlist has no subcircuit {cell}")
     if inside:
@@ -101,7 +110,7 @@ def _geometry(device):
         raise ExtractError(f"an inductor without {error.args[0]}=") from None
     except netlist.NetlistError as error:
         raise ExtractError(f"an inductor with a garbled size: {error}") from None
-    if turns != int(turns):
+    if not math.isfinite(turns) or turns != int(turns):
         raise ExtractError(f"an inductor with nr_r={device.parameters['nr_r']}")
     try:
         return inductor.Geometry(*values, int(turns))
@@ -126,6 +135,8 @@ def loop_netlist(text, cell, ports, source=""):
 
     for device in devices:
         if device.model in TIES:
+            if len(device.nets) != 2:
+                raise ExtractError(f"a substrate tie with {len(device.nets)} terminals, not 2")
             first, second = (root(net) for net in device.nets[:2])
             if first != second:
                 if second in ports:
@@ -139,6 +150,12 @@ def loop_netlist(text, cell, ports, source=""):
         raise ExtractError(f"the deck found no inductor in {cell}")
     lines = [f"* {cell}, extracted by luzline{' from ' + str(source) if source else ''}, so do not edit"]
     lines.append(f".subckt {cell} {' '.join(ports)}")
+    names = {}
+    for net in {root(net) for device in loops for net in device.nets} | set(ports):
+        names.setdefault(_name(net), set()).add(net)
+    merged = sorted(name for name, nets in names.items() if len(nets) > 1)
+    if merged:
+        raise ExtractError(f"the deck's nets {', '.join(sorted(names[merged[0]]))} would share the name {merged[0]}")
     for number, device in enumerate(loops, 1):
         geometry = _geometry(device)
         nets = [_name(root(net)) for net in device.nets]
@@ -163,8 +180,9 @@ def _name(net):
 
 
 def check_loops(layout, cell):
-    """Every inductor marker must hold one open TopMetal2 piece that both of its pins lie on. The kit's deck
-    cuts the metal under the marker from every net, so it extracts a closed ring as a loop between LA and LB."""
+    """Each inductor marker must hold one open piece of TopMetal2 and TopMetal1 that both of its pins lie on.
+    The kit's deck cuts the metal under the marker from the nets, so it extracts a closed ring as a loop
+    between LA and LB."""
     drawn = db.Layout()
     try:
         drawn.read(str(layout))
@@ -178,7 +196,8 @@ def check_loops(layout, cell):
         index = drawn.find_layer(*pair)
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
-    markers, metal, pins = region(MARKER), region(TOP_METAL), region(MARKER_PIN)
+    markers, pins = region(MARKER), region(MARKER_PIN)
+    metal = (region(TOP_METALS[0]) + region(TOP_METALS[1])).merged()
     if markers.is_empty():
         raise ExtractError(f"{layout}: {cell} has no inductor marker")
     for marker in markers.each():
@@ -186,9 +205,9 @@ def check_loops(layout, cell):
         where = f"the loop under the marker at ({centre.x:g}, {centre.y:g}) um"
         pieces = list((metal & db.Region(marker)).merged().each())
         if len(pieces) != 1:
-            raise ExtractError(f"{where} is {len(pieces)} pieces of TopMetal2, not one")
+            raise ExtractError(f"{where} is {len(pieces)} pieces of top metal, not one")
         if pieces[0].holes():
-            raise ExtractError(f"{where} is closed: its TopMetal2 encircles a hole, which shorts LA to LB")
+            raise ExtractError(f"{where} is closed: its top metal encircles a hole, which shorts LA to LB")
         own = pins & db.Region(marker)
         if own.count() != 2:
             raise ExtractError(f"{where} has {own.count()} pins, not 2")

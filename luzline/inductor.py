@@ -16,15 +16,14 @@ SHEET_TC1 = 3800e-6
 THICKNESS = 3.0e-6
 NOMINAL_TEMPERATURE = 27.0
 
-# layers from the substrate up to the bottom of TopMetal2 (nm): STI, then every isolator and metal below it
+# STI, isolators and metals from the substrate to TopMetal2 (nm)
 STACK = (400, 640, 420, 540, 490, 540, 490, 540, 490, 540, 490, 850, 2000, 2800)
 HEIGHT = sum(STACK) * 1e-9
 
-# the relative permittivity that the TopMetal2 to TopMetal1 area capacitance gives over its isolator
-PERMITTIVITY = 13e-18 / 1e-12 * 2.8e-6 / EPSILON0
+PERMITTIVITY = 4.1
 
 SUBSTRATE_RESISTIVITY = 0.5
-SILICON_PERMITTIVITY = 11.7
+SILICON_PERMITTIVITY = 11.9
 
 # current-sheet coefficients of an octagon
 C1, C2, C3, C4 = 1.07, 2.29, 0.0, 0.19
@@ -96,22 +95,22 @@ def length(geometry):
 
 
 def skin_depth(frequency):
-    if frequency <= 0:
-        raise InductorError(f"skin depth at {frequency!r} Hz")
+    if isinstance(frequency, bool) or not isinstance(frequency, int | float) or not frequency > 0 or math.isinf(frequency):
+        raise InductorError(f"no skin depth at {frequency!r} Hz")
     return math.sqrt(SHEET_RESISTANCE * THICKNESS / (math.pi * frequency * MU0))
 
 
 def resistance(geometry, frequency=0.0, temperature=NOMINAL_TEMPERATURE):
     ohms = SHEET_RESISTANCE * length(geometry) / geometry.width
     ohms *= 1 + SHEET_TC1 * (temperature - NOMINAL_TEMPERATURE)
-    if frequency > 0:
+    if frequency != 0:
         ohms *= skin_factor(frequency)
     return ohms
 
 
 def skin_factor(frequency):
     ratio = THICKNESS / skin_depth(frequency)
-    return max(1.0, ratio / (1 - math.exp(-ratio)))
+    return ratio / (1 - math.exp(-ratio))
 
 
 def oxide_capacitance(geometry):

@@ -51,14 +51,14 @@ def test_default_lines(default_point):
 
     assert [node.net for node in line_a.nodes] == ["a1", "a2", "a3", "a4"]
     node = line_a.nodes[0]
-    assert node.capacitance == pytest.approx(CIN + 3e-15 + 2e-15 + 40e-15)
-    assert line_a.inductors[1] == pytest.approx(100**2 * node.capacitance)
-    assert line_a.inductors[0] == pytest.approx(line_a.inductors[1] / 2)
+    assert node.capacitance == pytest.approx(CIN + 3e-15 + 2e-15 + 40e-15, rel=1e-9, abs=0)
+    assert line_a.inductors[1] == pytest.approx(100**2 * node.capacitance, rel=1e-9, abs=0)
+    assert line_a.inductors[0] == pytest.approx(line_a.inductors[1] / 2, rel=1e-9, abs=0)
     assert line_b.inductors == line_a.inductors
     assert all(section.impedance == pytest.approx(100) for section in line_a.sections)
 
     out = lines.output
-    assert out.nodes[0].capacitance == pytest.approx(2 * COUT + 6e-15 + 4e-15 + 40e-15)
+    assert out.nodes[0].capacitance == pytest.approx(2 * COUT + 6e-15 + 4e-15 + 40e-15, rel=1e-9, abs=0)
     impedances = [section.impedance for section in out.sections]
     assert impedances == sorted(impedances, reverse=True)
     assert impedances[0] < 75 and impedances[-1] > 50
@@ -98,7 +98,7 @@ def test_shunt_adds_to_the_node(tmp_path, default_point):
     lines = atl.size(point, CIN, COUT, 12e9)
 
     assert lines.output.nodes[0].shunt == 5e-15
-    assert lines.output.nodes[0].capacitance == pytest.approx(2 * COUT + 55e-15)
+    assert lines.output.nodes[0].capacitance == pytest.approx(2 * COUT + 55e-15, rel=1e-9, abs=0)
     assert lines.inputs[0].nodes[0].shunt == 0
 
 

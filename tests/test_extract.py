@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as db
 import pytest
 
@@ -27,10 +29,10 @@ def test_loop_becomes_the_bare_model_and_explicit_branches():
     oxide = inductor.oxide_capacitance(GEOMETRY) / 2
     for end, port in (("a", "LA"), ("b", "LB")):
         assert named[f"cl1{end}"].nodes == (port, f"l1_{end}")
-        assert netlist.spice_value(named[f"cl1{end}"].model) == pytest.approx(oxide, rel=1e-5)
+        assert netlist.spice_value(named[f"cl1{end}"].model) == pytest.approx(oxide, rel=1e-5, abs=0)
         assert named[f"rl1{end}"].nodes == (f"l1_{end}", "VSS")
-        assert netlist.spice_value(named[f"rl1{end}"].model) == pytest.approx(ohms, rel=1e-5)
-        assert netlist.spice_value(named[f"cl1s{end}"].model) == pytest.approx(farads, rel=1e-5)
+        assert netlist.spice_value(named[f"rl1{end}"].model) == pytest.approx(ohms, rel=1e-5, abs=0)
+        assert netlist.spice_value(named[f"cl1s{end}"].model) == pytest.approx(farads, rel=1e-5, abs=0)
     assert "ptap1" not in text
 
 
@@ -56,12 +58,24 @@ def test_untied_substrate_stays_an_inner_net():
         ("R$2 VSS \\$1 ptap1 A=20p P=42u\n", "R$2 VSS LA ptap1 A=20p P=42u\n", "joins the ports"),
         (".ENDS cell\n", ".ENDS cell\nC1 a b 1f\n", "outside cell"),
         (".ENDS cell\n", ".ENDS cell\n.SUBCKT cell VSS LA LB\n.ENDS cell\n", "defines cell twice"),
+        (".ENDS cell\n", ".ENDS cell\n.ENDS cell\n", "a stray '.ENDS cell'"),
+        (".ENDS cell\n", ".ENDS other\n", "a stray '.ENDS other'"),
+        ("R$2 VSS \\$1 ptap1", "R$2 VSS ptap1", "a substrate tie with 1 terminals, not 2"),
+        ("R$2 VSS \\$1 ptap1 A=20p P=42u\n", "R$2 \\$1 LA ptap1 A=20p P=42u\nR$3 LB \\$1 ptap1 A=20p P=42u\n", "joins the ports"),
+        ("w=10u", "w=10u w=3u", "w is given twice"),
+        ("nr_r=1", "nr_r=1e999", "nr_r=1e999"),
     ],
 )
 def test_refused_deck_netlists(old, new, message):
     assert old in DECK
     with pytest.raises(extract.ExtractError, match=message):
         extract.loop_netlist(DECK.replace(old, new), "cell", PORTS)
+
+
+def test_net_names_that_would_merge_are_refused():
+    text = DECK.replace("1$1 LA LB", "1$1 n1 LB").replace("R$2 VSS \\$1 ptap1 A=20p P=42u\n", "")
+    with pytest.raises(extract.ExtractError, match=re.escape("the deck's nets \\$1, n1 would share the name n1")):
+        extract.loop_netlist(text.replace(".SUBCKT cell VSS LA LB", ".SUBCKT cell VSS LA LB n1"), "cell", PORTS)
 
 
 def test_empty_deck_netlist_is_refused():
@@ -81,6 +95,18 @@ def test_missing_kit_runner(tmp_path):
         extract.run_deck(broken, tmp_path / "absent.gds", "cell", tmp_path / "run")
 
 
+def test_deck_that_writes_nothing(tmp_path):
+    runner = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    runner.parent.mkdir(parents=True)
+    runner.write_text("import sys\nsys.exit(0)\n")
+    (tmp_path / "cell.gds").write_text("")
+    stale = tmp_path / "run" / "cell_extracted.cir"
+    stale.parent.mkdir()
+    stale.write_text(DECK)
+    with pytest.raises(extract.ExtractError, match="the kit's LVS deck wrote no"):
+        extract.run_deck(kit.Kit("ihp-sg13g2", tmp_path), tmp_path / "cell.gds", "cell", tmp_path / "run")
+
+
 def test_garbled_layout_fails_the_deck(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
@@ -88,13 +114,19 @@ def test_garbled_layout_fails_the_deck(tmp_path):
         extract.run_deck(kit.open_kit(), garbled, "cell", tmp_path / "run")
 
 
-BENCH = """X1 a 0 0 {cell}
-I1 0 a dc 0 ac 1
+BENCH = """X1 a b 0 {cell}
+I1 0 {driven} dc 0 ac 1
+Ra a 0 50
+Rb b 0 50
 .control
 ac lin 1 7e9 7e9
-let yr = real(1 / v(a))
-let yi = imag(1 / v(a))
-print yr yi
+let va = v(a)
+let vb = v(b)
+let ar = real(va)
+let ai = imag(va)
+let br = real(vb)
+let bi = imag(vb)
+print ar ai br bi
 .endc"""
 
 
@@ -112,10 +144,13 @@ def test_extracted_cell_admittance_equals_the_full_model(tmp_path, default_spec)
     corner = default_spec.typical()
     found = {}
     for cell, path in (("dpa_drain_loop", extracted), ("schematic_loop", schematic)):
-        deck = f"* extracted against schematic\n{BENCH.format(cell=cell)}\n.end\n"
-        found[cell] = ngspice.run(deck, tmp_path / cell, kit.open_kit(), corner, includes=[library, path])
-    for name in ("yr", "yi"):
-        assert found["dpa_drain_loop"][name] == pytest.approx(found["schematic_loop"][name], rel=1e-6)
+        for driven in ("a", "b"):
+            deck = f"* extracted against schematic\n{BENCH.format(cell=cell, driven=driven)}\n.end\n"
+            found[cell, driven] = ngspice.run(deck, tmp_path / f"{cell}_{driven}", kit.open_kit(), corner, includes=[library, path])
+    for driven in ("a", "b"):
+        for name in ("ar", "ai", "br", "bi"):
+            extracted_value, schematic_value = found["dpa_drain_loop", driven][name], found["schematic_loop", driven][name]
+            assert extracted_value == pytest.approx(schematic_value, rel=1e-6, abs=0)
 
 
 @pytest.fixture(scope="module")
@@ -161,6 +196,14 @@ def _pin_off_metal(layout, top):
     top.shapes(layout.layer(27, 2)).insert(db.Box(0, 0, 1000, 1000))
 
 
+def _bridge_on_topmetal1(layout, top):
+    top.shapes(layout.layer(126, 0)).insert(db.Box(-3000, -70000, 3000, -60000))
+
+
+def _no_metal(layout, top):
+    top.shapes(layout.layer(134, 0)).clear()
+
+
 def _no_marker(layout, top):
     top.shapes(layout.layer(27, 0)).clear()
 
@@ -168,8 +211,10 @@ def _no_marker(layout, top):
 @pytest.mark.parametrize(
     "change, message",
     [
-        (_bridge, "is closed: its TopMetal2 encircles a hole, which shorts LA to LB"),
-        (_cut_top, "is 2 pieces of TopMetal2, not one"),
+        (_bridge, "is closed: its top metal encircles a hole, which shorts LA to LB"),
+        (_bridge_on_topmetal1, "is closed: its top metal encircles a hole"),
+        (_cut_top, "is 2 pieces of top metal, not one"),
+        (_no_metal, "is 0 pieces of top metal, not one"),
         (_drop_pin, "has 1 pins, not 2"),
         (_third_pin, "has 3 pins, not 2"),
         (_pin_off_metal, "has a pin off its metal"),

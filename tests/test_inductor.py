@@ -13,26 +13,27 @@ REFERENCE = inductor.Geometry(10e-6, 5e-6, 120e-6)
 
 def test_reference_loop_by_hand():
     # centreline 8 tan(22.5 deg) 130 um = 430.78 um
-    assert inductor.length(REFERENCE) == pytest.approx(430.78e-6, rel=1e-4)
+    assert inductor.length(REFERENCE) == pytest.approx(430.78e-6, rel=1e-4, abs=0)
     # fill 13 / 130, so 4 pi 1e-7 x 130 um x 0.535 x (ln 22.9 + 0.0019)
-    assert inductor.inductance(REFERENCE) == pytest.approx(273.83e-12, rel=1e-3)
+    assert inductor.inductance(REFERENCE) == pytest.approx(273.83e-12, rel=1e-3, abs=0)
     # 11 mohm x 43.078 squares, and 3800 ppm/K over 58 K
-    assert inductor.resistance(REFERENCE) == pytest.approx(0.47386, rel=1e-4)
-    assert inductor.resistance(REFERENCE, temperature=85) == pytest.approx(0.57830, rel=1e-4)
+    assert inductor.resistance(REFERENCE) == pytest.approx(0.47386, rel=1e-4, abs=0)
+    assert inductor.resistance(REFERENCE, temperature=85) == pytest.approx(0.57830, rel=1e-4, abs=0)
     # skin depth 1.0928 um at 7 GHz, so t / delta = 2.7453 and the factor 2.9337
-    assert inductor.skin_depth(7e9) == pytest.approx(1.0928e-6, rel=1e-4)
-    assert inductor.resistance(REFERENCE, 7e9) == pytest.approx(1.3902, rel=1e-3)
-    # 36.4 pF/m x (1.15 x 10 / 11.23 + 2.80 x 0.26714 ** 0.222) x 430.78 um
-    assert inductor.oxide_capacitance(REFERENCE) == pytest.approx(48.81e-15, rel=1e-3)
+    assert inductor.skin_depth(7e9) == pytest.approx(1.0928e-6, rel=1e-4, abs=0)
+    assert inductor.resistance(REFERENCE, 7e9) == pytest.approx(1.3902, rel=1e-3, abs=0)
+    # 36.302 pF/m x (1.15 x 10 / 11.23 + 2.80 x 0.26714 ** 0.222) x 430.78 um
+    assert inductor.oxide_capacitance(REFERENCE) == pytest.approx(48.68e-15, rel=1e-3, abs=0)
     # 0.5 ohm m x ln(172.31) / (pi x 215.39 um), and rho eps_si / R
     ohms, farads = inductor.substrate(REFERENCE)
-    assert ohms == pytest.approx(3804.9, rel=1e-3)
-    assert farads == pytest.approx(13.613e-15, rel=1e-3)
+    assert ohms == pytest.approx(3804.9, rel=1e-3, abs=0)
+    assert farads == pytest.approx(13.846e-15, rel=1e-3, abs=0)
 
 
 def test_stack_constants():
-    assert inductor.HEIGHT == pytest.approx(11.23e-6)
-    assert inductor.PERMITTIVITY == pytest.approx(4.111, rel=1e-3)
+    assert inductor.HEIGHT == pytest.approx(11.23e-6, rel=1e-9, abs=0)
+    # the TopMetal2 to TopMetal1 area capacitance of 13 aF/um2 over 2.8 um gives the same permittivity
+    assert 13e-18 / 1e-12 * 2.8e-6 / inductor.EPSILON0 == pytest.approx(inductor.PERMITTIVITY, rel=0.01, abs=0)
 
 
 def _bar(length, width, thickness):
@@ -94,23 +95,24 @@ def test_partial_sum_of_a_square():
     square = [(0, 0), (side, 0), (side, side), (0, side), (0, 0)]
     closed = partial_sum(square, width, thickness)
     grover = 2 * MU0 * side / math.pi * (math.log(side / (width + thickness)) + 0.2235 * (width + thickness) / side + 0.726)
-    assert closed == pytest.approx(grover, rel=0.02)
+    assert closed == pytest.approx(grover, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("target", [279.455e-12, 584.664e-12, 120e-12])
 def test_model_against_the_partial_sum_of_the_drawn_loop(target):
     geometry = loop.for_inductance(target, 10e-6, 5e-6)
     independent = partial_sum(drawn_path(geometry), geometry.width, inductor.THICKNESS)
-    assert inductor.inductance(geometry) == pytest.approx(independent, rel=0.10)
+    assert inductor.inductance(geometry) == pytest.approx(independent, rel=0.10, abs=0)
 
 
-def test_thickness_in_the_fill_ratio_matters():
+@pytest.mark.parametrize("target", [171.131e-12, 279.455e-12, 584.664e-12])
+def test_thickness_in_the_fill_ratio_matters(target):
     # the bare current sheet of width w alone reads over 10 % above the partial sum
-    geometry = loop.for_inductance(279.455e-12, 10e-6, 5e-6)
+    geometry = loop.for_inductance(target, 10e-6, 5e-6)
     independent = partial_sum(drawn_path(geometry), geometry.width, inductor.THICKNESS)
     ratio = geometry.width / geometry.mean_diameter
     bare = MU0 * geometry.mean_diameter * 1.07 / 2 * (math.log(2.29 / ratio) + 0.19 * ratio**2)
-    assert bare / independent > 1.10
+    assert 1.10 < bare / independent < 1.13
 
 
 def _run(tmp_path, default_spec, body, temperature=None, name="deck"):
@@ -147,16 +149,16 @@ print cf
 
 def test_spice_model_agrees_with_the_formulas(tmp_path, default_spec):
     printed = _run(tmp_path, default_spec, SERIES)
-    assert printed["rdc"] == pytest.approx(inductor.resistance(REFERENCE), rel=1e-4)
-    assert printed["rac"] == pytest.approx(inductor.resistance(REFERENCE, 7e9), rel=1e-4)
-    assert printed["lh"] == pytest.approx(inductor.inductance(REFERENCE), rel=1e-4)
+    assert printed["rdc"] == pytest.approx(inductor.resistance(REFERENCE), rel=1e-4, abs=0)
+    assert printed["rac"] == pytest.approx(inductor.resistance(REFERENCE, 7e9), rel=1e-4, abs=0)
+    assert printed["lh"] == pytest.approx(inductor.inductance(REFERENCE), rel=1e-4, abs=0)
 
     hot = _run(tmp_path, default_spec, SERIES, temperature=85, name="hot")
-    assert hot["rdc"] == pytest.approx(inductor.resistance(REFERENCE, temperature=85), rel=1e-4)
+    assert hot["rdc"] == pytest.approx(inductor.resistance(REFERENCE, temperature=85), rel=1e-4, abs=0)
 
     # at 1 MHz the two oxide halves in series with their substrate branches read as the whole oxide
     shunt = _run(tmp_path, default_spec, SHUNT, name="shunt")
-    assert shunt["cf"] == pytest.approx(inductor.oxide_capacitance(REFERENCE), rel=0.01)
+    assert shunt["cf"] == pytest.approx(inductor.oxide_capacitance(REFERENCE), rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -192,3 +194,14 @@ def test_library_refuses_a_bad_frequency(frequency):
 def test_instance_line():
     assert inductor.instance("XL1", ("LA", "LB", "VSS"), REFERENCE) == "XL1 LA LB VSS inductor2 w=10u s=5u d=120u nr_r=1"
     assert inductor.instance("XL1", ("a", "b", "c"), REFERENCE, capacitance=False).endswith("nr_r=1 cap=0")
+
+
+@pytest.mark.parametrize("frequency", [0, -7e9, math.nan, math.inf, "7e9", True])
+def test_skin_depth_refuses_a_bad_frequency(frequency):
+    with pytest.raises(inductor.InductorError, match="no skin depth"):
+        inductor.skin_depth(frequency)
+
+
+def test_resistance_refuses_a_void_frequency():
+    with pytest.raises(inductor.InductorError, match="no skin depth at nan Hz"):
+        inductor.resistance(REFERENCE, math.nan)

@@ -29,7 +29,7 @@ def test_generator_meets_the_inductance():
 @pytest.mark.parametrize("target", [100e-12, 600e-12])
 def test_range_ends_are_drawn(target):
     geometry = loop.for_inductance(target, 10e-6, 5e-6)
-    assert inductor.inductance(geometry) == pytest.approx(target, rel=1e-3)
+    assert inductor.inductance(geometry) == pytest.approx(target, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -97,9 +97,9 @@ def test_kit_deck_measures_what_the_generator_meant(drain_loop, tmp_path):
     loops = [device for device in devices if device.model == "inductor"]
     assert len(loops) == 1
     measured = {key: netlist.spice_value(loops[0].parameters[key]) for key in ("w", "s", "d", "nr_r")}
-    assert measured["w"] == pytest.approx(geometry.width, rel=1e-3)
-    assert measured["s"] == pytest.approx(geometry.space, rel=1e-3)
-    assert measured["d"] == pytest.approx(geometry.diameter, rel=1e-3)
+    assert measured["w"] == pytest.approx(geometry.width, rel=1e-3, abs=0)
+    assert measured["s"] == pytest.approx(geometry.space, rel=1e-3, abs=0)
+    assert measured["d"] == pytest.approx(geometry.diameter, rel=1e-3, abs=0)
     assert measured["nr_r"] == 1
 
 
@@ -109,9 +109,10 @@ def test_kit_deck_on_a_narrow_small_loop(tmp_path):
     found = extract.run_deck(kit.open_kit(), path, "small_loop", tmp_path / "deck")
     _, devices = extract.read_deck(found.read_text(), "small_loop")
     (device,) = [device for device in devices if device.model == "inductor"]
-    assert netlist.spice_value(device.parameters["w"]) == pytest.approx(4e-6, rel=1e-3)
-    assert netlist.spice_value(device.parameters["s"]) == pytest.approx(2.1e-6, rel=1e-3)
-    assert netlist.spice_value(device.parameters["d"]) == pytest.approx(geometry.diameter, rel=1e-3)
+    assert netlist.spice_value(device.parameters["w"]) == pytest.approx(4e-6, rel=1e-3, abs=0)
+    assert netlist.spice_value(device.parameters["s"]) == pytest.approx(2.1e-6, rel=1e-3, abs=0)
+    assert netlist.spice_value(device.parameters["d"]) == pytest.approx(geometry.diameter, rel=1e-3, abs=0)
+    assert netlist.spice_value(device.parameters["nr_r"]) == 1
 
 
 MAGIC_SCRIPT = """gds read {gds}
@@ -160,3 +161,25 @@ def test_model_capacitance_against_magic(drain_loop, tmp_path):
     assert found > 0
     # Magic reads the leads and pin stubs too; a factor of 2 either way must fail
     assert 0.75 < inductor.oxide_capacitance(geometry) / found < 1.33
+
+
+@pytest.mark.parametrize("pairs, name", [([("lo1", 279e-12), ("lo2", 228e-12)], "lo1"), ([("lo2", 228e-12), ("lo1", 279e-12)], "lo1")])
+def test_largest_loop_in_either_order(pairs, name):
+    assert loop.largest(pairs) == name
+
+
+def test_largest_of_nothing_is_refused():
+    with pytest.raises(loop.LoopError, match="no loop to choose from"):
+        loop.largest([])
+
+
+@pytest.mark.parametrize("share, steps", [(0.3, 0), (0.7, 1)])
+def test_generator_takes_the_nearer_diameter(share, steps):
+    base = 122.02e-6
+
+    def inductance(diameter):
+        return inductor.inductance(inductor.Geometry(10e-6, 5e-6, diameter))
+
+    low, high = inductance(base), inductance(base + 10e-9)
+    geometry = loop.for_inductance(low + share * (high - low), 10e-6, 5e-6)
+    assert geometry.diameter == pytest.approx(base + steps * 10e-9, rel=1e-9, abs=0)

@@ -156,7 +156,7 @@ def test_design_point_benches_hold_every_cell(tmp_path):
     [("100p", 1e-10), ("2.5meg", 2.5e6), ("2.5m", 2.5e-3), ("75", 75.0), ("1e-3", 1e-3), ("4.7kohm", 4700.0), (".5u", 5e-7)],
 )
 def test_spice_value(text, value):
-    assert netlist.spice_value(text) == pytest.approx(value)
+    assert netlist.spice_value(text) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["one", "p100", "1..5", ""])

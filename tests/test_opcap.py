@@ -21,8 +21,8 @@ def test_capacitance_against_ac(typical_cell):
     for frequency, y11, y22 in zip(simulated["frequency"], simulated["y11"], simulated["y22"]):
         omega = 2 * math.pi * frequency
         cin, cout = cell.capacitance(frequency)
-        assert cin == pytest.approx(y11.imag / omega, rel=0.1)
-        assert cout == pytest.approx(y22.imag / omega, rel=0.1)
+        assert cin == pytest.approx(y11.imag / omega, rel=0.1, abs=0)
+        assert cout == pytest.approx(y22.imag / omega, rel=0.1, abs=0)
 
 
 def test_band_value_against_ac(typical_cell):
@@ -31,7 +31,7 @@ def test_band_value_against_ac(typical_cell):
 
     for frequency, y11, y22 in zip(simulated["frequency"], simulated["y11"], simulated["y22"]):
         omega = 2 * math.pi * frequency
-        assert cout == pytest.approx(y22.imag / omega, rel=0.1)
+        assert cout == pytest.approx(y22.imag / omega, rel=0.1, abs=0)
     # Cin rises with frequency as the emitter bypass takes hold, so the band mean sits inside the AC span
     shown = [y11.imag / (2 * math.pi * frequency) for frequency, y11 in zip(simulated["frequency"], simulated["y11"])]
     assert min(shown) < cin < max(shown)
@@ -43,7 +43,7 @@ def test_plain_sum_overstates_cin(typical_cell):
     summed_in, summed_out = cell.plain_sums()
 
     assert summed_in > 1.4 * cin
-    assert summed_out == pytest.approx(cout, rel=0.1)
+    assert summed_out == pytest.approx(cout, rel=0.1, abs=0)
 
 
 def test_cell_current(typical_cell):

@@ -68,6 +68,13 @@ def for_inductance(target, width, space):
     return inductor.Geometry(width, space, steps * STEP * 1e-9)
 
 
+def largest(inductors):
+    """Name of the greatest of the (name, inductance) pairs."""
+    if not inductors:
+        raise LoopError("no loop to choose from")
+    return max(inductors, key=lambda pair: pair[1])[0]
+
+
 @dataclass(frozen=True)
 class Shapes:
     metal: db.Region

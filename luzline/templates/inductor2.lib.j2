@@ -1,5 +1,5 @@
-* single-turn TopMetal2 loop, lumped; cap=0 leaves out the oxide and substrate branches
-* because an extracted netlist writes them as its own capacitors
+* single-turn TopMetal2 loop, lumped
+* cap=0 leaves out the oxide and substrate branches, which an extracted netlist writes itself
 .subckt {{ model }} LA LB SUB w={{ minimum.width | spice }} s={{ minimum.space | spice }} d={{ minimum.diameter | spice }} nr_r=1 cap=1
 
 * inductance, current sheet
@@ -11,7 +11,7 @@
 .param length={8 * (sqrt(2) - 1) * davg}
 .param rdc={ {{ sheet | spice }} * length / w}
 .param depth={sqrt({{ (sheet * thickness) | spice }} / ({{ pi }} * {{ frequency | spice }} * {{ mu0 | spice(8) }}))}
-.param skin={max(1, {{ thickness | spice }} / depth / (1 - exp(-{{ thickness | spice }} / depth)))}
+.param skin={ {{ thickness | spice }} / depth / (1 - exp(-{{ thickness | spice }} / depth))}
 
 * oxide to the substrate, with fringe
 .param cox={ {{ (epsilon0 * permittivity) | spice(8) }} * (1.15 * w / {{ height | spice }} + {{ (2.80 * (thickness / height) ** 0.222) | spice(8) }}) * length}
