@@ -46,7 +46,8 @@ gets half of one.
 Until the block is laid out, the stub, pin and loop capacitances are estimates in
 ``lines.estimates`` of the design point. The loops have a model now (see the loop
 inductor model reference), which gives 34 to 88 fF of oxide capacitance for the
-default loops, but the line sizing does not use it yet.
+default loops (``luzline size``, 2026-12-22), but the line sizing does not use it
+yet.
 
 ==========  =====  =====================================================
 Estimate    Value  Basis

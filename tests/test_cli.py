@@ -1,3 +1,4 @@
+import json
 import os
 from pathlib import Path
 
@@ -79,3 +80,18 @@ def test_size_with_a_broken_specification(tmp_path, capsys, old, new, message):
 
     assert cli.main(["size", str(path), "--design", str(ROOT / "design" / "dpa.json")]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_size_with_no_drawable_drain_loop(tmp_path, monkeypatch, capsys):
+    # a gap off the 10 nm grid leaves every loop undrawn, so no drain loop cell can be built
+    data = json.loads((ROOT / "design" / "dpa.json").read_text())
+    data["loops"]["space"] = 5.005e-06
+    point = tmp_path / "dpa.json"
+    point.write_text(json.dumps(data))
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(point)]) == 1
+
+    captured = capsys.readouterr()
+    assert "not drawn: s 5.005 um is not a multiple of 10 nm" in captured.out
+    assert "no drain loop of the output line can be drawn" in captured.err
