@@ -70,8 +70,14 @@ Findings of the plan's review
      - serious
      - Q1's base is on IN with no series capacitor, fed at DC through
        ``base1_feed``.
-     - Not covered yet. The gain budget from AC belongs to the line
-       equations and the S-parameter bench.
+     - ``luzline size`` prints the budget n gm_eff Z0_out at tt, with gm_eff
+       the cell's \|Y21\| from its operating-point network.
+       tests/test_sp.py holds the ``sp`` bench's mean S21 on the schematic
+       to that budget at tt and slow_hot, within -0.5 to +1.5 dB, because the
+       75 ohm back termination sends about 0.6 of the current forward where
+       the budget takes 0.5. The same calls, run once on 2026-12-22, gave a
+       budget of 11.69 dB against 11.92 dB on the bench at tt and 8.64 dB
+       against 9.29 dB at slow_hot.
    * - R5
      - Cin summed from operating-point capacitances is twice the AC value.
      - serious
@@ -97,13 +103,14 @@ Findings of the plan's review
      - tests/test_atl.py (the default profile passes, a reversed one and a
        case just past the condition fail) and the fault ``reversed_taper``,
        whose patch reverses the profile in the design point and which
-       ``luzline size`` catches in ``signoff run``. The high-band S21 part of
-       the fault's cover needs the S-parameter bench.
+       ``luzline size`` catches in ``signoff run``. The fault stops at
+       ``luzline size``, so the ``sp`` bench never runs on the reversed
+       profile.
    * - R7
      - Multi-turn spirals are misread by the kit's LVS deck, and the own
        extraction holds no loop capacitance.
      - serious
-     - The line inductors from 0.1 to 0.6 nH are single-turn TopMetal2 loops
+     - The line inductors from 60 pH to 0.6 nH are single-turn TopMetal2 loops
        drawn by luzline/layout/loop.py with the kit's IND marker, so the
        kit's deck reads w, s, d and nr_r = 1 as drawn. The model inductor2
        has a variant without capacitance (cap=0) for extracted netlists,

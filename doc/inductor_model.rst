@@ -33,9 +33,12 @@ pins lie on it.
 
 ``luzline size`` gives each line inductor a loop of the design point's
 ``loops.width`` and ``loops.space``, and searches d on a 10 nm step for the model
-inductance nearest the line's value. Loops are drawn from 0.1 to
-0.6 nH. An inductor outside that range, or a w or s off the grid, is refused with
-an error, and the table marks the inductor as not drawn.
+inductance nearest the line's value. Loops are drawn from 60 pH to 0.6 nH. Below
+60 pH the loop's fill ratio grows past about 0.3, and the model falls more than
+4 % under the partial-inductance sum of the verification below. An inductor
+outside that range, or a w or s off the grid, is refused with an error, and the
+table marks the inductor as not drawn. The block needs every line inductor as a
+loop, so ``luzline size`` stops where one is not drawn.
 
 Model
 -----
@@ -163,13 +166,13 @@ lo0        171.1    81.45      34.2     0.98
 lo1        279.5    122.02     49.4     1.41
 lo2        228.2    103.28     42.4     1.21
 lo3        186.3    87.38      36.5     1.04
-lo4        76.1     not drawn  \-       \-
+lo4        76.1     41.17      19.2     0.55
 =========  =======  =========  =======  =====
 
-Line B's loops equal line A's. The output line's end inductor lo4 lies under
-the loops' range of 0.1 to 0.6 nH and is not drawn yet. The line sizing still
-takes the loop capacitance at each node as the 40 fF estimate of the design
-point, while the model gives 34 to 88 fF of Cox per loop.
+Line B's loops equal line A's. ``luzline size`` writes the diameters into the
+design point as ``lines.sized``, and the block's schematic takes them from there.
+The line sizing still takes the loop capacitance at each node as the 40 fF
+estimate of the design point, while the model gives 19 to 88 fF of Cox per loop.
 
 Loop cell and extraction
 ------------------------
@@ -209,11 +212,12 @@ and from ``signoff run signoff/dpa.toml`` on the same day.
    * - Quantity
      - Against
      - Result
-   * - L at 120, 279.5 and 584.7 pH
+   * - L at 60, 76.1, 120, 279.5 and 584.7 pH
      - Greenhouse's sum over the drawn centreline's straight segments, each
        segment's own partial inductance for a w × t bar and the Neumann
        integral between every pair (tests/test_inductor.py)
-     - model 2.0 to 3.4 % above the sum (the test allows 10 %)
+     - model 3.9 % under the sum at 60 pH, 1.0 % under it at 76.1 pH and 2.0
+       to 3.4 % above it from 120 pH up (the test allows 10 %)
    * - the partial sum itself
      - Grover's closed form for a square loop of rectangular section
      - within 0.01 %

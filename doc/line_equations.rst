@@ -45,7 +45,7 @@ gets half of one.
 
 Until the block is laid out, the stub, pin and loop capacitances are estimates in
 ``lines.estimates`` of the design point. The loops have a model now (see the loop
-inductor model reference), which gives 34 to 88 fF of oxide capacitance for the
+inductor model reference), which gives 19 to 88 fF of oxide capacitance for the
 default loops (``luzline size``, 2026-12-22), but the line sizing does not use it
 yet.
 
@@ -128,6 +128,23 @@ OUT), loads RFOUT with the fixture's 50 ohm, cuts the line at each output node a
 solves each side's impedance on the band grid. It fails where the least
 \|ZL\|/\|ZR\| over every node and frequency is not above 1. The node's own
 capacitance belongs to neither side.
+
+Gain budget
+-----------
+
+``luzline size`` also prints the gain budget of the sized lines at tt,
+
+.. math::
+
+   S_{21} \approx n \, g_{m,eff} \, Z_{0,out}
+
+with n the number of output nodes and gm_eff the \|Y21\| of one cell's
+small-signal network from its operating point, averaged in dB over the band grid.
+The budget takes half of each cell's current forward, so it reads under the
+block's S21 when the back termination exceeds Z0_out. The default design gives
+gm_eff of 15.24 mS at 2 GHz to 20.17 mS at 12 GHz and a budget of 11.69 dB
+(``luzline size``, 2026-12-22). The comparison with the block's S-parameter bench
+is in the report on the dpa block on the schematic.
 
 Default design
 --------------

@@ -188,6 +188,33 @@ def report(lines):
     return "\n".join(rows)
 
 
+@dataclass(frozen=True)
+class Budget:
+    """S21 of the plan's gain budget, n gm_eff Z0_out, with gm_eff = |Y21| of one cell."""
+
+    nodes: int
+    impedance: float
+    frequencies: np.ndarray
+    transconductance: np.ndarray
+
+    @property
+    def gain_db(self):
+        return 20 * np.log10(self.nodes * self.transconductance * self.impedance)
+
+    @property
+    def mean_db(self):
+        return float(np.mean(self.gain_db))
+
+
+def budget(cell, nodes, impedance, frequencies):
+    """The gain budget of NODES output nodes on a line of IMPEDANCE, with gm_eff from the CELL's network."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    transconductance = np.array([abs(cell.admittance(frequency)[1, 0]) for frequency in frequencies])
+    if not np.all(np.isfinite(transconductance)) or not np.all(transconductance > 0):
+        raise AtlError("the cell's |Y21| is not a positive number at every frequency")
+    return Budget(nodes, impedance, frequencies, transconductance)
+
+
 @dataclass
 class Split:
     """The impedances looking left and right from one output node over the band."""

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from luzline import atl, design, extract, inductor, kit, netlist, ngspice, opcap, spec
+from luzline import atl, design, extract, inductor, kit, netlist, ngspice, opcap, resistors, spec
 from luzline.layout import devices, loop
 
 DEFAULT_SPEC = "signoff/dpa.limits.toml"
@@ -15,6 +15,11 @@ BUILD = Path("build")
 STEP = 50e6
 LOOP_CELL = "dpa_drain_loop"
 MODEL_LIBRARY = BUILD / "spice" / f"{inductor.MODEL}.lib"
+# the line values that sizing writes into the design point, in H and m rounded to 0.01 pH and 1 nm
+SIZED = "lines.sized"
+PICO_DIGITS = 14
+NANO_DIGITS = 9
+RESISTOR = "rppd"
 
 
 class LayoutError(Exception):
@@ -46,7 +51,8 @@ def size(arguments):
         print(f"bench {bench}")
 
     sized = lines(target, point, process_kit, dict(cells))
-    loops(target, point, process_kit, sized)
+    drawn = loops(target, point, process_kit, sized)
+    block(target, point, process_kit, sized, drawn, [cell for cell, _ in cells])
     return 0
 
 
@@ -78,6 +84,14 @@ def lines(target, point, process_kit, cells):
     print(atl.split_report(splits, (low, (low + high) / 2, high)))
     ratio, node, frequency = atl.check_norton(splits)
     print(f"Norton condition met: least |ZL|/|ZR| {ratio:.3f} at node {node}, {frequency / 1e9:g} GHz")
+
+    gain = atl.budget(cell, len(sized.output.nodes), point["lines.output.impedance"], grid)
+    centre = int(np.argmin(np.abs(grid - (low + high) / 2)))
+    print(
+        f"gain budget at {corner.name}: gm_eff {gain.transconductance[0] * 1e3:.2f} to "
+        f"{gain.transconductance[-1] * 1e3:.2f} mS ({gain.transconductance[centre] * 1e3:.2f} mS at "
+        f"{grid[centre] / 1e9:g} GHz), n gm_eff Z0_out {gain.mean_db:.2f} dB over the band"
+    )
     return sized
 
 
@@ -118,6 +132,33 @@ def loops(target, point, process_kit, sized):
         process_kit, layout, LOOP_CELL, loop.PORTS, BUILD / "extract" / f"{LOOP_CELL}.spice", BUILD / "extract" / LOOP_CELL
     )
     print(f"loop cell {LOOP_CELL}: {name}, {geometry.parameters()}; {schematic}, {layout}, {extracted}")
+    return drawn
+
+
+def block(target, point, process_kit, sized, drawn, cells):
+    names = lambda line: [f"l{line.prefix}{index}" for index in range(len(line.inductors))]
+    missing = [name for line in sized.all for name in names(line) if name not in drawn]
+    if missing:
+        raise loop.LoopError(f"the block needs every line inductor as a loop, and {', '.join(missing)} cannot be drawn")
+
+    corner = target.typical()
+    # both input lines are sized alike, so line A stands for them
+    values = {}
+    for key, line in (("input", sized.inputs[0]), ("output", sized.output)):
+        width = point[f"lines.{key}.termination.width"]
+        length = resistors.length(RESISTOR, line.termination, width, process_kit, corner, BUILD / "resistors" / key)
+        values[key] = {
+            "inductors": [round(drawn[name][1], PICO_DIGITS) for name in names(line)],
+            "diameters": [round(drawn[name][2].diameter, NANO_DIGITS) for name in names(line)],
+            "termination_length": length,
+        }
+        print(f"{line.label} line termination: {line.termination:g} ohm, {RESISTOR} w {width * 1e6:g} um, l {length * 1e6:g} um")
+
+    changed = design.record(point.path, SIZED, values)
+    print(f"design point {point.path}: {SIZED} {'written' if changed else 'unchanged'}")
+    point = design.load(point.path)
+    for name, path in netlist.build_blocks(point, cells + [inductor.MODEL], BUILD / "spice"):
+        print(f"block {name}: {path}")
 
 
 def study(arguments):
@@ -164,6 +205,7 @@ def main(argv=None):
         loop.LoopError,
         devices.DeviceError,
         extract.ExtractError,
+        resistors.ResistorError,
         LayoutError,
     ) as error:
         print(f"luzline: {error}", file=sys.stderr)

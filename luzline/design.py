@@ -99,3 +99,29 @@ def _build(node, path, key):
 
 def _join(key, name):
     return f"{key}.{name}" if key else str(name)
+
+
+def record(path, key, values):
+    """Write VALUES under the dotted KEY of the design point at PATH; True where the file changed."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+        data = json.loads(text, object_pairs_hook=_refuse_repeats)
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read the design point ({error.strerror})") from None
+    except (json.JSONDecodeError, DesignError) as error:
+        raise DesignError(f"{path}: {error}") from None
+    _build(values, path, key)
+
+    *parents, last = key.split(".")
+    node = data
+    for part in parents:
+        if not isinstance(node.get(part), dict):
+            raise DesignError(f"{path}: no branch {part} on the way to {key}")
+        node = node[part]
+    node[last] = values
+    written = json.dumps(data, indent=2) + "\n"
+    if written == text:
+        return False
+    path.write_text(written)
+    return True

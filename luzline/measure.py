@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 STRESS_FILES = ("stress_off.txt", "stress_tran.txt")
 STRESS_KINDS = ("vce", "vcb", "veb")
 BIAS_FILE = "bias_tran.txt"
@@ -173,6 +175,97 @@ def bias(folder):
     return figures
 
 
+SP_FILE = "sp.txt"
+SP_PARAMETERS = ("s11", "s21", "s12", "s22")
+# the band of the gain and match rows and the sweep of the stability row (Hz), on a grid of SP_STEP
+BAND = (2e9, 12e9)
+SWEEP = (0.1e9, 30e9)
+SP_STEP = 50e6
+# frequencies closer than this count as equal
+HERTZ = 1e3
+
+
+def two_port(table):
+    """Frequencies and the S matrix at each, from the columns <sij>_re and <sij>_im."""
+    if "frequency" not in table:
+        raise MeasureError(f"{SP_FILE}: no column frequency")
+    frequencies = np.array(table["frequency"])
+    matrix = np.zeros((len(frequencies), 2, 2), dtype=complex)
+    for name in SP_PARAMETERS:
+        for part in ("re", "im"):
+            if f"{name}_{part}" not in table:
+                raise MeasureError(f"{SP_FILE}: no column {name}_{part}")
+        row, column = int(name[1]) - 1, int(name[2]) - 1
+        matrix[:, row, column] = np.array(table[f"{name}_re"]) + 1j * np.array(table[f"{name}_im"])
+    return frequencies, matrix
+
+
+def check_grid(frequencies):
+    """The sweep must be rising, reach both ends of SWEEP, step at most SP_STEP and hit both band edges."""
+    if len(frequencies) < 2 or not np.all(np.diff(frequencies) > 0):
+        raise MeasureError(f"{SP_FILE}: the frequencies do not rise")
+    if frequencies[0] > SWEEP[0] + HERTZ or frequencies[-1] < SWEEP[1] - HERTZ:
+        raise MeasureError(
+            f"{SP_FILE}: the sweep runs from {frequencies[0] / 1e9:g} to {frequencies[-1] / 1e9:g} GHz "
+            f"and does not cover {SWEEP[0] / 1e9:g} to {SWEEP[1] / 1e9:g} GHz"
+        )
+    inside = (frequencies >= SWEEP[0] - HERTZ) & (frequencies <= SWEEP[1] + HERTZ)
+    if np.max(np.diff(frequencies[inside])) > SP_STEP + HERTZ:
+        raise MeasureError(f"{SP_FILE}: the sweep steps more than {SP_STEP / 1e6:g} MHz")
+    for edge in BAND:
+        if np.min(np.abs(frequencies - edge)) > HERTZ:
+            raise MeasureError(f"{SP_FILE}: no point at the band edge {edge / 1e9:g} GHz")
+
+
+def edwards_sinsky(matrix):
+    """mu of the load side: (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)."""
+    s11, s12, s21, s22 = matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def group_delay(frequencies, matrix):
+    """Group delay of S21 in s, from scikit-rf."""
+    import skrf
+
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), s=matrix)
+    return network.group_delay[:, 1, 0].real
+
+
+def decibels(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def sp(folder):
+    frequencies, matrix = two_port(read_table(Path(folder) / SP_FILE))
+    check_grid(frequencies)
+    band = (frequencies >= BAND[0] - HERTZ) & (frequencies <= BAND[1] + HERTZ)
+    sweep = (frequencies >= SWEEP[0] - HERTZ) & (frequencies <= SWEEP[1] + HERTZ)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        s21 = decibels(matrix[band, 1, 0])
+        s11 = decibels(matrix[band, 0, 0])
+        s22 = decibels(matrix[band, 1, 1])
+        mu = edwards_sinsky(matrix[sweep])
+    delay = group_delay(frequencies, matrix)[band]
+    for name, values in (("S21", s21), ("S11", s11), ("S22", s22), ("mu", mu), ("group delay", delay)):
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{SP_FILE}: {name} is not a finite number at every frequency")
+
+    figures = {}
+    figures["s21_avg_db"] = float(np.mean(s21))
+    figures["s21_min_db"] = float(np.min(s21))
+    figures["s11_max_db"] = float(np.max(s11))
+    figures["s22_max_db"] = float(np.max(s22))
+    figures["mu_min"] = float(np.min(mu))
+    figures["gd_ripple_ps"] = float((np.max(delay) - np.min(delay)) / 2 * 1e12)
+    at = lambda values, pick, grid: f"{grid[pick(values)] / 1e9:g} GHz"
+    figures["* s21 lowest at"] = at(s21, np.argmin, frequencies[band])
+    figures["* s11 highest at"] = at(s11, np.argmax, frequencies[band])
+    figures["* s22 highest at"] = at(s22, np.argmax, frequencies[band])
+    figures["* mu lowest at"] = at(mu, np.argmin, frequencies[sweep])
+    return figures
+
+
 def show(figures):
     lines = []
     for name, value in figures.items():
@@ -183,7 +276,7 @@ def show(figures):
     return "\n".join(lines)
 
 
-MEASURES = {"stress": stress, "bias": bias}
+MEASURES = {"stress": stress, "bias": bias, "sp": sp}
 
 
 def main(argv=None):

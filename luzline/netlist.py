@@ -9,6 +9,7 @@ import jinja2
 TEMPLATES = Path(__file__).parent / "templates"
 CELL_SUFFIX = ".spice.j2"
 BENCH_SUFFIX = ".sp.j2"
+BLOCK_SUFFIX = ".block.j2"
 
 SUFFIXES = {12: "T", 9: "G", 6: "meg", 3: "k", 0: "", -3: "m", -6: "u", -9: "n", -12: "p", -15: "f", -18: "a"}
 
@@ -46,13 +47,18 @@ def environment(folder):
     )
     environment.filters["spice"] = spice_number
     environment.filters["whole"] = whole
+    environment.globals["fail"] = _fail
     return environment
+
+
+def _fail(message):
+    raise NetlistError(message)
 
 
 def render(template, design, own=(), **context):
     template = Path(template)
     try:
-        text = environment(template.parent).get_template(template.name).render(d=design.tree, **context)
+        text = environment(template.parent).get_template(template.name).render(d=None if design is None else design.tree, **context)
     except (jinja2.TemplateError, NetlistError) as error:
         raise NetlistError(f"{template}: {error}") from None
     check_multipliers(text, set(own) | subcircuits(text), template.name)
@@ -154,6 +160,18 @@ def build_cells(design, folder=Path("build/spice"), templates=TEMPLATES):
         path = _write(folder / f"{cell}.spice", note(design) + "\n" + text)
         cells.append((cell, path))
     return cells
+
+
+def build_blocks(design, cells, folder=Path("build/spice"), templates=TEMPLATES):
+    """The blocks that hold the cells, each rendered after the lines are sized."""
+    blocks = []
+    for template in _templates(templates, BLOCK_SUFFIX, "block"):
+        block = template.name.removesuffix(BLOCK_SUFFIX)
+        text = render(template, design, own=cells)
+        if block.lower() not in subcircuits(text):
+            raise NetlistError(f"{template}: defines no subcircuit {block}")
+        blocks.append((block, _write(folder / f"{block}.spice", note(design) + "\n" + text)))
+    return blocks
 
 
 def build_benches(design, cells, folder=Path("build/benches"), templates=TEMPLATES):

@@ -31,9 +31,12 @@ ROOT = Path(__file__).parent.parent
 
 
 def test_size_of_the_default_design(tmp_path, monkeypatch, capsys):
+    # sizing writes its line values into the design point, so it runs on a copy
+    point = tmp_path / "dpa.json"
+    point.write_text((ROOT / "design" / "dpa.json").read_text())
     monkeypatch.chdir(tmp_path)
 
-    assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(ROOT / "design" / "dpa.json")]) == 0
+    assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(point)]) == 0
 
     printed = capsys.readouterr().out
     assert "band mean, used for the lines: Cin " in printed
@@ -44,10 +47,46 @@ def test_size_of_the_default_design(tmp_path, monkeypatch, capsys):
     assert (tmp_path / "build" / "spice" / "dpa_lines.cir").is_file()
 
     assert "single-turn loops on TopMetal2, w 10 um, s 5 um" in printed
-    assert "lo4      76.1  not drawn: 76.1 pH lies outside the single-turn loops of 100 to 600 pH" in printed
+    assert "lo4      76.1    41.17    19.2   0.55" in printed
     assert "loop cell dpa_drain_loop: lo1, w=10u s=5u d=122.02u nr_r=1" in printed
     for path in ("spice/inductor2.lib", "spice/dpa_drain_loop.spice", "gds/dpa_drain_loop.gds", "extract/dpa_drain_loop.spice"):
         assert (tmp_path / "build" / path).is_file()
+
+    assert "gain budget at tt: gm_eff 15.24 to 20.17 mS" in printed
+    assert "output line termination: 75 ohm, rppd w 10 um, l 2.62 um" in printed
+    assert "lines.sized unchanged" in printed
+    assert point.read_text() == (ROOT / "design" / "dpa.json").read_text()
+    assert "block dpa: build/spice/dpa.spice" in printed
+    assert (tmp_path / "build" / "spice" / "dpa.spice").is_file()
+
+
+def test_size_writes_the_line_values(tmp_path, monkeypatch, capsys):
+    data = json.loads((ROOT / "design" / "dpa.json").read_text())
+    committed = data["lines"].pop("sized")
+    point = tmp_path / "dpa.json"
+    point.write_text(json.dumps(data, indent=2) + "\n")
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(point)]) == 0
+
+    assert "lines.sized written" in capsys.readouterr().out
+    assert json.loads(point.read_text())["lines"]["sized"] == committed
+
+
+def test_size_with_a_line_inductor_too_large_to_draw(tmp_path, monkeypatch, capsys):
+    # 110 ohm input lines need about 0.7 nH a section, over the largest loop
+    data = json.loads((ROOT / "design" / "dpa.json").read_text())
+    data["lines"]["input"]["impedance"] = 110
+    point = tmp_path / "dpa.json"
+    point.write_text(json.dumps(data, indent=2) + "\n")
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(point)]) == 1
+
+    captured = capsys.readouterr()
+    assert "la1     707.4  not drawn" in captured.out
+    assert "the block needs every line inductor as a loop, and la1, la2, la3, lb1, lb2, lb3 cannot be drawn" in captured.err
+    assert json.loads(point.read_text()) == data
 
 
 def test_size_with_a_failed_ngspice_run(tmp_path, monkeypatch, capsys):

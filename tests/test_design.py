@@ -65,3 +65,57 @@ def test_garbled(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(design.DesignError, match="cannot read"):
         design.load(tmp_path / "absent.json")
+
+
+def sized_values():
+    return {"input": {"diameters": [1.2e-4, 2.2e-4], "termination_length": 1.3e-6}}
+
+
+def test_record_writes_and_then_leaves_the_file(tmp_path):
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps({"lines": {"taper": 1.5}, "loops": {"width": 1e-5}}, indent=2) + "\n")
+
+    assert design.record(path, "lines.sized", sized_values()) is True
+    point = design.load(path)
+    assert point["lines.sized.input.diameters.1"] == 2.2e-4
+    assert point["lines.taper"] == 1.5 and point["loops.width"] == 1e-5
+    written = path.read_text()
+
+    assert design.record(path, "lines.sized", sized_values()) is False
+    assert path.read_text() == written
+
+
+def test_record_keeps_the_committed_layout(tmp_path):
+    committed = Path(__file__).parent.parent / "design" / "dpa.json"
+    path = tmp_path / "dpa.json"
+    path.write_text(committed.read_text())
+    values = json.loads(committed.read_text())["lines"]["sized"]
+    assert design.record(path, "lines.sized", values) is False
+    assert path.read_text() == committed.read_text()
+
+
+@pytest.mark.parametrize(
+    "key, values, message",
+    [
+        ("lines.sized", {"input": {"diameters": [-1e-4]}}, "positive size"),
+        ("lines.sized", {"input": {"diameters": []}}, "is empty"),
+        ("lines.sized", {"input": {"termination_length": "1u"}}, "must be a number"),
+        ("nothing.sized", sized_values(), "no branch nothing"),
+    ],
+)
+def test_record_refuses(tmp_path, key, values, message):
+    path = tmp_path / "point.json"
+    text = json.dumps({"lines": {"taper": 1.5}}, indent=2) + "\n"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=message):
+        design.record(path, key, values)
+    assert path.read_text() == text
+
+
+def test_record_refuses_a_garbled_or_missing_file(tmp_path):
+    path = tmp_path / "point.json"
+    with pytest.raises(design.DesignError, match="cannot read"):
+        design.record(path, "lines.sized", sized_values())
+    path.write_text('{"lines": {"taper": 1.5,}}')
+    with pytest.raises(design.DesignError):
+        design.record(path, "lines.sized", sized_values())

@@ -98,7 +98,7 @@ def test_partial_sum_of_a_square():
     assert closed == pytest.approx(grover, rel=1e-4, abs=0)
 
 
-@pytest.mark.parametrize("target", [279.455e-12, 584.664e-12, 120e-12])
+@pytest.mark.parametrize("target", [279.455e-12, 584.664e-12, 120e-12, 76.1e-12, 60e-12])
 def test_model_against_the_partial_sum_of_the_drawn_loop(target):
     geometry = loop.for_inductance(target, 10e-6, 5e-6)
     independent = partial_sum(drawn_path(geometry), geometry.width, inductor.THICKNESS)

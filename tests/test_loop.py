@@ -35,7 +35,7 @@ def test_range_ends_are_drawn(target):
 @pytest.mark.parametrize(
     "target, width, space, message",
     [
-        (99.9e-12, 10e-6, 5e-6, "99.9 pH lies outside the single-turn loops of 100 to 600 pH"),
+        (59.9e-12, 10e-6, 5e-6, "59.9 pH lies outside the single-turn loops of 60 to 600 pH"),
         (600.1e-12, 10e-6, 5e-6, "600.1 pH lies outside"),
         (DRAIN, 10.002e-6, 5e-6, "w 10.002 um is not a multiple of 5 nm"),
         (DRAIN, 10e-6, 5.005e-6, "s 5.005 um is not a multiple of 10 nm"),

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -145,10 +146,55 @@ def test_design_point_cells(tmp_path):
 def test_design_point_benches_hold_every_cell(tmp_path):
     point = design.load(Path(__file__).parent.parent / "design" / "dpa.json")
     cells = [name for name, _ in netlist.build_cells(point, tmp_path / "spice")]
-    for bench in netlist.build_benches(point, cells, tmp_path / "benches"):
+    for bench in netlist.build_benches(point, cells + ["dpa"], tmp_path / "benches"):
         text = bench.read_text()
+        if bench.name == "sp.sp":
+            assert "xdut p1 rfout vcc en 0 dpa\n" in text
+            continue
         assert text.count("dpa_cell\n") == point["block.cells"]
         assert "dpa_bias" in text
+
+
+BLOCK_MODELS = {"dpa_bias": 1, "dpa_cell": 8, "inductor2": 15, "rppd": 3, "cap_cmim": 4}
+
+
+def test_block_holds_kit_devices_and_own_cells_only(tmp_path, default_point):
+    (name, path), = netlist.build_blocks(default_point, ["dpa_cell", "dpa_bias", "inductor2"], tmp_path)
+    assert name == "dpa"
+    ports, elements = netlist.subcircuit(path.read_text(), "dpa")
+    assert ports == ("RFIN", "RFOUT", "VCC", "EN", "VSS")
+
+    counts = {}
+    for element in elements:
+        assert element.name.startswith("x"), element
+        assert "m" not in element.parameters
+        counts[element.model] = counts.get(element.model, 0) + 1
+    assert counts == BLOCK_MODELS
+
+
+def test_block_lines_and_cells(tmp_path, default_point):
+    (_, path), = netlist.build_blocks(default_point, ["dpa_cell", "dpa_bias", "inductor2"], tmp_path)
+    lines = path.read_text().splitlines()
+    assert "xcin RFIN rfj cap_cmim w=80u l=80u" in lines
+    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=126.63u nr_r=1" in lines
+    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=126.63u nr_r=1" in lines
+    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=223.85u nr_r=1" in lines
+    assert "xrta ta VB1 VSS rppd w=4u l=1.275u" in lines
+    assert "xrbt bt VCC VSS rppd w=10u l=2.62u" in lines
+    assert "xlo0 bt o1 VSS inductor2 w=10u s=5u d=81.45u nr_r=1" in lines
+    assert "xlo4 o4 RFOUT VSS inductor2 w=10u s=5u d=41.17u nr_r=1" in lines
+    assert "xb4 b4 o4 VB1 VB2 VCC VSS dpa_cell" in lines
+
+
+@pytest.mark.parametrize("key", ["inductors", "diameters"])
+@pytest.mark.parametrize("change", [lambda values: values[:-1], lambda values: values + values[-1:]])
+def test_block_refuses_a_line_of_the_wrong_length(tmp_path, key, change):
+    data = json.loads((Path(__file__).parent.parent / "design" / "dpa.json").read_text())
+    data["lines"]["sized"]["output"][key] = change(data["lines"]["sized"]["output"][key])
+    (tmp_path / "dpa.json").write_text(json.dumps(data))
+    point = design.load(tmp_path / "dpa.json")
+    with pytest.raises((netlist.NetlistError, design.DesignError), match=f"lines.sized.output.{key}"):
+        netlist.build_blocks(point, ["dpa_cell", "dpa_bias", "inductor2"], tmp_path / "out")
 
 
 @pytest.mark.parametrize(

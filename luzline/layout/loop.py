@@ -20,7 +20,7 @@ TAP_GAP = 10000
 TAP_WIDTH = 20000
 TAP_HEIGHT = 1000
 
-SMALLEST = 0.1e-9
+SMALLEST = 60e-12
 LARGEST = 0.6e-9
 # d is searched on a 10 nm step, so that the ring's half widths stay on the grid
 STEP = 2 * GRID

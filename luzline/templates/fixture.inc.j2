@@ -13,3 +13,9 @@ rload load 0 {{ f.load | spice }}
 ecopy1 cvb1 0 vb1 0 1
 ecopy2 cvb2 0 vb2 0 1
 {% endmacro %}
+{% macro tee(d, supply, output, load) %}
+{% set f = d.fixture %}
+* bias tee of the application circuit
+lch {{ supply }} {{ output }} {{ f.choke | spice }}
+cdc {{ output }} {{ load }} {{ f.dc_block | spice }}
+{% endmacro %}

@@ -1,0 +1,157 @@
+The dpa block on the schematic
+==============================
+
+``luzline size`` renders the whole ``dpa`` block from the design point into
+``build/spice/dpa.spice``, after it has sized the lines and drawn their loops.
+Until the block is laid out, ``signoff run`` holds the locked small-signal rows
+to this schematic at the four corners and over 20 mismatch samples at tt. This
+report gives the schematic, the ``sp`` bench, the results and every attempt at
+the design point.
+
+Schematic
+---------
+
+=======  =========  ===================================================
+Port     Direction  Description
+=======  =========  ===================================================
+RFIN     input      RF input, DC-blocked on chip
+RFOUT    output     RF output, the collectors' DC enters through the
+                    external bias tee
+VCC      supply     2.5 V, the bias block and the back termination's
+                    AC ground
+EN       input      1.2 V enable, high is on
+VSS      supply     ground and substrate
+=======  =========  ===================================================
+
+The block holds only kit devices, the project's cells and the loop model.
+
+==================  ========================================================
+Instances           Content
+==================  ========================================================
+``xbias``           ``dpa_bias``, which drives VB1 and VB2
+``xcin``            the DC block, a cap_cmim of ``lines.dc_block`` between
+                    RFIN and the joint of both input lines
+``xla0``-``xla4``,  line A and line B, five inductor2 loops each, from the
+``xlb0``-``xlb4``   joint to the terminations
+``xrta``, ``xrtb``  rppd terminations of ``lines.input.impedance`` from each
+                    line's far end to VB1
+``xcta``, ``xctb``  cap_cmim of ``lines.input.bypass`` from VB1 to VSS at
+                    each termination
+``xrbt``            the rppd back termination of ``lines.output.back_termination``
+                    from the output line's start to VCC
+``xcbt``            cap_cmim of ``lines.output.bypass`` from VCC to VSS at the
+                    back termination
+``xlo0``-``xlo4``   the output line's five inductor2 loops, to RFOUT
+``xa1``-``xa4``,    the gain cells, A(k) and B(k) on output node k
+``xb1``-``xb4``
+==================  ========================================================
+
+The loops' diameters and the terminations' lengths come from ``lines.sized`` of
+the design point, which ``luzline size`` writes. It takes each loop from the loop
+generator, and each termination's length from two ngspice operating points of
+the rppd at tt (the resistance is linear in the length) and a third at the
+length found, which must give the resistance within 0.5 %.
+
+=================  ============  ==========================================
+Element            Default       Drawn
+=================  ============  ==========================================
+input loops        292.3 pH      d = 126.63 um (ends)
+                   584.7 pH      d = 223.85 um (inner three)
+output loops       171.1, 279.5, d = 81.45, 122.02, 103.28, 87.38 and 41.17 um
+                   228.2, 186.3
+                   and 76.1 pH
+input termination  100 ohm       rppd w = 4 um, l = 1.275 um
+back termination   75 ohm        rppd w = 10 um, l = 2.62 um
+DC block           about 9.6 pF  cap_cmim 80 × 80 um
+bypasses           about 5.4 pF  cap_cmim 60 × 60 um at each input termination,
+                   and 9.6 pF    80 × 80 um at the back termination
+=================  ============  ==========================================
+
+The schematic carries the loops' oxide and substrate branches through the loop
+model, but not the stubs, pins and wiring that the layout will add.
+
+S-parameter bench
+-----------------
+
+The ``sp`` bench places the block in the application fixture (100 nH from VCC to
+RFOUT and 100 pF from RFOUT to port 2), with EN at 1.2 V, and runs ``.sp`` from
+0.1 to 30 GHz in 50 MHz steps with 50 ohm ports at RFIN and behind the 100 pF.
+It writes the four S-parameters to ``sp.txt``, and ``python3 -m luzline.measure sp``
+prints the figures below.
+
+==============  ============================================================
+Figure          Definition
+==============  ============================================================
+s21_avg_db      mean of 20 log10 \|S21\| over the grid points from 2 to 12 GHz
+s21_min_db      lowest 20 log10 \|S21\| over the same points
+s11_max_db      highest 20 log10 \|S11\| over the same points
+s22_max_db      highest 20 log10 \|S22\| over the same points
+mu_min          lowest (1 - \|S11\|²) / (\|S22 - Δ S11*\| + \|S12 S21\|) over the
+                whole sweep, with Δ = S11 S22 - S12 S21
+gd_ripple_ps    half the peak-to-peak group delay of S21 from 2 to 12 GHz,
+                where scikit-rf takes the delay as the gradient of the
+                unwrapped phase over ω
+==============  ============================================================
+
+The script refuses data whose sweep does not reach 0.1 and 30 GHz, steps more
+than 50 MHz, has no point at 2 or 12 GHz, or holds a missing column or a value
+that is not a finite number. It also refuses a figure that is not a finite
+number at every frequency, such as mu with a zero denominator. It also prints
+the frequency of each worst value.
+
+tests/test_sp.py holds the script to two-ports built by hand: a flat one whose
+mu is worked out in the test, ramps that put each worst value at either band
+edge, a case just past each locked limit, and a first-order all-pass whose group
+delay is known in closed form. The group delay of the bench's own S21 agrees
+with a finite difference of the phase step between neighbouring points within
+1 % or 0.2 ps.
+
+Results
+-------
+
+``signoff run signoff/dpa.toml`` on 2026-12-22, from the committed design point,
+gave on the schematic:
+
+=========  ==========  ==========  ==========  ==========  =======  =============
+Corner     s21_avg dB  s21_min dB  s11_max dB  s22_max dB  mu_min   gd_ripple ps
+=========  ==========  ==========  ==========  ==========  =======  =============
+tt         11.92       9.73        -16.40      -10.29      2.549    8.28
+slow_hot   9.29        8.22        -17.58      -10.67      2.550    9.36
+fast_cold  14.22       10.45       -14.74      -9.73       2.239    5.03
+fast_hot   11.85       8.99        -15.37      -9.74       2.284    5.57
+limit      7 min       5 min       -10 max     -8 max      1 min    25 max
+=========  ==========  ==========  ==========  ==========  =======  =============
+
+Over the 20 mismatch samples at tt, s21_avg ran from 11.69 to 12.07 dB (mean
+11.89 dB, standard deviation 0.11 dB) and s21_min from 9.59 to 9.90 dB. Every
+binding row of the bench is met on the schematic at every corner and sample, and
+so are the stretch rows s22 and gd_ripple. S21 is lowest at 2 GHz at every
+corner, where the input lines' terminations and the DC block roll it off, and
+S11 is highest there too.
+
+The gain budget of the plan, n gm_eff Z0_out with gm_eff the cell's \|Y21\| from
+its operating-point network, gave 11.69 dB at tt and 8.64 dB at slow_hot over
+the band, against 11.92 and 9.29 dB on the bench (tests/test_sp.py, run once on
+2026-12-22). The bench reads higher because the 75 ohm back termination sends
+about 0.6 of each cell's current forward, where the budget takes 0.5.
+
+Attempts
+--------
+
+=======  =====================================  ===================================
+Attempt  Design point                           Outcome
+=======  =====================================  ===================================
+1        the committed point: 8 cells of Nx=2,  every sp row met at the four
+         2.2 mA a cell at tt, 75 ohm back       corners and 20 samples (above)
+         termination, taper 1.5
+=======  =====================================  ===================================
+
+Open items
+----------
+
+The rows are met on the schematic only. The block has no layout yet, so the
+locked rows themselves stay on the pending list. The line sizing still takes the
+loop capacitance as the 40 fF estimate, while the loop model gives each node
+less, because the substrate branch stands in series with the oxide. The bench
+feeds VCC from an ideal source, so the back termination's AC ground there does
+not yet include the supply's bond wire.

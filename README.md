@@ -24,12 +24,17 @@ The design point design/dpa.json holds every device size. luzline renders the ce
 | `dpa_cell` | IN OUT VB1 VB2 VCC VSS | the half-size npn13G2 cascode, its emitter drop and bypass, the base feeds and the split VB2 bypass |
 | `dpa_bias` | EN VB1 VB2 VCC VSS | the EN level shift and reference switch, the sg13_lv_nmos mirror with dummies, the hv cascode and PMOS sources, the VB1 replica, the VB2 clamp and the VB2 hold divider |
 | `dpa_drain_loop` | LA LB VSS | the largest drain loop of the output line, a single-turn TopMetal2 loop with the kit's inductor marker, and a substrate tie |
+| `dpa` | RFIN RFOUT VCC EN VSS | the block: the bias block, the DC block at RFIN, two input lines of loops terminated to VB1, eight gain cells, and the output line of loops from its back termination on VCC to RFOUT. Schematic only, no layout yet |
 
 `luzline size` also sizes the lines at the typical corner. It runs one gain cell at the block's bias in ngspice, takes its Cin and Cout from the operating point (luzline/opcap.py), sizes the two input lines and the tapered output line (luzline/atl.py), writes the ladder netlist build/spice/dpa_lines.cir, and prints the per-node table with ZL and ZR at each output node. It stops with an error where a line's Bragg cutoff falls under the design point's margin or where the impedance looking left from an output node does not exceed the impedance looking right. The reference *Line equations of the dpa block* (doc/) holds the equations and the default design's table.
 
-Last, `luzline size` writes the loop model build/spice/inductor2.lib, which signoff/dpa.toml includes in every simulation, and prints the loop that luzline/layout/loop.py draws for every line inductor from 0.1 to 0.6 nH. It builds the cell `dpa_drain_loop` from the largest drain loop, with its schematic, its GDS and the project's extracted netlist build/extract/dpa_drain_loop.spice, which luzline/extract.py writes from the kit's KLayout LVS deck and the model, because Magic cannot extract an inductor. It stops with an error where the metal under an inductor marker is not one open piece carrying both pins, which the kit's deck does not check. The reference *Loop inductor model* (doc/) holds the model's formulas and their verification.
+Next, `luzline size` writes the loop model build/spice/inductor2.lib, which signoff/dpa.toml includes in every simulation, and prints the loop that luzline/layout/loop.py draws for every line inductor from 60 pH to 0.6 nH. It builds the cell `dpa_drain_loop` from the largest drain loop, with its schematic, its GDS and the project's extracted netlist build/extract/dpa_drain_loop.spice, which luzline/extract.py writes from the kit's KLayout LVS deck and the model, because Magic cannot extract an inductor. It stops with an error where the metal under an inductor marker is not one open piece carrying both pins, which the kit's deck does not check. The reference *Loop inductor model* (doc/) holds the model's formulas and their verification.
 
-Two benches run on the extracted cells at the four corners, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage and the off and on currents. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run.
+Last, `luzline size` finds the rppd lengths of the line terminations from ngspice operating points, writes the loops' diameters and the terminations' lengths into the design point as `lines.sized`, and renders the block's schematic build/spice/dpa.spice from the design point. It stops with an error where a line inductor cannot be drawn as a loop. The `lines.sized` branch of design/dpa.json is therefore written by `luzline size` and is not edited by hand. The reference *The dpa block on the schematic* (doc/) holds the block's schematic, its S-parameter results and the attempts at the design point.
+
+The `sp` bench runs the block's schematic in the application fixture from 0.1 to 30 GHz in 50 MHz steps, and `python3 -m luzline.measure sp` prints the mean and lowest S21 and the highest S11 and S22 from 2 to 12 GHz, the lowest Edwards-Sinsky mu over the whole sweep, and the group delay ripple of S21. `signoff` holds the locked rows s21_avg, s21_min, s11 and mu to it at the four corners, and mc_s21_avg and mc_s21_min over 20 mismatch samples at tt, until the block has a layout.
+
+Two more benches run on the extracted cells at the four corners, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage and the off and on currents. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run.
 
 ## Sign-off
 
