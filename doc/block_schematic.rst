@@ -4,9 +4,7 @@ The dpa block on the schematic
 ``luzline size`` renders the whole ``dpa`` block from the design point into
 ``build/spice/dpa.spice``, after it has sized the lines and drawn their loops.
 Until the block is laid out, ``signoff run`` holds the locked small-signal rows
-to this schematic at the four corners and over 20 mismatch samples at tt. This
-report gives the schematic, the ``sp`` bench, the results and every attempt at
-the design point.
+to this schematic at the four corners and over 20 mismatch samples at tt.
 
 Schematic
 ---------
@@ -17,8 +15,8 @@ Port     Direction  Description
 RFIN     input      RF input, DC-blocked on chip
 RFOUT    output     RF output, the collectors' DC enters through the
                     external bias tee
-VCC      supply     2.5 V, the bias block and the back termination's
-                    AC ground
+VCC      supply     2.5 V, feeds the bias block and is the AC ground of
+                    the back termination
 EN       input      1.2 V enable, high is on
 VSS      supply     ground and substrate
 =======  =========  ===================================================
@@ -33,31 +31,35 @@ Instances           Content
                     RFIN and the joint of both input lines
 ``xla0``-``xla4``,  line A and line B, five inductor2 loops each, from the
 ``xlb0``-``xlb4``   joint to the terminations
-``xrta``, ``xrtb``  rppd terminations of ``lines.input.impedance`` from each
-                    line's far end to VB1
+``xrta``, ``xrtb``  rppd terminations of ``lines.input.impedance`` from the
+                    far end of each input line to VB1
 ``xcta``, ``xctb``  cap_cmim of ``lines.input.bypass`` from VB1 to VSS at
                     each termination
 ``xrbt``            the rppd back termination of ``lines.output.back_termination``
                     from the output line's start to VCC
 ``xcbt``            cap_cmim of ``lines.output.bypass`` from VCC to VSS at the
                     back termination
-``xlo0``-``xlo4``   the output line's five inductor2 loops, to RFOUT
+``xlo0``-``xlo4``   five inductor2 loops of the output line, to RFOUT
 ``xa1``-``xa4``,    the gain cells, A(k) and B(k) on output node k
 ``xb1``-``xb4``
 ==================  ========================================================
 
-The loops' diameters and the terminations' lengths come from ``lines.sized`` of
-the design point, which ``luzline size`` writes. It takes each loop from the loop
-generator, and each termination's length from two ngspice operating points of
-the rppd at tt (the resistance is linear in the length) and a third at the
-length found, which must give the resistance within 0.5 %.
+The loop diameters and the termination lengths come from ``lines.sized`` in the
+design point, which ``luzline size`` writes. It takes each loop from the loop
+generator, and the length of each termination from two ngspice operating points
+of the rppd at tt (the resistance is linear in the length) and a third at the
+length found, which must give the resistance within 0.5 %. A committed value
+within two drawing steps of the new one (20 nm for a diameter, 10 nm for a
+length) is kept, so that the last digits of another ngspice build do not
+rewrite the design point. The inductances recorded beside the diameters are
+those of the model for the drawn loops.
 
 =================  ============  ==========================================
 Element            Default       Drawn
 =================  ============  ==========================================
 input loops        292.3 pH      d = 126.63 um (ends)
                    584.7 pH      d = 223.85 um (inner three)
-output loops       171.1, 279.5, d = 81.45, 122.02, 103.28, 87.38 and 41.17 um
+output loops       171.1, 279.4, d = 81.45, 122.02, 103.28, 87.38 and 41.17 um
                    228.2, 186.3
                    and 76.1 pH
 input termination  100 ohm       rppd w = 4 um, l = 1.275 um
@@ -99,7 +101,7 @@ that is not a finite number. It also refuses a figure that is not a finite
 number at every frequency, such as mu with a zero denominator. It also prints
 the frequency of each worst value.
 
-tests/test_sp.py holds the script to two-ports built by hand: a flat one whose
+tests/test_sp.py holds the script to two-ports with known S-parameters: a flat one whose
 mu is worked out in the test, ramps that put each worst value at either band
 edge, a case just past each locked limit, and a first-order all-pass whose group
 delay is known in closed form. The group delay of the bench's own S21 agrees
@@ -126,14 +128,18 @@ Over the 20 mismatch samples at tt, s21_avg ran from 11.69 to 12.07 dB (mean
 11.89 dB, standard deviation 0.11 dB) and s21_min from 9.59 to 9.90 dB. Every
 binding row of the bench is met on the schematic at every corner and sample, and
 so are the stretch rows s22 and gd_ripple. S21 is lowest at 2 GHz at every
-corner, where the input lines' terminations and the DC block roll it off, and
-S11 is highest there too.
+corner, because \|Y21\| of the cell rises over the band (15.24 mS at 2 GHz and
+20.17 mS at 12 GHz at tt, ``luzline size``). S11 is highest at 2 GHz too.
 
-The gain budget of the plan, n gm_eff Z0_out with gm_eff the cell's \|Y21\| from
-its operating-point network, gave 11.69 dB at tt and 8.64 dB at slow_hot over
-the band, against 11.92 and 9.29 dB on the bench (tests/test_sp.py, run once on
-2026-12-22). The bench reads higher because the 75 ohm back termination sends
-about 0.6 of each cell's current forward, where the budget takes 0.5.
+The gain budget n gm_eff Z0_out, with gm_eff the \|Y21\| of the cell from its
+operating-point network, came to 11.69 dB at tt and 8.64 dB at slow_hot over the
+band, against 11.92 and 9.29 dB on the bench. These figures come from one run,
+on 2026-12-22, of the functions that tests/test_sp.py calls (``atl.budget`` on
+``opcap.operating_point``, and the ``sp`` bench through ``measure.sp``). The
+budget takes half of the current of each cell forward, where the 75 ohm back
+termination sends about 0.6 of it (1.6 dB more). It also leaves out the losses
+of the lines and the offset of their impedances from the design values, and the
+bench reads 0.2 to 0.7 dB above it.
 
 Attempts
 --------
@@ -152,6 +158,11 @@ Open items
 The rows are met on the schematic only. The block has no layout yet, so the
 locked rows themselves stay on the pending list. The line sizing still takes the
 loop capacitance as the 40 fF estimate, while the loop model gives each node
-less, because the substrate branch stands in series with the oxide. The bench
+less, because the substrate branch stands in series with the oxide. At 7 GHz the
+two loop ends on an inner input node come to about 31 fF and those on an output
+node to 16 to 19 fF (Im(Y)/ω of the model's end branches, computed from
+luzline/inductor.py on 2026-12-22). The schematic's lines therefore carry less
+capacitance at each node than they were sized for, and their impedances lie
+above the design values. The bench
 feeds VCC from an ideal source, so the back termination's AC ground there does
 not yet include the supply's bond wire.

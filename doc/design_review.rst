@@ -72,12 +72,14 @@ Findings of the plan's review
        ``base1_feed``.
      - ``luzline size`` prints the budget n gm_eff Z0_out at tt, with gm_eff
        the cell's \|Y21\| from its operating-point network.
-       tests/test_sp.py holds the ``sp`` bench's mean S21 on the schematic
-       to that budget at tt and slow_hot, within -0.5 to +1.5 dB, because the
-       75 ohm back termination sends about 0.6 of the current forward where
-       the budget takes 0.5. The same calls, run once on 2026-12-22, gave a
-       budget of 11.69 dB against 11.92 dB on the bench at tt and 8.64 dB
-       against 9.29 dB at slow_hot.
+       tests/test_sp.py holds the mean S21 of the ``sp`` bench on the
+       schematic to that budget at tt and slow_hot, within -0.5 to +1.5 dB,
+       because the 75 ohm back termination sends about 0.6 of the current
+       forward where the budget takes 0.5. tests/test_opcap.py holds gm_eff
+       to \|Y21\| of the cell in ngspice AC within 2 %. One run of the same
+       functions on 2026-12-22 gave a budget of 11.69 dB against 11.92 dB on
+       the bench at tt and 8.64 dB against 9.29 dB at slow_hot (*The dpa
+       block on the schematic*, section Results).
    * - R5
      - Cin summed from operating-point capacitances is twice the AC value.
      - serious
@@ -119,7 +121,7 @@ Findings of the plan's review
        ``dpa_drain_loop`` passes ``signoff`` drc, lvs and pex with that
        netlist. Its 49.4 fF of oxide capacitance stands against the 42.5 fF
        that Magic finds in the same GDS (the extraction of tests/test_loop.py,
-       run by hand on 2026-12-22). The deck also reads a loop with a closed
+       run once on 2026-12-22). The deck also reads a loop with a closed
        ring as an inductor between LA and LB, so the project's loop check
        refuses metal under the marker that is not one open piece carrying
        both pins. That gap of the deck is a ``tool:`` row on the pending

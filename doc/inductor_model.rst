@@ -202,7 +202,7 @@ missing port and a netlist it cannot read.
 Verification
 ------------
 
-The figures below come from the tests' calls, run once by hand on 2026-12-22,
+The figures below come from the tests' calls, run once on 2026-12-22,
 and from ``signoff run signoff/dpa.toml`` on the same day.
 
 .. list-table::

@@ -143,8 +143,8 @@ small-signal network from its operating point, averaged in dB over the band grid
 The budget takes half of each cell's current forward, so it reads under the
 block's S21 when the back termination exceeds Z0_out. The default design gives
 gm_eff of 15.24 mS at 2 GHz to 20.17 mS at 12 GHz and a budget of 11.69 dB
-(``luzline size``, 2026-12-22). The comparison with the block's S-parameter bench
-is in the report on the dpa block on the schematic.
+(``luzline size``, 2026-12-22). The comparison with the S-parameter bench of the
+block is in *The dpa block on the schematic*, section Results.
 
 Default design
 --------------
@@ -238,7 +238,7 @@ voltages and the inductor currents. The C element over jw is the node
 capacitance at 7 GHz, the square root of B over C is Z0, and the frequencies where
 (A + D)/2 falls through 0.5 and -1 are fc and the Bragg cutoff. All agree with
 the tool within 10 %. On the default design at tt (the calls of tests/test_atl.py, run once
-by hand on 2026-12-22), the node
+on 2026-12-22), the node
 capacitance read 58.98 fF on the input lines and 60.93 fF on the output line
 against 58.47 and 60.85 fF, Z0 read 98.9 ohm against 100.0 ohm, and every fc and
 Bragg cutoff agreed within 0.4 %. The same test takes the cutoff as

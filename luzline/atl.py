@@ -190,7 +190,7 @@ def report(lines):
 
 @dataclass(frozen=True)
 class Budget:
-    """S21 of the plan's gain budget, n gm_eff Z0_out, with gm_eff = |Y21| of one cell."""
+    """S21 as the gain budget gives it, n gm_eff Z0_out, with gm_eff = |Y21| of one cell."""
 
     nodes: int
     impedance: float

@@ -20,6 +20,7 @@ SIZED = "lines.sized"
 PICO_DIGITS = 14
 NANO_DIGITS = 9
 RESISTOR = "rppd"
+KEEP = 2
 
 
 class LayoutError(Exception):
@@ -142,15 +143,22 @@ def block(target, point, process_kit, sized, drawn, cells):
         raise loop.LoopError(f"the block needs every line inductor as a loop, and {', '.join(missing)} cannot be drawn")
 
     corner = target.typical()
+    committed = _committed(point)
     # both input lines are sized alike, so line A stands for them
     values = {}
     for key, line in (("input", sized.inputs[0]), ("output", sized.output)):
         width = point[f"lines.{key}.termination.width"]
         length = resistors.length(RESISTOR, line.termination, width, process_kit, corner, BUILD / "resistors" / key)
+        diameters = [drawn[name][2].diameter for name in names(line)]
+        old = committed.get(key, {})
+        length = _keep(old.get("termination_length"), length, KEEP * resistors.GRID)
+        if len(old.get("diameters", ())) == len(diameters):
+            diameters = [_keep(before, now, KEEP * loop.STEP * 1e-9) for before, now in zip(old["diameters"], diameters)]
+        geometries = [inductor.Geometry(point["loops.width"], point["loops.space"], diameter) for diameter in diameters]
         values[key] = {
-            "inductors": [round(drawn[name][1], PICO_DIGITS) for name in names(line)],
-            "diameters": [round(drawn[name][2].diameter, NANO_DIGITS) for name in names(line)],
-            "termination_length": length,
+            "inductors": [round(inductor.inductance(geometry), PICO_DIGITS) for geometry in geometries],
+            "diameters": [round(diameter, NANO_DIGITS) for diameter in diameters],
+            "termination_length": round(length, NANO_DIGITS + 3),
         }
         print(f"{line.label} line termination: {line.termination:g} ohm, {RESISTOR} w {width * 1e6:g} um, l {length * 1e6:g} um")
 
@@ -159,6 +167,21 @@ def block(target, point, process_kit, sized, drawn, cells):
     point = design.load(point.path)
     for name, path in netlist.build_blocks(point, cells + [inductor.MODEL], BUILD / "spice"):
         print(f"block {name}: {path}")
+
+
+def _committed(point):
+    try:
+        return point[SIZED]
+    except design.DesignError:
+        return {}
+
+
+# a committed value within KEEP drawing steps of the new one stays, so that the last digits
+# of another ngspice build do not rewrite the design point
+def _keep(before, now, band):
+    if before is not None and abs(before - now) <= band * (1 + 1e-9):
+        return before
+    return now
 
 
 def study(arguments):

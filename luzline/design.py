@@ -1,5 +1,6 @@
 import json
 import math
+import os
 from pathlib import Path
 
 
@@ -111,6 +112,8 @@ def record(path, key, values):
         raise DesignError(f"{path}: cannot read the design point ({error.strerror})") from None
     except (json.JSONDecodeError, DesignError) as error:
         raise DesignError(f"{path}: {error}") from None
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: the design point must be a JSON object")
     _build(values, path, key)
 
     *parents, last = key.split(".")
@@ -123,5 +126,9 @@ def record(path, key, values):
     written = json.dumps(data, indent=2) + "\n"
     if written == text:
         return False
-    path.write_text(written)
+
+    # the new text replaces the old in one step, so an interrupted run leaves one or the other
+    spare = path.with_name(path.name + ".new")
+    spare.write_text(written)
+    os.replace(spare, path)
     return True

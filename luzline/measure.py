@@ -209,8 +209,7 @@ def check_grid(frequencies):
             f"{SP_FILE}: the sweep runs from {frequencies[0] / 1e9:g} to {frequencies[-1] / 1e9:g} GHz "
             f"and does not cover {SWEEP[0] / 1e9:g} to {SWEEP[1] / 1e9:g} GHz"
         )
-    inside = (frequencies >= SWEEP[0] - HERTZ) & (frequencies <= SWEEP[1] + HERTZ)
-    if np.max(np.diff(frequencies[inside])) > SP_STEP + HERTZ:
+    if np.max(np.diff(frequencies)) > SP_STEP + HERTZ:
         raise MeasureError(f"{SP_FILE}: the sweep steps more than {SP_STEP / 1e6:g} MHz")
     for edge in BAND:
         if np.min(np.abs(frequencies - edge)) > HERTZ:

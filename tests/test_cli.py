@@ -73,6 +73,34 @@ def test_size_writes_the_line_values(tmp_path, monkeypatch, capsys):
     assert json.loads(point.read_text())["lines"]["sized"] == committed
 
 
+@pytest.mark.parametrize(
+    "before, now, kept",
+    [(122.02e-6, 122.04e-6, True), (122.04e-6, 122.02e-6, True), (122.02e-6, 122.05e-6, False), (None, 122.02e-6, False)],
+)
+def test_keep_within_two_steps(before, now, kept):
+    assert cli._keep(before, now, 2 * 10e-9) == (before if kept else now)
+
+
+def test_size_keeps_committed_values_within_two_steps(tmp_path, monkeypatch, capsys):
+    data = json.loads((ROOT / "design" / "dpa.json").read_text())
+    sized = data["lines"]["sized"]
+    sized["output"]["diameters"][1] = round(sized["output"]["diameters"][1] + 20e-9, 9)
+    sized["input"]["termination_length"] = round(sized["input"]["termination_length"] - 10e-9, 12)
+    point = tmp_path / "dpa.json"
+    point.write_text(json.dumps(data, indent=2) + "\n")
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(point)]) == 0
+
+    printed = capsys.readouterr().out
+    assert "lines.sized written" in printed
+    written = json.loads(point.read_text())["lines"]["sized"]
+    assert written["output"]["diameters"] == sized["output"]["diameters"]
+    assert written["input"]["termination_length"] == sized["input"]["termination_length"]
+    assert written["output"]["inductors"][1] > sized["output"]["inductors"][1]
+    assert "xlo1 o1 o2 VSS inductor2 w=10u s=5u d=122.04u nr_r=1" in (tmp_path / "build" / "spice" / "dpa.spice").read_text()
+
+
 def test_size_with_a_line_inductor_too_large_to_draw(tmp_path, monkeypatch, capsys):
     # 110 ohm input lines need about 0.7 nH a section, over the largest loop
     data = json.loads((ROOT / "design" / "dpa.json").read_text())

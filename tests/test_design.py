@@ -83,6 +83,7 @@ def test_record_writes_and_then_leaves_the_file(tmp_path):
 
     assert design.record(path, "lines.sized", sized_values()) is False
     assert path.read_text() == written
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["point.json"]
 
 
 def test_record_keeps_the_committed_layout(tmp_path):
@@ -112,10 +113,15 @@ def test_record_refuses(tmp_path, key, values, message):
     assert path.read_text() == text
 
 
-def test_record_refuses_a_garbled_or_missing_file(tmp_path):
+@pytest.mark.parametrize("text, message", [('{"lines": {"taper": 1.5,}}', "Expecting"), ("[1, 2]", "JSON object")])
+def test_record_refuses_a_garbled_file(tmp_path, text, message):
     path = tmp_path / "point.json"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=message):
+        design.record(path, "lines.sized", sized_values())
+    assert path.read_text() == text
+
+
+def test_record_refuses_a_missing_file(tmp_path):
     with pytest.raises(design.DesignError, match="cannot read"):
-        design.record(path, "lines.sized", sized_values())
-    path.write_text('{"lines": {"taper": 1.5,}}')
-    with pytest.raises(design.DesignError):
-        design.record(path, "lines.sized", sized_values())
+        design.record(tmp_path / "point.json", "lines.sized", sized_values())

@@ -186,6 +186,14 @@ def test_block_lines_and_cells(tmp_path, default_point):
     assert "xb4 b4 o4 VB1 VB2 VCC VSS dpa_cell" in lines
 
 
+def test_block_refuses_an_odd_cell_count(tmp_path):
+    data = json.loads((Path(__file__).parent.parent / "design" / "dpa.json").read_text())
+    data["block"]["cells"] = 9
+    (tmp_path / "dpa.json").write_text(json.dumps(data))
+    with pytest.raises(netlist.NetlistError, match="block.cells must be even, not 9"):
+        netlist.build_blocks(design.load(tmp_path / "dpa.json"), ["dpa_cell", "dpa_bias", "inductor2"], tmp_path / "out")
+
+
 @pytest.mark.parametrize("key", ["inductors", "diameters"])
 @pytest.mark.parametrize("change", [lambda values: values[:-1], lambda values: values + values[-1:]])
 def test_block_refuses_a_line_of_the_wrong_length(tmp_path, key, change):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from luzline import kit, netlist, ngspice, opcap
+from luzline import atl, kit, netlist, ngspice, opcap
 from luzline.linear import LinearError, Network
 
 CELL = """.subckt dpa_cell IN OUT VB1 VB2 VCC VSS
@@ -23,6 +23,15 @@ def test_capacitance_against_ac(typical_cell):
         cin, cout = cell.capacitance(frequency)
         assert cin == pytest.approx(y11.imag / omega, rel=0.1, abs=0)
         assert cout == pytest.approx(y22.imag / omega, rel=0.1, abs=0)
+
+
+def test_transconductance_of_the_gain_budget_against_ac(typical_cell):
+    # the gain budget takes gm_eff as |Y21| of the operating-point network
+    cell, simulated = typical_cell
+    budget = atl.budget(cell, 4, 50.0, simulated["frequency"])
+    for gm, y21 in zip(budget.transconductance, simulated["y21"]):
+        assert gm == pytest.approx(abs(y21), rel=0.02, abs=0)
+    assert budget.gain_db == pytest.approx([20 * math.log10(4 * 50.0 * abs(y21)) for y21 in simulated["y21"]], abs=0.2)
 
 
 def test_band_value_against_ac(typical_cell):

@@ -38,3 +38,18 @@ def test_rppd_resistance_against_the_sheet(tmp_path, default_spec):
 def test_length_refuses(tmp_path, default_spec, model, resistance, width, message):
     with pytest.raises(resistors.ResistorError, match=message):
         resistors.length(model, resistance, width, kit.open_kit(), default_spec.typical(), tmp_path)
+
+
+@pytest.mark.parametrize(
+    "readings, message",
+    [
+        ([[120.0, 100.0]], "does not grow with its length"),
+        ([[100.0, 1000.0], [150.0]], "gives 150 ohm, not 300 ohm"),
+    ],
+)
+def test_length_refuses_a_resistor_that_does_not_fit(tmp_path, default_spec, monkeypatch, readings, message):
+    # the first reading is the fit at 1 and 10 squares, the second the check at the length found
+    answers = iter(readings)
+    monkeypatch.setattr(resistors, "resistances", lambda *arguments: next(answers))
+    with pytest.raises(resistors.ResistorError, match=message):
+        resistors.length("rppd", 300.0, 4e-6, kit.open_kit(), default_spec.typical(), tmp_path)

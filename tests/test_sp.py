@@ -45,20 +45,43 @@ def test_figures_of_a_two_port_built_by_hand(tmp_path):
     assert figures["gd_ripple_ps"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_figures_read_the_band_and_the_sweep_only(tmp_path):
+def test_mu_of_a_complex_two_port(tmp_path):
+    # S11 0.3j, S22 0.2, S12 0.1, S21 2: D = -0.2 + 0.06j and D conj(S11) = 0.018 + 0.06j,
+    # so mu = 0.91 / (|0.182 - 0.06j| + 0.2) = 0.91 / 0.391635; without the conjugate it would be 2.136
+    figures = measure.sp(write_sp(tmp_path, *flat(gain_db=20 * math.log10(2), s11=0.3j, delay=0)))
+    assert figures["mu_min"] == pytest.approx(0.91 / (math.sqrt(0.182**2 + 0.06**2) + 0.2), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("rising, where", [(True, "30 GHz"), (False, "0.1 GHz")])
+def test_mu_worst_at_either_end_of_the_sweep(tmp_path, rising, where):
+    # |S11| = a runs from 0.1 to 0.9 over the sweep, with S21 1, S12 0.1 and S22 0.001,
+    # so D = 0.001 a - 0.1 and mu = (1 - a^2) / (0.001 + a (0.1 - 0.001 a) + 0.1), which falls to
+    # 0.19 / 0.19019 at a = 0.9
     frequencies = grid()
-    gain = np.where((frequencies < 2e9) | (frequencies > 12e9), -20.0, 10.0)
-    s11 = np.where((frequencies < 2e9) | (frequencies > 12e9), 0.9, 0.1)
-    _, parameters = flat(frequencies=frequencies)
-    parameters["s21"] = 10 ** (gain / 20) + 0j
-    parameters["s11"] = s11 + 0j
+    share = (frequencies - frequencies[0]) / (frequencies[-1] - frequencies[0])
+    magnitude = 0.1 + 0.8 * (share if rising else 1 - share)
+    _, parameters = flat(frequencies=frequencies, gain_db=0, s22=1e-3, delay=0)
+    parameters["s11"] = magnitude + 0j
+    figures = measure.sp(write_sp(tmp_path, frequencies, parameters))
+    assert figures["mu_min"] == pytest.approx(0.19 / 0.19019, rel=1e-9, abs=0)
+    assert figures["* mu lowest at"] == where
+
+
+def test_figures_read_the_band_and_the_sweep_only(tmp_path):
+    # S21 of -20 dB under the band and +20 dB over it, with S11 of 0.9 outside the band
+    frequencies = grid()
+    under, over = frequencies < 2e9 - 1, frequencies > 12e9 + 1
+    _, parameters = flat(frequencies=frequencies, delay=0)
+    parameters["s21"] = np.where(under, 0.1, np.where(over, 10.0, 10 ** 0.5)) + 0j
+    parameters["s11"] = np.where(under | over, 0.9, 0.1) + 0j
     figures = measure.sp(write_sp(tmp_path, frequencies, parameters))
 
     assert figures["s21_avg_db"] == pytest.approx(10.0, abs=1e-9)
     assert figures["s21_min_db"] == pytest.approx(10.0, abs=1e-9)
     assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-9)
-    # mu covers the whole sweep, so the poorly matched edges set it
-    assert figures["* mu lowest at"] in {"0.1 GHz", "30 GHz"} or figures["mu_min"] < 0.91 / 0.442
+    # over the band D = 0.18 - 1 = -0.82, so mu = 0.19 / (|0.2 + 0.82 * 0.9| + 1) = 0.19 / 1.938
+    assert figures["mu_min"] == pytest.approx(0.19 / 1.938, rel=1e-9, abs=0)
+    assert figures["* mu lowest at"] == "12.05 GHz"
 
 
 @pytest.mark.parametrize("low_end", [True, False])
@@ -111,6 +134,24 @@ def test_just_past_each_limit(tmp_path, default_spec):
     assert figures["mu_min"] == pytest.approx(1 / 1.001, rel=1e-9, abs=0)
     assert figures["mu_min"] < limit(default_spec, "mu", "min")
     assert figures["* mu lowest at"] == "25 GHz"
+
+
+def test_stretch_rows_just_past_their_limits(tmp_path, default_spec):
+    # S22 of -7.99 dB at 11 GHz, and a group delay of 100 ps + 25.05 ps cos(2 pi f / 4 GHz),
+    # whose phase is -2 pi (100 ps f + 25.05 ps 4 GHz / 2 pi sin(2 pi f / 4 GHz)); the central
+    # difference over 50 MHz steps reads the ripple 0.1 % low
+    frequencies = grid()
+    _, parameters = flat(frequencies=frequencies)
+    parameters["s22"] = np.where(np.isclose(frequencies, 11e9), 10 ** (-7.99 / 20), 0.1) + 0j
+    ripple, period = 25.05e-12, 4e9
+    phase = -2 * math.pi * (100e-12 * frequencies + ripple * period / (2 * math.pi) * np.sin(2 * math.pi * frequencies / period))
+    parameters["s21"] = 2 * np.exp(1j * phase)
+    figures = measure.sp(write_sp(tmp_path, frequencies, parameters))
+
+    assert figures["s22_max_db"] == pytest.approx(-7.99, abs=1e-9)
+    assert figures["s22_max_db"] > limit(default_spec, "s22", "max")
+    assert figures["gd_ripple_ps"] == pytest.approx(25.05, abs=0.04)
+    assert figures["gd_ripple_ps"] > limit(default_spec, "gd_ripple", "max")
 
 
 def test_group_delay_of_an_all_pass(tmp_path):
@@ -171,31 +212,53 @@ def test_group_delay_against_a_finite_difference_of_the_bench(bench_run):
     assert figures["gd_ripple_ps"] == pytest.approx(ripple, rel=0.05, abs=0.1)
 
 
+def shifted(frequencies, above, by):
+    frequencies = frequencies.copy()
+    frequencies[frequencies > above] += by
+    return frequencies
+
+
 @pytest.mark.parametrize(
-    "change, message",
+    "frequencies, message",
     [
-        (lambda f, p: (f[f <= 10e9], p), "does not cover"),
-        (lambda f, p: (f[f >= 0.5e9], p), "does not cover"),
-        (lambda f, p: (grid(step=100e6), p), "steps more than"),
-        (lambda f, p: (f + 10e6, p), "does not cover"),
-        (lambda f, p: (f[::-1], p), "do not rise"),
+        (grid(0.1e9, 10e9), "does not cover"),
+        (grid(0.1e9, 29.95e9), "does not cover"),
+        (grid(0.15e9, 30e9), "does not cover"),
+        (grid() + 10e6, "does not cover"),
+        (grid(step=100e6), "steps more than"),
+        (shifted(grid(), 20e9 + 1, 0.1e6), "steps more than"),
+        (np.array([0.05e9, 31e9]), "steps more than"),
+        (grid()[::-1], "do not rise"),
+        (grid()[:1], "do not rise"),
     ],
 )
-def test_refuses_a_grid_that_does_not_cover_the_rows(tmp_path, change, message):
-    frequencies, parameters = flat()
-    frequencies, parameters = change(frequencies, parameters)
-    write_sp(tmp_path, frequencies, {name: np.broadcast_to(value, grid().shape)[: len(frequencies)] for name, value in parameters.items()})
+def test_refuses_a_grid_that_does_not_cover_the_rows(tmp_path, frequencies, message):
+    _, parameters = flat(frequencies=frequencies)
+    write_sp(tmp_path, frequencies, parameters)
     with pytest.raises(measure.MeasureError, match=message):
         measure.sp(tmp_path)
 
 
-def test_refuses_a_grid_that_misses_a_band_edge(tmp_path):
+@pytest.mark.parametrize("offset, refused", [(2e3, True), (-2e3, True), (0.5e3, False)])
+def test_refuses_a_grid_that_misses_a_band_edge(tmp_path, offset, refused):
     frequencies = grid(step=25e6)
-    frequencies = frequencies[~np.isclose(frequencies, 2e9)]
+    frequencies[np.isclose(frequencies, 2e9)] += offset
     _, parameters = flat(frequencies=frequencies)
     write_sp(tmp_path, frequencies, parameters)
-    with pytest.raises(measure.MeasureError, match="band edge 2 GHz"):
-        measure.sp(tmp_path)
+    if refused:
+        with pytest.raises(measure.MeasureError, match="band edge 2 GHz"):
+            measure.sp(tmp_path)
+    else:
+        assert measure.sp(tmp_path)["s21_avg_db"] == pytest.approx(6.0, abs=1e-9)
+
+
+def test_budget_refuses_a_cell_without_gain():
+    class Dead:
+        def admittance(self, frequency):
+            return np.array([[1e-3, 0], [0, 1e-3]], dtype=complex)
+
+    with pytest.raises(atl.AtlError, match="not a positive number"):
+        atl.budget(Dead(), 4, 50.0, grid(2e9, 12e9))
 
 
 def test_refuses_a_missing_file(tmp_path):

@@ -1,3 +1,6 @@
+{% if (d.block.cells | whole) % 2 %}
+{{ fail("block.cells must be even, not " ~ d.block.cells) }}
+{% endif %}
 {% set count = (d.block.cells | whole) // 2 %}
 {% set sized = d.lines.sized %}
 {% for key in ("input", "output") %}

@@ -30,7 +30,7 @@ The design point design/dpa.json holds every device size. luzline renders the ce
 
 Next, `luzline size` writes the loop model build/spice/inductor2.lib, which signoff/dpa.toml includes in every simulation, and prints the loop that luzline/layout/loop.py draws for every line inductor from 60 pH to 0.6 nH. It builds the cell `dpa_drain_loop` from the largest drain loop, with its schematic, its GDS and the project's extracted netlist build/extract/dpa_drain_loop.spice, which luzline/extract.py writes from the kit's KLayout LVS deck and the model, because Magic cannot extract an inductor. It stops with an error where the metal under an inductor marker is not one open piece carrying both pins, which the kit's deck does not check. The reference *Loop inductor model* (doc/) holds the model's formulas and their verification.
 
-Last, `luzline size` finds the rppd lengths of the line terminations from ngspice operating points, writes the loops' diameters and the terminations' lengths into the design point as `lines.sized`, and renders the block's schematic build/spice/dpa.spice from the design point. It stops with an error where a line inductor cannot be drawn as a loop. The `lines.sized` branch of design/dpa.json is therefore written by `luzline size` and is not edited by hand. The reference *The dpa block on the schematic* (doc/) holds the block's schematic, its S-parameter results and the attempts at the design point.
+Last, `luzline size` finds the rppd lengths of the line terminations from ngspice operating points, writes the loops' diameters and the terminations' lengths into the design point as `lines.sized`, and renders the block's schematic build/spice/dpa.spice from the design point. It stops with an error where a line inductor cannot be drawn as a loop. The `lines.sized` branch of design/dpa.json is therefore written by `luzline size`, and edits to it are overwritten. The reference *The dpa block on the schematic* (doc/) holds the block's schematic, its S-parameter results and the attempts at the design point.
 
 The `sp` bench runs the block's schematic in the application fixture from 0.1 to 30 GHz in 50 MHz steps, and `python3 -m luzline.measure sp` prints the mean and lowest S21 and the highest S11 and S22 from 2 to 12 GHz, the lowest Edwards-Sinsky mu over the whole sweep, and the group delay ripple of S21. `signoff` holds the locked rows s21_avg, s21_min, s11 and mu to it at the four corners, and mc_s21_avg and mc_s21_min over 20 mismatch samples at tt, until the block has a layout.
 
