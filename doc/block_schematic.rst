@@ -52,7 +52,9 @@ length found, which must give the resistance within 0.5 %. A committed value
 within two drawing steps of the new one (20 nm for a diameter, 10 nm for a
 length) is kept, so that the last digits of another ngspice build do not
 rewrite the design point. The inductances recorded beside the diameters are
-those of the model for the drawn loops.
+those of the model for the drawn loops. The table gives the default values that
+``luzline size`` wrote on 2026-12-22, with the MIM capacitances from an ngspice AC
+run of the kit's cap_cmim at 1 MHz on the same day.
 
 =================  ============  ==========================================
 Element            Default       Drawn

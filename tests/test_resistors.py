@@ -45,6 +45,8 @@ def test_length_refuses(tmp_path, default_spec, model, resistance, width, messag
     [
         ([[120.0, 100.0]], "does not grow with its length"),
         ([[100.0, 1000.0], [150.0]], "gives 150 ohm, not 300 ohm"),
+        ([[100.0, 1000.0], [301.6]], "gives 301.6 ohm, not 300 ohm"),
+        ([[100.0, 1000.0], [298.4]], "gives 298.4 ohm, not 300 ohm"),
     ],
 )
 def test_length_refuses_a_resistor_that_does_not_fit(tmp_path, default_spec, monkeypatch, readings, message):
@@ -53,3 +55,12 @@ def test_length_refuses_a_resistor_that_does_not_fit(tmp_path, default_spec, mon
     monkeypatch.setattr(resistors, "resistances", lambda *arguments: next(answers))
     with pytest.raises(resistors.ResistorError, match=message):
         resistors.length("rppd", 300.0, 4e-6, kit.open_kit(), default_spec.typical(), tmp_path)
+
+
+@pytest.mark.parametrize("check", [301.4, 298.6])
+def test_length_takes_a_check_within_its_tolerance(tmp_path, default_spec, monkeypatch, check):
+    # 0.47 % off either way, inside the 0.5 % that the check allows
+    answers = iter([[100.0, 1000.0], [check]])
+    monkeypatch.setattr(resistors, "resistances", lambda *arguments: next(answers))
+    length = resistors.length("rppd", 300.0, 4e-6, kit.open_kit(), default_spec.typical(), tmp_path)
+    assert length == pytest.approx(4e-6 + 200.0 / (900.0 / 36e-6), abs=resistors.GRID)
