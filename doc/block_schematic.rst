@@ -53,23 +53,24 @@ within two drawing steps of the new one (20 nm for a diameter, 10 nm for a
 length) is kept, so that the last digits of another ngspice build do not
 rewrite the design point. The inductances recorded beside the diameters are
 those of the model for the drawn loops. The table gives the default values that
-``luzline size`` wrote on 2026-12-22, with the MIM capacitances from an ngspice AC
-run of the kit's cap_cmim at 1 MHz on the same day.
+``luzline size`` wrote on 2026-12-23, with the MIM capacitances from an ngspice AC
+run of the kit's cap_cmim at 1 MHz on 2026-12-22.
 
-=================  ============  ==========================================
-Element            Default       Drawn
-=================  ============  ==========================================
-input loops        292.3 pH      d = 126.63 um (ends)
-                   584.7 pH      d = 223.85 um (inner three)
-output loops       171.1, 279.4, d = 81.45, 122.02, 103.28, 87.38 and 41.17 um
-                   228.2, 186.3
-                   and 76.1 pH
-input termination  100 ohm       rppd w = 4 um, l = 1.275 um
-back termination   75 ohm        rppd w = 10 um, l = 2.62 um
-DC block           about 9.6 pF  cap_cmim 80 × 80 um
-bypasses           about 5.4 pF  cap_cmim 60 × 60 um at each input termination,
-                   and 9.6 pF    80 × 80 um at the back termination
-=================  ============  ==========================================
+=================  ===================  ==========================================
+Element            Default              Drawn
+=================  ===================  ==========================================
+input loops        290.2 pH             d = 125.86 um (ends)
+                   580.4 pH             d = 222.49 um (inner three)
+output loops       171.1, 279.4,        d = 81.45, 122.02, 103.27, 87.38 and
+                   228.1, 186.3 and     41.16 um
+                   76.0 pH
+input termination  100 ohm              rppd w = 4 um, l = 1.275 um
+back termination   75 ohm               rppd w = 10 um, l = 2.62 um
+DC block           about 9.6 pF         cap_cmim 80 × 80 um
+bypasses           about 5.4 pF and     cap_cmim 60 × 60 um at each input
+                   9.6 pF               termination, 80 × 80 um at the back
+                                        termination
+=================  ===================  ==========================================
 
 The schematic carries the loops' oxide and substrate branches through the loop
 model, but not the stubs, pins and wiring that the layout will add.
@@ -113,21 +114,26 @@ with a finite difference of the phase step between neighbouring points within
 Results
 -------
 
-``signoff run signoff/dpa.toml`` on 2026-12-22, from the committed design point,
-gave on the schematic:
+``signoff run signoff/dpa.toml`` on 2026-12-23, from the committed design point
+with the bias reference of *Design review of the dpa block* (section Bias
+reference), gave on the schematic:
 
-=========  ==========  ==========  ==========  ==========  =======  =============
-Corner     s21_avg dB  s21_min dB  s11_max dB  s22_max dB  mu_min   gd_ripple ps
-=========  ==========  ==========  ==========  ==========  =======  =============
-tt         11.92       9.73        -16.40      -10.29      2.549    8.28
-slow_hot   9.29        8.22        -17.58      -10.67      2.550    9.36
-fast_cold  14.22       10.45       -14.74      -9.73       2.239    5.03
-fast_hot   11.85       8.99        -15.37      -9.74       2.284    5.57
-limit      7 min       5 min       -10 max     -8 max      1 min    25 max
-=========  ==========  ==========  ==========  ==========  =======  =============
+=================  ==========  ==========  ==========  ==========  =======  =============
+Corner             s21_avg dB  s21_min dB  s11_max dB  s22_max dB  mu_min   gd_ripple ps
+=================  ==========  ==========  ==========  ==========  =======  =============
+tt                 11.43       9.37        -16.39      -10.29      2.549    8.30
+slow_hot           10.45       9.17        -17.45      -10.69      2.552    9.86
+fast_cold          12.39       9.33        -14.70      -9.72       2.237    5.50
+fast_hot           11.60       8.82        -15.33      -9.74       2.283    5.63
+fast_hot_low       11.57       8.80        -15.33      -9.76       2.293    5.63
+fastmos_slowhbt    10.39       8.62        -16.31      -10.50      2.699    8.33
+limit              7 min       5 min       -10 max     -8 max      1 min    25 max
+=================  ==========  ==========  ==========  ==========  =======  =============
 
-Over the 20 mismatch samples at tt, s21_avg ran from 11.69 to 12.07 dB (mean
-11.89 dB, standard deviation 0.11 dB) and s21_min from 9.59 to 9.90 dB. Every
+The cells' current now spreads less over the corners, so S21 does too (9.29 to
+14.22 dB of mean S21 with the earlier reference, ``signoff run`` on 2026-12-22).
+Over the 20 mismatch samples at tt, s21_avg ran from 11.14 to 11.66 dB and
+s21_min from 9.17 to 9.58 dB. Every
 binding row of the bench is met on the schematic at every corner and sample, and
 so are the stretch rows s22 and gd_ripple. S21 is lowest at 2 GHz at every
 corner, because \|Y21\| of the cell rises over the band (15.24 mS at 2 GHz and

@@ -1,31 +1,35 @@
 Design review of the dpa block
 ==============================
 
-This table carries every finding of the plan's design review (R1 to R8) and the
-cases of the second review of the plan (C1 to C4) into the project. Each row gives
+This table carries every finding of the plan's design review (R1 to R8), the
+cases of the second review of the plan (C1 to C4) and the review of the bias
+reference (D1 to D7) into the project. Each row gives
 the failing case in brief, its severity, the fix built or the reason for none, and
 the bench, row or test that covers it. A finding whose cover belongs to a part that
 is not built yet says so.
 
 The figures below come from ``signoff run signoff/dpa.toml`` on the extracted
-netlists of ``dpa_cell`` and ``dpa_bias`` at the four locked corners, run on
-2026-12-22 from the committed design point. Each is the worst over the corners.
+netlists of ``dpa_cell`` and ``dpa_bias`` at the four locked corners and the two
+own corners ``fast_hot_low`` and ``fastmos_slowhbt``, run on 2026-12-23 from the
+committed design point. Each is the worst over those six.
 
-========================  ==========  ==========================================
-Row                       Limit       Worst of the four corners
-========================  ==========  ==========================================
-cell_vce                  1.6 V max   1.519 V (fast_cold)
-cell_vcb                  3.8 V max   1.277 V (fast_hot)
-cell_veb                  1.0 V max   0.001 V (fast_cold)
-bias_mos                  1.32 V max  0.564 V (slow_hot)
-bias_ioff                 5 uA max    3.11 uA (fast_hot)
-bias_ramp                 100 ns min  149 ns (fast_cold)
-bias_vb1_off              0.1 V max   17 uV (fast_hot)
-bias_vb2_off              1.35 V min  1.397 V (slow_hot), 1.609 V at fast_cold
-bias_vb1_on               0.9 to 1.4  1.016 V (slow_hot) to 1.319 V (fast_cold)
-bias_vb2_on               2.1 to 2.6  2.260 V (slow_hot) to 2.514 V (fast_cold)
-bias_order (printed)      0 ns        -4.5 ns (slow_hot) to -1.0 ns (fast_cold)
-========================  ==========  ==========================================
+========================  ============  ========================================
+Row                       Limit         Worst of the six corners
+========================  ============  ========================================
+cell_vce                  1.6 V max     1.482 V (fast_cold)
+cell_vcb                  3.8 V max     1.287 V (fast_hot)
+cell_veb                  1.0 V max     0.003 V (fast_cold)
+bias_mos                  1.32 V max    0.570 V (slow_hot)
+bias_ioff                 5 uA max      3.34 uA (fast_hot)
+bias_ramp                 100 ns min    204 ns (fast_cold)
+bias_vb1_off              0.1 V max     0.12 mV (fast_hot)
+bias_vb2_off              1.35 V min    1.374 V (fastmos_slowhbt)
+bias_vb1_on               0.9 to 1.4 V  1.130 V (slow_hot) to 1.234 V (fast_cold)
+bias_vb2_on               2.1 to 2.6 V  2.178 V (fastmos_slowhbt) to 2.463 V
+bias_icells               15.5 to 22    15.92 mA (slow_hot) to 21.36 mA
+                          mA            (fast_hot)
+bias_order (printed)      0 ns          -11.5 ns (slow_hot) to -2 ns
+========================  ============  ========================================
 
 Findings of the plan's review
 -----------------------------
@@ -43,8 +47,8 @@ Findings of the plan's review
      - With EN low and VB2 pulled to ground, Q2 and the replicas stand the whole
        supply.
      - serious
-     - VB2 rests on the hold divider (780 um of rhigh in 13 segments, about
-       2.1 Mohm) and VB1 falls to VSS through ``vb1_pull_down``.
+     - VB2 rests on the hold divider (740 um of rhigh in 13 segments, about
+       2.0 Mohm) and VB1 falls to VSS through ``vb1_pull_down``.
      - The DC point with EN low in ``cell_stress`` (rows cell_vce, cell_vcb,
        cell_veb) and the rows bias_vb1_off, bias_vb2_off and bias_ioff.
    * - R2
@@ -190,27 +194,238 @@ Cases of the second review
        an error where one is missing or they disagree.
      - tests/test_spec.py, with the second specification and broken copies.
 
+Bias reference
+--------------
+
+The reference of ``dpa_bias`` adds two currents into the diode of the
+sg13_lv_nmos mirror. A delta-VBE core (``qa`` of one emitter, ``qb`` of eight
+emitters over ``ptat_resistor``, with the PMOS pair ``p1`` and ``p2``) gives a
+current that rises with temperature. Its VBE node is copied onto
+``ctat_resistor`` through two matched hv NMOS gate-source drops (``ma`` and
+``mb``), which gives VBE/R, a current that falls with temperature. Both resistors
+are rppd, so the sum follows the rppd corner as 1/R and little else. The core
+runs from ``vr``, the drain of the enable switch ``pref``, so with EN low the
+whole reference is without supply and ``vrd`` holds ``vr`` at VSS.
+
+The start-up compares a copy of the core current (``p4``) with the weak sink
+``msd``. While the core is off, ``pst`` pushes current into the VBE node. Once the
+core runs, ``p4`` lifts ``st`` to ``vr`` and ``pst`` is off. The VBE copy has no
+zero state, because the trickle ``p6`` always feeds the gate of ``ma``. The
+clamp ``mk`` holds the collector of ``qb`` one gate drop above the VBE node while
+the core has not started. The weak level shift ``nls`` lets ``vr`` rise over some
+nanoseconds, so that the core conducts before its collectors see the supply.
+
+The mirror output reaches the PMOS diode ``pd`` through the hv cascode ``nc1``,
+whose gate sits on the hv diode ``nd`` above the mirror's reference side, so
+both mirror halves see the same drain voltage. ``pm1`` feeds the VB1 replica
+``qr1``, whose emitter resistor ``vb1_degeneration`` has the 1 um length of the
+cells' emitter resistors and, like them, is rppd (the cell's top emitter resistor
+was rsil, whose 3100 ppm/K moved the cell current by 8 % over temperature). The
+replica's base resistor ``vb1_base`` raises VB1 by the replica's base current, as
+the cells' base currents lower their own drive. ``pm2`` takes its gate through
+``vb2_delay`` and ``vb2_delay_cap`` (about 25 ns), so that VB2 follows VB1, whose
+line bypasses in the block take longer to charge.
+
+The mirror ``md1``, ``m0a``, ``m1a``, ``m1b``, ``m0b``, ``md2`` is laid out as one
+group at one pitch with no substrate tap inside it. ``luzline size`` runs
+``luzline.layout.mirror`` on every generated cell that holds such a group. The
+check finds the group in the netlist and its devices in the GDS, and fails
+unless the centroid of the mirror pair lies within one grid step (5 nm) of the
+reference pair's, a dummy ends the group on each side, the pitch is equal and no
+tap lies inside (tests/test_mirror.py, with a swapped copy, a missing dummy and
+devices moved by 10 and 15 nm).
+
+Findings B1 to B3 of the review after the first landing are covered as follows.
+B1 (the bias current follows VCC, temperature and process) by this reference
+and the row bias_icells. B2 (crossings break own rows) by the two own corners and
+the crossing table below. B3 (both ends of op1db and vce follow the current) by
+the window of bias_icells, whose ends are given next.
+
+Cells' current window
+~~~~~~~~~~~~~~~~~~~~~
+
+The row bias_icells holds the supply current of the eight cells with EN high to
+15.5 to 22 mA. The ends come from the probe of finding B3 (block schematic in
+the application fixture at 6 GHz, ``signoff sim`` at the four corners and six
+crossings). The bias block draws about 0.8 to 1.0 mA beside the cells. At the
+low end, OP1dB fell under 4 dBm at 15.3 mA of supply current (3.7 dBm) and
+reached 4.0 dBm at 15.5 mA, while 18.7 mA gave 5.5 dBm, so 15.5 mA of cells'
+current (about 16.4 mA of supply) keeps about 0.5 dB above the row. At the high
+end, VCE of Q2 at the 1 dB drive was 1.51 to 1.54 V at 22.4 to 23.6 mA and
+1.62 V at 24.1 mA, so 22 mA of cells' current (about 23 mA of supply) keeps it
+under 1.6 V. The compression probe was not run again on the new reference, so
+these ends rest on the B3 figures of the earlier design, whose cells are the
+same apart from the top emitter resistor, which is now rppd of about the same
+value.
+
+Corners and crossings
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are the cells' current of the ``bias`` bench and the highest
+VCE of the ``cell_stress`` bench, on the extracted cells (``dpa_bias`` with wire
+resistance, ``dpa_cell`` with capacitance only). The four corners and the two
+crossings that signoff/dpa.toml keeps as own corners come from
+``signoff run signoff/dpa.toml`` of 2026-12-23. The other four crossings come from
+``signoff sim build/crossings.toml bias --corner NAME`` and the same for
+``cell_stress``, where build/crossings.toml includes signoff/dpa.toml and adds
+those four corners, run on 2026-12-23.
+
+========================  ===================================  ===============  =============  ===========  ============
+Corner                    Process, HBT, RES, CAP, VCC, T       Cells' current   vs tt          Highest VCE  VB2 off
+========================  ===================================  ===============  =============  ===========  ============
+tt                        tt, typ, typ, typ, 2.5 V, 27 C       18.33 mA         +0.0 %         1.450 V      1.558 V
+slow_hot                  ss, wcs, wcs, wcs, 2.375 V, 85 C     15.92 mA         -13.1 %        1.405 V      1.439 V
+fast_cold                 ff, bcs, bcs, bcs, 2.625 V, -40 C    20.67 mA         +12.8 %        1.482 V      1.679 V
+fast_hot                  ff, bcs, bcs, bcs, 2.625 V, 85 C     21.36 mA         +16.5 %        1.466 V      1.460 V
+fast_hot_low (kept)       ff, bcs, bcs, bcs, 2.375 V, 85 C     20.94 mA         +14.2 %        1.385 V      1.378 V
+fastmos_slowhbt (kept)    ff, wcs, typ, typ, 2.375 V, 85 C     17.61 mA         -3.9 %         1.347 V      1.374 V
+slow_cold                 ss, wcs, wcs, wcs, 2.375 V, -40 C    15.81 mA         -13.7 %        1.436 V      1.540 V
+slowdev_fastpas           ss, wcs, bcs, bcs, 2.625 V, -40 C    19.61 mA         +7.0 %         1.573 V      1.700 V
+fastdev_slowpas           ff, bcs, wcs, wcs, 2.625 V, -40 C    16.79 mA         -8.4 %         1.540 V      1.670 V
+slowmos_fasthbt           ss, bcs, typ, typ, 2.625 V, -40 C    18.47 mA         +0.8 %         1.578 V      1.699 V
+========================  ===================================  ===============  =============  ===========  ============
+
+The earlier reference gave, in the same order, 17.75, 10.34, 26.59, 22.14, 17.58,
+14.11, 14.43, 20.57, 23.00 and 21.45 mA (the issue's table and the bias bench of
+the last landing).
+
+The cells' current at tt was 17.75 mA with the earlier reference, 10.34 mA at
+slow_hot and 26.59 mA at fast_cold. It now stays within -13.2 to +16.5 % of its tt value
+at the four corners and within -13.8 to +14.2 % at the six crossings. What remains is
+mostly the rppd corner (plus or minus 10 % of the resistance) and temperature.
+
+The two crossings that missed bias_vb2_off with the earlier design (1.344 V and
+1.341 V) are own corners ``fast_hot_low`` and ``fastmos_slowhbt`` in
+signoff/dpa.toml, because the hold level has the least margin there. The hold
+divider's top is now 260 um long (it was 300 um).
+
+Wires to the npn13G2 devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff`` notes that Magic extracts no resistance in the wires to an
+npn13G2, so those nets carry no wire resistance in the extracted netlists. The
+layout generator reaches every device through a 0.3 um Metal2 column with one
+Via1 and one Via2, and joins the columns on a 0.5 um Metal3 track. With the
+SG13G2 Process Specification (section 2.13, Metal2 and Metal3 at 88 mohm/sq;
+section 2.14, 9 ohm for a Via1 or Via2) and the track and column lengths of
+the generated GDS, one column up, along the track and one column down comes to:
+
+========  ==========================  =========  ==============================
+Cell      Net (npn13G2 terminal)      Estimate   Bearing
+========  ==========================  =========  ==============================
+dpa_bias  er (qr1 emitter)            103 ohm    in series with the replica's
+                                                 emitter resistor of about
+                                                 0.6 kohm, so VB1 and the cells'
+                                                 current read low in simulation
+dpa_bias  rb, eb, kb, fl, vbe, VB1,   90 to      DC nodes, bypassed or carrying
+          VB2                         145 ohm    tens of uA, no bearing at RF
+dpa_cell  e1 (Q1 emitter)             70 ohm     adds to the unbypassed emitter
+                                                 resistance (about 18 ohm), so
+                                                 it lowers gm at every frequency
+dpa_cell  mid, b2, IN, OUT            60 to      in series with Q2's emitter and
+                                      90 ohm     base and Q1's base, which
+                                                 matters at 12 GHz
+========  ==========================  =========  ==============================
+
+These figures were worked out from the generated layouts of 2026-12-23. They matter
+at 12 GHz for the gain cell, and at DC for the replica. Where the cell was
+extracted with wire resistance (``parasitics = "rc"``) on an earlier design point
+of this change, Magic reported 64 ohm on e1 and tens of ohm in the VSS return of
+``re2``, and the cells' current at tt fell from 19.4 mA on the schematic to
+10.2 mA (``signoff sim signoff/dpa.toml bias --corner tt``, with and without
+``--schematic``, run on 2026-12-23). ``dpa_cell`` therefore
+stays extracted with capacitance only until the generator draws its emitter,
+base and VSS wiring wide with several cuts.
+
+Review of the bias reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The change was reviewed by a reviewer who had only the requirements and the
+change. The reviewer worked start-up, a VCC ramp with EN low, both EN edges and
+the weakest and strongest crossings by hand and with ngspice on copies of the
+schematic netlists (with the replica base resistor at 77 kohm, before D5 below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At (ss, wcs, bcs, bcs, 2.625 V, -40 C) and (ss, bcs, typ, typ, 2.625 V,
+       -40 C), VCE of Q1 reached 1.605 to 1.616 V at the EN edges, because the
+       cells' current dies before VB2 falls.
+     - serious
+     - None yet. On the project's ``cell_stress`` bench on the extracted cells
+       the same crossings give 1.573 V and 1.578 V, under the limit, with the replica base resistor of D5. A switch that lowers VB2 as ENB rises
+       is the intended fix.
+     - Not covered. The crossings are not corners of signoff/dpa.toml.
+   * - D2
+     - ``qb`` reached 1.594 to 1.615 V at EN rise at the -40 C crossings, while
+       ``vr`` is up and the core has not started.
+     - serious
+     - ``nls`` was weakened so ``vr`` rises more slowly. A cascode on the
+       collector of ``qb`` is the intended fix.
+     - ``cell_stress`` lists ``qb`` among its devices; its highest VCE at the
+       four corners and two kept crossings is in the table above.
+   * - D3
+     - The cells' current spread beyond 15 % at crossings of hbt and res
+       corners (14.91 to 21.17 mA against 17.80 mA at tt).
+     - serious
+     - D5 below. The rppd corner is the floor of the spread.
+     - bias_icells at the four corners and the two kept crossings.
+   * - D4
+     - bias_icells missed at (ss, wcs, wcs, wcs, 2.375 V, -40 C) with 15.42 mA.
+     - moderate
+     - D5 below, and tt moved to 18.3 mA by ``vb1_degeneration``.
+     - The crossing table above, from ``signoff sim``.
+   * - D5
+     - The replica base resistor of 77 kohm over-compensated beta: by hand
+       about 36 kohm balances the replica's base current against the cells'.
+     - moderate
+     - ``vb1_base`` is three 23.5 um segments (about 37 kohm).
+     - bias_icells at slow_hot and fastmos_slowhbt (beta of about 220).
+   * - D6
+     - VB2 with EN low has 1 to 30 mV above the 1.35 V floor at hot, low-supply
+       crossings.
+     - minor
+     - None. The two such crossings are own corners.
+     - bias_vb2_off at ``fast_hot_low`` and ``fastmos_slowhbt``.
+   * - D7
+     - A 10 ns VCC ramp with EN tied high drives Q1 to 1.75 V and ``qb`` to
+       1.61 V. Ramps of 1 us and 50 us stay under 1.39 V.
+     - minor
+     - None. The supply must ramp over 1 us or more with EN high.
+     - Not covered by a bench.
+
+The reviewer found start-up sound at every case tried (VCC ramps of 10 ns, 1 us
+and 50 us with EN high, and operating points forced from the zero state), the
+VCC ramp with EN low within every limit (1.39 V at most on any npn13G2, 0.06 V
+on the lv NMOS), the sg13_lv_nmos within 0.59 V at the EN edges, the off current
+at 1.2 to 3.4 uA and the ramp-down over 100 ns everywhere.
+
 Known weaknesses
 ----------------
 
-The cell rows are met with thin margins. The highest VCE is Q1's, 13 to 26 ns
-after EN rises, when VB2 is already up and the cell current is still small: 1.52 V
-against 1.6 V at fast_cold. Q2 stands 1.49 V at the DC point with EN low at
-fast_cold. VB2 with EN low falls to 1.40 V at slow_hot. The times and the Q2 figure
-come from ``signoff sim signoff/dpa.toml cell_stress`` at each corner on the
-extracted netlists, run on 2026-12-22 from the committed design point.
+The cell rows are met with thin margins at two crossings that are not corners of
+signoff/dpa.toml: VCE of Q1 reaches 1.573 V (slowdev_fastpas) and 1.578 V
+(slowmos_fasthbt) at the EN edges, and the review's own bench found 1.605 to
+1.616 V there with the earlier replica base resistor (D1). VB2 with EN low keeps
+only 24 mV above its floor at ``fastmos_slowhbt`` (D6).
 
-The reference current is the supply less the switch's and the mirror's gate
-voltages, over the rppd reference resistor, so it follows VCC, the resistor corner
-and the thresholds. The supply current with EN high (bias_ion, printed) is 18.6 mA at
-tt, 10.9 mA at slow_hot, 27.7 mA at fast_cold and 23.2 mA at fast_hot
-(``signoff sim signoff/dpa.toml bias``, extracted, 2026-12-22), a spread of about
--41 % to +49 %. The compression point depends on this current and is judged only
-once the block is built, where a reference that tracks less will likely be needed.
+The cells' current follows the rppd corner as 1/R, so it cannot stay within 15 %
+of tt where the rppd corner and temperature add: fast_hot is 16.5 % above tt.
+
+Wire resistance is extracted in ``dpa_bias`` only. ``dpa_cell`` is extracted
+with capacitance, because the generator's thin wiring adds tens of ohm to its
+emitter and base nets (see Wires to the npn13G2 devices).
 
 Mismatch is not simulated on the cell rows. The locked mismatch rows apply to the
 block.
 
-The mirror devices and their dummies are separated by substrate tap columns,
-because the layout generator places a tap between every pair of devices. The
-common-centroid order is kept, but the dummies do not abut the mirror devices.
+The turn-on order stays negative (bias_order, printed): VB2 comes within 50 mV
+of its on level 2 to 12 ns before the cells reach 10 % of their current, while
+``cell_stress`` holds every npn13G2 under 1.6 V over that edge.

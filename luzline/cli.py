@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from luzline import atl, design, extract, inductor, kit, netlist, ngspice, opcap, resistors, spec
-from luzline.layout import devices, loop
+from luzline.layout import cell as placement, devices, loop, mirror, spice as layout_spice
 
 DEFAULT_SPEC = "signoff/dpa.limits.toml"
 DEFAULT_DESIGN = "design/dpa.json"
@@ -47,14 +47,23 @@ def size(arguments):
         if not layout.is_file():
             raise LayoutError(f"layout of {cell} wrote no {layout}")
         print(f"layout {layout}")
-
-    for bench in netlist.build_benches(point, [cell for cell, _ in cells], BUILD / "benches"):
-        print(f"bench {bench}")
+        if matched(path, cell):
+            print(f"  {mirror.check(layout, path, cell)}")
 
     sized = lines(target, point, process_kit, dict(cells))
     drawn = loops(target, point, process_kit, sized)
-    block(target, point, process_kit, sized, drawn, [cell for cell, _ in cells])
+    point = block(target, point, process_kit, sized, drawn, [cell for cell, _ in cells])
+
+    # the benches take the line terminations that sizing has just written
+    for bench in netlist.build_benches(point, [cell for cell, _ in cells], BUILD / "benches"):
+        print(f"bench {bench}")
     return 0
+
+
+def matched(path, cell):
+    subcircuit = layout_spice.read(path, cell)
+    instances = placement.resolve(subcircuit, "VSS", placement.Nets())
+    return bool(placement.matched_groups(instances, "VSS"))
 
 
 def lines(target, point, process_kit, cells):
@@ -167,6 +176,7 @@ def block(target, point, process_kit, sized, drawn, cells):
     point = design.load(point.path)
     for name, path in netlist.build_blocks(point, cells + [inductor.MODEL], BUILD / "spice"):
         print(f"block {name}: {path}")
+    return point
 
 
 def _committed(point):
@@ -230,6 +240,8 @@ def main(argv=None):
         extract.ExtractError,
         resistors.ResistorError,
         LayoutError,
+        mirror.MirrorError,
+        layout_spice.NetlistError,
     ) as error:
         print(f"luzline: {error}", file=sys.stderr)
         return 1

@@ -159,6 +159,7 @@ def bias(folder):
     figures["order_ns"] = (released - vb2_up) * 1e9
 
     bias_on = value_at(times, table["ibias"], on)
+    figures["icells_ma"] = cells_on * 1e3
     figures["ion_ma"] = (cells_on + bias_on) * 1e3
     bias_off = table["ibias"][-1]
     span = bias_on - bias_off

@@ -24,6 +24,9 @@ class NgspiceError(Exception):
 
 def header(process_kit, corner, includes=()):
     lines = [f"* run at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
+    # 1 Tohm on every node keeps the first Newton step of the bias block's operating point from a
+    # singular matrix at slow_hot, which ngspice recovers from by gmin stepping but reports
+    lines += [".option rshunt=1e12"]
     lines += [f".lib {library} {section}" for library, section in process_kit.corner_libraries(corner)]
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from luzline import measure
@@ -172,3 +174,48 @@ def test_main_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out.splitlines()
     assert "vce_max_v = 1.2" in out
     assert "* vce worst: b" in out
+
+
+def window():
+    import tomllib
+
+    rows = tomllib.loads((Path(__file__).parent.parent / "signoff" / "dpa.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "bias_icells")
+    return row["min"], row["max"]
+
+
+def test_bias_cell_current_by_hand(tmp_path):
+    # 20 mA of cells from 20 ns, read 10 ns before EN falls at 110 ns
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows())
+    assert measure.bias(tmp_path)["icells_ma"] == pytest.approx(20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("end, step", [(0, -0.01), (1, 0.01)])
+def test_bias_cell_current_just_past_the_window(tmp_path, end, step):
+    bound = window()[end]
+    rows = bias_rows()
+    for row in rows:
+        if row[6]:
+            row[6] = (bound + step) * 1e-3
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
+    current = measure.bias(tmp_path)["icells_ma"]
+    low, high = window()
+    assert current == pytest.approx(bound + step, rel=1e-9)
+    assert not low <= current <= high
+
+
+def test_bias_refuses_a_missing_cell_current(tmp_path):
+    names = [name for name in BIAS_NAMES if name != "icells"]
+    rows = [row[:6] + row[7:] for row in bias_rows()]
+    write(tmp_path / "bias_tran.txt", names, rows)
+    with pytest.raises(measure.MeasureError, match="icells"):
+        measure.bias(tmp_path)
+
+
+def test_bias_refuses_an_enable_that_never_rises(tmp_path):
+    rows = bias_rows()
+    for row in rows:
+        row[1] = 0.0
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
+    with pytest.raises(measure.MeasureError, match="EN must rise"):
+        measure.bias(tmp_path)

@@ -43,6 +43,67 @@ def floor(value):
     return value // GRID * GRID
 
 
+def resolve(subcircuit, substrate, nets):
+    ports = set(subcircuit.ports)
+    if substrate not in ports:
+        raise CellError(f"{subcircuit.name}: the substrate net {substrate} is not a port")
+    kept = []
+    for instance in subcircuit.instances:
+        if instance.model.lower() in devices.TIES:
+            devices.check_nets(instance, 2)
+            nets.join(instance.nets[0], instance.nets[1], ports)
+        else:
+            kept.append(instance)
+    for instance in kept:
+        instance.nets = [nets.find(net) for net in instance.nets]
+    return kept
+
+
+def matching_key(instance):
+    if not isinstance(devices.KINDS.get(instance.model.lower()), devices.Mos):
+        return None
+    if len(instance.nets) != 4 or devices.count(instance, "m") != 1:
+        return None
+    width = devices.snap(devices.nanometres(devices.length(instance, "w")))
+    gate_length = devices.snap(devices.nanometres(devices.length(instance, "l")))
+    return instance.model.lower(), width, gate_length, devices.count(instance, "ng")
+
+
+def dummy(instance, substrate):
+    return all(net == substrate for net in instance.nets)
+
+
+def runs(instances):
+    found = []
+    for instance in instances:
+        key = matching_key(instance)
+        if key is not None and found and found[-1][0] == key:
+            found[-1][1].append(instance)
+        else:
+            found.append((key, [instance]))
+    return [run for key, run in found if key is not None and len(run) > 1]
+
+
+def enclosed(run, substrate):
+    # the group reaches from the run's first dummy to its last, and dummies inside it stay in place
+    ends = [index for index, instance in enumerate(run) if dummy(instance, substrate)]
+    if not ends:
+        return None
+    group = run[ends[0] : ends[-1] + 1]
+    if sum(not dummy(instance, substrate) for instance in group) < 2:
+        return None
+    return group
+
+
+def matched_groups(instances, substrate):
+    groups = []
+    for run in runs(instances):
+        group = enclosed(run, substrate)
+        if group is not None:
+            groups.append(group)
+    return groups
+
+
 class CellBuilder:
     def __init__(self, subcircuit, substrate="VSS", separators=True):
         self.subcircuit = subcircuit
@@ -62,23 +123,30 @@ class CellBuilder:
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
 
     def devices(self):
-        ports = set(self.subcircuit.ports)
-        if self.substrate not in ports:
-            raise CellError(f"{self.subcircuit.name}: the substrate net {self.substrate} is not a port")
-        kept = []
-        for instance in self.subcircuit.instances:
-            if instance.model.lower() in devices.TIES:
-                devices.check_nets(instance, 2)
-                self.nets.join(instance.nets[0], instance.nets[1], ports)
-            else:
-                kept.append(instance)
-        footprints = []
+        kept = resolve(self.subcircuit, self.substrate, self.nets)
+        substrate = self.nets.find(self.substrate)
+        built = []
         for instance in kept:
-            instance.nets = [self.nets.find(net) for net in instance.nets]
             copies = devices.count(instance, "m")
             for copy in range(copies):
-                footprints.append(devices.build(self.layout, instance, self.nets.find(self.substrate)))
-        return footprints
+                built.append((instance, devices.build(self.layout, instance, substrate)))
+
+        # matched groups
+        members = {}
+        for number, group in enumerate(matched_groups(kept, substrate)):
+            for instance in group:
+                members[id(instance)] = number
+        self.groups = [members.get(id(instance)) for instance, _ in built]
+        return [footprint for _, footprint in built]
+
+    def pitches(self, footprints):
+        spans = {}
+        for footprint, group in zip(footprints, self.groups):
+            if group is None:
+                continue
+            left, right = spans.get(group, (footprint.bbox.left, footprint.bbox.right))
+            spans[group] = (min(left, footprint.bbox.left), max(right, footprint.bbox.right))
+        return {group: floor(right - left + MARGIN + GRID - 1) for group, (left, right) in spans.items()}
 
     def tie(self, left, bottom, width, height):
         cell = devices.pcell(
@@ -98,19 +166,24 @@ class CellBuilder:
 
     def build(self):
         footprints = self.devices()
+        pitches = self.pitches(footprints)
         row_bottom = RING + MARGIN
         x = RING + MARGIN
         accesses = []
         row_top = row_bottom
         placed = []
         for index, footprint in enumerate(footprints):
-            if index:
-                if self.separators:
-                    placed.append(x + SEPARATOR_GAP)
-                    x += SEPARATOR_GAP + RING + SEPARATOR_GAP
-                else:
-                    x += MARGIN
-            dx = floor(x - footprint.bbox.left)
+            group = self.groups[index]
+            if index and group is not None and group == self.groups[index - 1]:
+                dx += pitches[group]
+            else:
+                if index:
+                    if self.separators:
+                        placed.append(x + SEPARATOR_GAP)
+                        x += SEPARATOR_GAP + RING + SEPARATOR_GAP
+                    else:
+                        x += MARGIN
+                dx = floor(x - footprint.bbox.left)
             dy = floor(row_bottom - footprint.bbox.bottom)
             self.place(footprint.cell, dx, dy)
             for cell, trans in footprint.extra:

@@ -4,7 +4,7 @@ dpa_bias bench: VB1 and VB2 on and off, their order, the ramp-down and the off c
 vbias vccb 0 DC {vdd}
 vcells vcc 0 DC {vdd}
 ven en 0 DC 0 PULSE(0 {{ f.en_high | spice }} 0.5u {{ f.edge | spice }} {{ f.edge | spice }} 1.5u 20u)
-{{ fixture(d, "vccb") -}}
+{{ fixture(d, "vccb", lines=True) -}}
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,22 +1,52 @@
 {% set b = d.bias %}
-{% macro chain(name, top, bottom, part) %}
+{% macro chain(name, top, bottom, part, model="rhigh") %}
 {% set last = part.segments | whole %}
 {% for index in range(1, last + 1) %}
-x{{ name }}{{ index }} {{ top if index == 1 else name ~ "_" ~ (index - 1) }} {{ bottom if index == last else name ~ "_" ~ index }} VSS rhigh w={{ part.width | spice }} l={{ part.length | spice }}
+x{{ name }}{{ index }} {{ top if index == 1 else name ~ "_" ~ (index - 1) }} {{ bottom if index == last else name ~ "_" ~ index }} VSS {{ model }} w={{ part.width | spice }} l={{ part.length | spice }}
 {% endfor %}
 {% endmacro %}
 {% macro mos(name, drain, gate, source, bulk, model, part) %}
 x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ part.width | spice }} l={{ part.length | spice }} ng={{ part.fingers | whole }}
 {% endmacro %}
+{% macro res(name, first, second, model, part) %}
+x{{ name }} {{ first }} {{ second }} VSS {{ model }} w={{ part.width | spice }} l={{ part.length | spice }}
+{% endmacro %}
 .subckt dpa_bias EN VB1 VB2 VCC VSS
 * enable level shift and reference switch
+* the weak level shift lets the reference supply rise over some nanoseconds, so that the
+* core conducts before its collectors see the whole supply
 {{ mos("nls", "enb", "EN", "VSS", "VSS", "sg13_hv_nmos", b.level_shift) -}}
 {{ chain("rpu", "VCC", "enb", b.pull_up) -}}
-* pull_up_cap holds ENB at VCC during a VCC ramp and slows its fall, so the reference ramps down
+* pull_up_cap holds ENB at VCC during a VCC ramp and slows its rise, so the reference ramps down
 xcr VCC enb cap_cmim w={{ b.pull_up_cap.width | spice }} l={{ b.pull_up_cap.length | spice }}
-{{ mos("pref", "na", "enb", "VCC", "VCC", "sg13_hv_pmos", b.switch) -}}
-xrra na nc VSS rppd w={{ b.reference_top.width | spice }} l={{ b.reference_top.length | spice }}
-xrrb nc ng VSS rppd w={{ b.reference_bottom.width | spice }} l={{ b.reference_bottom.length | spice }}
+{{ mos("pref", "vr", "enb", "VCC", "VCC", "sg13_hv_pmos", b.switch) -}}
+* a weak pull-down holds the reference supply at VSS with EN low
+{{ mos("vrd", "vr", "enb", "VSS", "VSS", "sg13_hv_nmos", b.supply_pull_down) -}}
+* delta-VBE core
+{{ mos("p1", "pb", "pb", "vr", "vr", "sg13_hv_pmos", b.core_source) -}}
+{{ mos("p2", "vbe", "pb", "vr", "vr", "sg13_hv_pmos", b.core_source) -}}
+xqa vbe vbe VSS VSS npn13G2 Nx={{ b.core_unit.emitters | whole }}
+{{ res("rk", "pb", "kb", "rhigh", b.core_collector) -}}
+* kb is clamped one gate drop above vbe while the core has not started
+{{ mos("mk", "kb", "kb", "vbe", "VSS", "sg13_hv_nmos", b.core_clamp) -}}
+xqb kb vbe eb VSS npn13G2 Nx={{ b.core_array.emitters | whole }}
+{{ res("rp", "eb", "VSS", "rppd", b.ptat_resistor) -}}
+* vbe copied onto rc through two matched gate-source drops
+{{ mos("pc", "pc", "pc", "vr", "vr", "sg13_hv_pmos", b.ctat_source) -}}
+{{ mos("pa", "ga", "pc", "vr", "vr", "sg13_hv_pmos", b.ctat_source) -}}
+{{ mos("ma", "ga", "ga", "vbe", "VSS", "sg13_hv_nmos", b.ctat_follower) -}}
+{{ mos("mb", "pc", "ga", "c", "VSS", "sg13_hv_nmos", b.ctat_follower) -}}
+* a trickle from the core starts the vbe copy
+{{ mos("p6", "ga", "pb", "vr", "vr", "sg13_hv_pmos", b.ctat_trickle) -}}
+{{ res("rc", "c", "VSS", "rppd", b.ctat_resistor) -}}
+* sum of both currents into the mirror, through the cascode diode
+{{ mos("nd", "ncg", "ncg", "ng", "VSS", "sg13_hv_nmos", b.cascode) -}}
+{{ mos("p3", "ncg", "pb", "vr", "vr", "sg13_hv_pmos", b.core_source) -}}
+{{ mos("p5", "ncg", "pc", "vr", "vr", "sg13_hv_pmos", b.ctat_source) -}}
+* start-up, released once a copy of the core current outweighs msd
+{{ mos("p4", "st", "pb", "vr", "vr", "sg13_hv_pmos", b.core_source) -}}
+{{ mos("msd", "st", "vr", "VSS", "VSS", "sg13_hv_nmos", b.start_sink) -}}
+{{ mos("pst", "vbe", "st", "vr", "vr", "sg13_hv_pmos", b.start_source) -}}
 * mirror, common-centroid with dummies
 {{ mos("md1", "VSS", "VSS", "VSS", "VSS", "sg13_lv_nmos", b.mirror) -}}
 {{ mos("m0a", "ng", "ng", "VSS", "VSS", "sg13_lv_nmos", b.mirror) -}}
@@ -25,14 +55,18 @@ xrrb nc ng VSS rppd w={{ b.reference_bottom.width | spice }} l={{ b.reference_bo
 {{ mos("m0b", "ng", "ng", "VSS", "VSS", "sg13_lv_nmos", b.mirror) -}}
 {{ mos("md2", "VSS", "VSS", "VSS", "VSS", "sg13_lv_nmos", b.mirror) -}}
 * hv cascode, PMOS diode and the two sources
-{{ mos("nc1", "pg", "nc", "nm", "VSS", "sg13_hv_nmos", b.cascode) -}}
+{{ mos("nc1", "pg", "ncg", "nm", "VSS", "sg13_hv_nmos", b.cascode) -}}
 {{ mos("pd", "pg", "pg", "VCC", "VCC", "sg13_hv_pmos", b.pmos_diode) -}}
 {{ mos("pm1", "VB1", "pg", "VCC", "VCC", "sg13_hv_pmos", b.vb1_source) -}}
-{{ mos("pm2", "VB2", "pg", "VCC", "VCC", "sg13_hv_pmos", b.vb2_source) -}}
-* VB1 replica
-xqr1 VB1 VB1 er VSS npn13G2 Nx={{ b.vb1_replica.emitters | whole }}
-xrer er VSS VSS rppd w={{ b.vb1_degeneration.width | spice }} l={{ b.vb1_degeneration.length | spice }}
-xrpd1 VB1 VSS VSS rppd w={{ b.vb1_pull_down.width | spice }} l={{ b.vb1_pull_down.length | spice }}
+* vb2_delay lets VB2 follow VB1, whose line bypasses take longer to charge
+{{ res("rg2", "pg", "pg2", "rhigh", b.vb2_delay) -}}
+xcg2 VCC pg2 cap_cmim w={{ b.vb2_delay_cap.width | spice }} l={{ b.vb2_delay_cap.length | spice }}
+{{ mos("pm2", "VB2", "pg2", "VCC", "VCC", "sg13_hv_pmos", b.vb2_source) -}}
+* VB1 replica, its base resistor matched to the cells' base current
+xqr1 VB1 rb er VSS npn13G2 Nx={{ b.vb1_replica.emitters | whole }}
+{{ chain("rbr", "VB1", "rb", b.vb1_base, "rppd") -}}
+{{ res("rer", "er", "VSS", "rppd", b.vb1_degeneration) -}}
+{{ res("rpd1", "VB1", "VSS", "rppd", b.vb1_pull_down) -}}
 xcb1 VB1 VSS cap_cmim w={{ b.vb1_bypass.width | spice }} l={{ b.vb1_bypass.length | spice }}
 * VB2 clamp, which discharges VB2 as the cell current falls
 xql VB2 VB2 fl VSS npn13G2 Nx={{ b.vb2_clamp.emitters | whole }}

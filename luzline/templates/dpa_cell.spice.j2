@@ -4,7 +4,7 @@
 xq1 mid IN e1 VSS npn13G2 Nx={{ c.q1.emitters | whole }}
 xq2 OUT b2 mid VSS npn13G2 Nx={{ c.q2.emitters | whole }}
 * emitter drop, bypassed at RF
-xre1 e1 e2 VSS rsil w={{ c.emitter_top.width | spice }} l={{ c.emitter_top.length | spice }}
+xre1 e1 e2 VSS rppd w={{ c.emitter_top.width | spice }} l={{ c.emitter_top.length | spice }}
 xre2 e2 VSS VSS rppd w={{ c.emitter_bottom.width | spice }} l={{ c.emitter_bottom.length | spice }}
 xce e2 VSS cap_cmim w={{ c.emitter_bypass.width | spice }} l={{ c.emitter_bypass.length | spice }}
 * base feeds

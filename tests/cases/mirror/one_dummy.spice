@@ -1,0 +1,8 @@
+* the bias mirror without its right dummy
+.subckt one_dummy ng nm VSS
+xmd1 VSS VSS VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+xm0a ng ng VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+xm1a nm ng VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+xm1b nm ng VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+xm0b ng ng VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+.ends one_dummy

@@ -17,12 +17,12 @@ The project runs on Python 3.11 with the SG13G2 PDK under `$PDK_ROOT` (default `
 
 ## Cells
 
-The design point design/dpa.json holds every device size. luzline renders the cells' SPICE subcircuits from it with Jinja2 (luzline/templates) and lays them out with KLayout from the kit's SG13_dev PCells, one row of devices with substrate taps between them and the wiring on Metal2 and Metal3. No GDS is committed.
+The design point design/dpa.json holds every device size. luzline renders the cells' SPICE subcircuits from it with Jinja2 (luzline/templates) and lays them out with KLayout from the kit's SG13_dev PCells, one row of devices with substrate taps between them and the wiring on Metal2 and Metal3. A matched group (a run of like MOS devices with a dummy at each end) is placed at one pitch with no tap inside it, and `python3 -m luzline.layout.mirror GDS NETLIST CELL` checks its common centroid, its dummies, its pitch and the absence of taps. No GDS is committed.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `dpa_cell` | IN OUT VB1 VB2 VCC VSS | the half-size npn13G2 cascode, its emitter drop and bypass, the base feeds and the split VB2 bypass |
-| `dpa_bias` | EN VB1 VB2 VCC VSS | the EN level shift and reference switch, the sg13_lv_nmos mirror with dummies, the hv cascode and PMOS sources, the VB1 replica, the VB2 clamp and the VB2 hold divider |
+| `dpa_cell` | IN OUT VB1 VB2 VCC VSS | the half-size npn13G2 cascode, its emitter drop of rppd and its bypass, the base feeds and the split VB2 bypass |
+| `dpa_bias` | EN VB1 VB2 VCC VSS | the EN level shift and reference switch, a delta-VBE core with its start-up and a VBE/R branch whose currents add into the sg13_lv_nmos mirror with dummies, the hv cascodes and PMOS sources, the VB1 replica with its base resistor, the delayed VB2 source, the VB2 clamp and the VB2 hold divider |
 | `dpa_drain_loop` | LA LB VSS | the largest drain loop of the output line, a single-turn TopMetal2 loop with the kit's inductor marker, and a substrate tie |
 | `dpa` | RFIN RFOUT VCC EN VSS | the block: the bias block, the DC block at RFIN, two input lines of loops terminated to VB1, eight gain cells, and the output line of loops from its back termination on VCC to RFOUT. Schematic only, no layout yet |
 
@@ -34,7 +34,7 @@ Last, `luzline size` finds the rppd lengths of the line terminations from ngspic
 
 The `sp` bench runs the block's schematic in the application fixture from 0.1 to 30 GHz in 50 MHz steps, and `python3 -m luzline.measure sp` prints the mean and lowest S21 and the highest S11 and S22 from 2 to 12 GHz, the lowest Edwards-Sinsky mu over the whole sweep, and the group delay ripple of S21. `signoff` holds the locked rows s21_avg, s21_min, s11 and mu to it at the four corners, and mc_s21_avg and mc_s21_min over 20 mismatch samples at tt, until the block has a layout.
 
-Two more benches run on the extracted cells at the four corners, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage and the off and on currents. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run.
+Two more benches run on the extracted cells at the four corners and the two crossings that signoff/dpa.toml adds, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). The fixture of these two benches also holds the DC path of the input lines, whose loops join each line's bases to its termination and bypass on VB1. `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage, the off and on currents and the cells' current with EN high, which the project's row bias_icells holds to 15.5 to 22 mA. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run.
 
 ## Sign-off
 
