@@ -340,10 +340,10 @@ base and VSS wiring wide with several cuts.
 Review of the bias reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The change was reviewed by a reviewer who had only the requirements and the
-change. The reviewer worked start-up, a VCC ramp with EN low, both EN edges and
-the weakest and strongest crossings by hand and with ngspice on copies of the
-schematic netlists (with the replica base resistor at 77 kohm, before D5 below).
+A separate review of the change, given only the requirements and the change,
+worked start-up, a VCC ramp with EN low, both EN edges and the weakest and
+strongest crossings by hand and with ngspice on copies of the schematic netlists
+(with the replica base resistor at 77 kohm, before D5 below).
 
 .. list-table::
    :header-rows: 1
@@ -401,7 +401,7 @@ schematic netlists (with the replica base resistor at 77 kohm, before D5 below).
      - None. The supply must ramp over 1 us or more with EN high.
      - Not covered by a bench.
 
-The reviewer found start-up sound at every case tried (VCC ramps of 10 ns, 1 us
+That review found start-up sound at every case tried (VCC ramps of 10 ns, 1 us
 and 50 us with EN high, and operating points forced from the zero state), the
 VCC ramp with EN low within every limit (1.39 V at most on any npn13G2, 0.06 V
 on the lv NMOS), the sg13_lv_nmos within 0.59 V at the EN edges, the off current
@@ -412,7 +412,7 @@ Known weaknesses
 
 The cell rows are met with thin margins at two crossings that are not corners of
 signoff/dpa.toml: VCE of Q1 reaches 1.573 V (slowdev_fastpas) and 1.578 V
-(slowmos_fasthbt) at the EN edges, and the review's own bench found 1.605 to
+(slowmos_fasthbt) at the EN edges, and the review's bench found 1.605 to
 1.616 V there with the earlier replica base resistor (D1). VB2 with EN low keeps
 only 24 mV above its floor at ``fastmos_slowhbt`` (D6).
 
