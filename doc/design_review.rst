@@ -253,10 +253,27 @@ reached 4.0 dBm at 15.5 mA, while 18.7 mA gave 5.5 dBm, so 15.5 mA of cells'
 current (about 16.4 mA of supply) keeps about 0.5 dB above the row. At the high
 end, VCE of Q2 at the 1 dB drive was 1.51 to 1.54 V at 22.4 to 23.6 mA and
 1.62 V at 24.1 mA, so 22 mA of cells' current (about 23 mA of supply) keeps it
-under 1.6 V. The compression probe was not run again on the new reference, so
-these ends rest on the B3 figures of the earlier design, whose cells are the
-same apart from the top emitter resistor, which is now rppd of about the same
-value.
+under 1.6 V. The compression probe was run again on the new reference, on the block's
+schematic with the deck that luzline renders from templates/compression.sp.j2
+into build/benches/compression.sp (available power at -12 dBm and from -8 dBm in
+1 dB steps, 30 ns each, the fundamental taken over the last 18 periods). It was run with
+``signoff sim build/probe.toml compression --schematic --corner NAME``, where
+build/probe.toml includes signoff/dpa.toml and adds that bench, on 2026-12-23.
+The 1 dB point was interpolated between the levels.
+
+==========  ================  ==========  ===========================
+Corner      Small-signal      OP1dB       Highest VCE of Q2 at the
+            gain                          1 dB drive
+==========  ================  ==========  ===========================
+slow_hot    10.43 dB          4.75 dBm    1.335 V
+fast_cold   12.31 dB          6.39 dBm    1.504 V
+fast_hot    11.55 dB          6.54 dBm    1.473 V
+==========  ================  ==========  ===========================
+
+slow_hot has the lowest cells' current of the corners (15.9 mA), so the low end
+of the window keeps OP1dB about 0.7 dB above the row. The highest current of the
+corners (21.4 mA at fast_hot) leaves Q2 0.13 V under 1.6 V. The high end of the
+window itself (22 mA) rests on the B3 figures.
 
 Corners and crossings
 ~~~~~~~~~~~~~~~~~~~~~

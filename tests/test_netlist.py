@@ -151,6 +151,9 @@ def test_design_point_benches_hold_every_cell(tmp_path):
         if bench.name == "sp.sp":
             assert "xdut p1 rfout vcc en 0 dpa\n" in text
             continue
+        if bench.name == "compression.sp":
+            assert "xdut rfin rfout vcc en 0 dpa\n" in text
+            continue
         assert text.count("dpa_cell\n") == point["block.cells"]
         assert "dpa_bias" in text
 
