@@ -136,8 +136,9 @@ Over the 20 mismatch samples at tt, s21_avg ran from 11.14 to 11.66 dB and
 s21_min from 9.17 to 9.58 dB. Every
 binding row of the bench is met on the schematic at every corner and sample, and
 so are the stretch rows s22 and gd_ripple. S21 is lowest at 2 GHz at every
-corner, because \|Y21\| of the cell rises over the band (15.24 mS at 2 GHz and
-20.17 mS at 12 GHz at tt, ``luzline size``). S11 is highest at 2 GHz too.
+corner, because \|Y21\| of the cell rises over the band (14.62 mS at 2 GHz and
+18.98 mS at 12 GHz at tt, ``luzline size`` on 2026-12-23). S11 is highest at 2 GHz
+too (the post script's notes in the same ``signoff run``).
 
 The gain budget n gm_eff Z0_out, with gm_eff the \|Y21\| of the cell from its
 operating-point network, came to 11.69 dB at tt and 8.64 dB at slow_hot over the

@@ -219,12 +219,14 @@ The mirror output reaches the PMOS diode ``pd`` through the hv cascode ``nc1``,
 whose gate sits on the hv diode ``nd`` above the mirror's reference side, so
 both mirror halves see the same drain voltage. ``pm1`` feeds the VB1 replica
 ``qr1``, whose emitter resistor ``vb1_degeneration`` has the 1 um length of the
-cells' emitter resistors and, like them, is rppd (the cell's top emitter resistor
-was rsil, whose 3100 ppm/K moved the cell current by 8 % over temperature). The
+cells' emitter resistors and, like them, is rppd. The cell's top emitter resistor
+was rsil, whose tc1 of 3100 ppm/K in the kit's model moves its 18 ohm by about
+20 % either way between 27 C and the ends of the temperature range. The
 replica's base resistor ``vb1_base`` raises VB1 by the replica's base current, as
 the cells' base currents lower their own drive. ``pm2`` takes its gate through
-``vb2_delay`` and ``vb2_delay_cap`` (about 25 ns), so that VB2 follows VB1, whose
-line bypasses in the block take longer to charge.
+``vb2_delay`` and ``vb2_delay_cap``, about 27 kohm against 0.6 pF of MIM and about
+0.3 pF of gate, so 25 ns by hand. VB2 then follows VB1, whose line bypasses in the
+block take longer to charge.
 
 The mirror ``md1``, ``m0a``, ``m1a``, ``m1b``, ``m0b``, ``md2`` is laid out as one
 group at one pitch with no substrate tap inside it. ``luzline size`` runs
@@ -247,7 +249,9 @@ Cells' current window
 The row bias_icells holds the supply current of the eight cells with EN high to
 15.5 to 22 mA. The ends come from the probe of finding B3 (block schematic in
 the application fixture at 6 GHz, ``signoff sim`` at the four corners and six
-crossings). The bias block draws about 0.8 to 1.0 mA beside the cells. At the
+crossings). The bias block draws 0.77 mA (slow_hot) to 1.00 mA (fast_hot) beside
+the cells (bias_ion less bias_icells in ``signoff run signoff/dpa.toml`` of
+2026-12-23). At the
 low end, OP1dB fell under 4 dBm at 15.3 mA of supply current (3.7 dBm) and
 reached 4.0 dBm at 15.5 mA, while 18.7 mA gave 5.5 dBm, so 15.5 mA of cells'
 current (about 16.4 mA of supply) keeps about 0.5 dB above the row. At the high

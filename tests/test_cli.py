@@ -39,6 +39,7 @@ def test_size_of_the_default_design(tmp_path, monkeypatch, capsys):
     assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(point)]) == 0
 
     printed = capsys.readouterr().out
+    assert "  dpa_bias: xmd1..xmd2 6 devices at 5350 nm pitch, centroids 0 0 nm apart" in printed
     assert "band mean, used for the lines: Cin " in printed
     assert "plain sums of the device capacitances" in printed
     assert "output line, terminated in 75 ohm" in printed

@@ -143,12 +143,14 @@ def test_bias_refuses_a_missing_column(tmp_path):
         measure.bias(tmp_path)
 
 
-def test_bias_refuses_an_enable_that_never_falls(tmp_path):
+@pytest.mark.parametrize("high_from", [10e-9, 2.0])
+def test_bias_refuses_an_enable_that_does_not_rise_and_fall(tmp_path, high_from):
+    # EN high from 10 ns to the end of the run, or never high
     rows = bias_rows()
     for row in rows:
-        row[1] = 1.2 if row[0] >= 10e-9 else 0.0
+        row[1] = 1.2 if row[0] >= high_from else 0.0
     write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
-    with pytest.raises(measure.MeasureError, match="EN"):
+    with pytest.raises(measure.MeasureError, match="EN must rise once and then fall once"):
         measure.bias(tmp_path)
 
 
@@ -209,13 +211,4 @@ def test_bias_refuses_a_missing_cell_current(tmp_path):
     rows = [row[:6] + row[7:] for row in bias_rows()]
     write(tmp_path / "bias_tran.txt", names, rows)
     with pytest.raises(measure.MeasureError, match="icells"):
-        measure.bias(tmp_path)
-
-
-def test_bias_refuses_an_enable_that_never_rises(tmp_path):
-    rows = bias_rows()
-    for row in rows:
-        row[1] = 0.0
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
-    with pytest.raises(measure.MeasureError, match="EN must rise"):
         measure.bias(tmp_path)
