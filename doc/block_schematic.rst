@@ -59,9 +59,9 @@ run of the kit's cap_cmim at 1 MHz on 2026-12-22.
 =================  ===================  ==========================================
 Element            Default              Drawn
 =================  ===================  ==========================================
-input loops        290.2 pH             d = 125.86 um (ends)
-                   580.4 pH             d = 222.49 um (inner three)
-output loops       171.1, 279.4,        d = 81.45, 122.02, 103.27, 87.38 and
+input loops        290.2 pH             d = 125.88 um (ends)
+                   580.5 pH             d = 222.53 um (inner three)
+output loops       171.1, 279.4,        d = 81.44, 122.00, 103.26, 87.37 and
                    228.1, 186.3 and     41.16 um
                    76.0 pH
 input termination  100 ohm              rppd w = 4 um, l = 1.275 um

@@ -224,9 +224,58 @@ was rsil, whose tc1 of 3100 ppm/K in the kit's model moves its 18 ohm by about
 20 % either way between 27 C and the ends of the temperature range. The
 replica's base resistor ``vb1_base`` raises VB1 by the replica's base current, as
 the cells' base currents lower their own drive. ``pm2`` takes its gate through
-``vb2_delay`` and ``vb2_delay_cap``, about 27 kohm against 0.6 pF of MIM and about
-0.3 pF of gate, so 25 ns by hand. VB2 then follows VB1, whose line bypasses in the
-block take longer to charge.
+``vb2_delay`` and ``vb2_delay_cap``, about 27 kohm against 0.34 pF of MIM (15 x
+15 um) and about 0.3 pF of gate, so 17 ns by hand. ``pm2`` draws its supply
+through a switch of its own, ``psw``, whose gate is ENB like that of ``pref``,
+with ``vb2_switch_bypass`` (rppd, about 5.3 kohm) across it. When EN falls, ENB
+opens both switches together. VB2 then loses most of its source as the
+reference loses its supply, and the cells' base currents pull VB2 down while the
+cells' current falls. The bypass still lets up to some tens of uA through, so
+VB2 does not fall ahead of the cells' current at the hot corners. Without the
+switch, ``pm2`` held VB2 within 20 mV of its on level until the cells' current
+had fallen from 18.5 to 3.3 mA, and Q1 then took VB2 less a small VBE (finding
+D1; ``bias`` bench at slowmos_fasthbt, ``signoff sim`` of 2026-12-23).
+
+The attempts below were run with ``signoff sim signoff/dpa.toml bias
+cell_stress --corner NAME`` (or build/crossings.toml for fastdev_slowpas) on
+copies of the design point, on 2026-12-23, with both cells extracted with wire
+resistance. The VCE figure is the highest of any npn13G2 on ``cell_stress``;
+VB2 on is the ``bias`` bench's figure at fastmos_slowhbt, where it is lowest.
+
+=======  ===========================================  ==================================
+Attempt  Change from the design without the switch     Outcome
+=======  ===========================================  ==================================
+0        none (``pm2`` 60 um, delay MIM 20 um)         Q1 1.585 V (slowdev_fastpas) and
+                                                       1.590 V (slowmos_fasthbt) at EN
+                                                       fall; VB2 on 2.181 V
+1        ``pm2`` 24 um                                 Q1 1.471 and 1.505 V; VB2 on
+                                                       2.050 V, under bias_vb2_on
+2        ``pm2`` 16 um                                 VB2 on 1.957 V; 1.547 V at
+                                                       fast_cold
+3        switch 32 um                                  Q1 1.460 and 1.461 V; VB2 on
+                                                       2.124 V
+4        switch 64 um                                  VB2 on 2.142 V; Q2 1.580 V at
+                                                       fast_hot at EN fall (VB2 ahead of
+                                                       the current), 1.558 V at
+                                                       fastdev_slowpas at EN rise
+5        switch 96 um                                  VB2 on 2.148 V
+6        switch 64 um, its gate through 109 kohm       Q2 1.576 V (fast_hot), 1.561 V
+                                                       (fastdev_slowpas)
+7        switch 64 um with the 5.3 kohm bypass         Q2 1.502 V (fast_hot), 1.557 V
+                                                       (fastdev_slowpas) at EN rise
+8        switch 64 um, delay MIM 10 um                 Q1 1.539 V at tt at EN rise (VB2
+                                                       ahead of the current)
+9        switch 64 um, delay MIM 5 um                  Q2 1.546 V at fast_hot at EN fall
+10       as 7, delay MIM 15 um (committed)             1.535 V (slowmos_fasthbt), 1.515 V
+                                                       (fast_cold), 1.503 V (fast_hot),
+                                                       1.495 V (fastdev_slowpas), 1.491 V
+                                                       (tt); VB2 on 2.14 V
+11       as 7, delay MIM 12 um                         1.569 V (fast_cold), 1.533 V (tt)
+=======  ===========================================  ==================================
+
+VB2 has to follow the cells' current on both edges: ahead of it, Q1 takes VB2
+less a small VBE; behind it, Q2 takes VCC less VB2 plus its VBE. The delay MIM
+sets the rising edge and the switch with its bypass the falling one.
 
 The mirror ``md1``, ``m0a``, ``m1a``, ``m1b``, ``m0b``, ``md2`` is laid out as one
 group at one pitch with no substrate tap inside it. ``luzline size`` runs
@@ -320,43 +369,93 @@ The two crossings that missed bias_vb2_off with the earlier design (1.344 V and
 signoff/dpa.toml, because the hold level has the least margin there. The hold
 divider's top is now 260 um long (it was 300 um).
 
-Wires to the npn13G2 devices
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Wire resistance
+~~~~~~~~~~~~~~~
 
-``signoff`` notes that Magic extracts no resistance in the wires to an
-npn13G2, so those nets carry no wire resistance in the extracted netlists. The
-layout generator reaches every device through a 0.3 um Metal2 column with one
-Via1 and one Via2, and joins the columns on a 0.5 um Metal3 track. With the
-SG13G2 Process Specification (section 2.13, Metal2 and Metal3 at 88 mohm/sq;
-section 2.14, 9 ohm for a Via1 or Via2) and the track and column lengths of
-the generated GDS, one column up, along the track and one column down comes to:
+Both cells are extracted with wire resistance (``parasitics = "rc"`` in
+signoff/dpa.toml). The layout generator draws the nets that the design point's
+``wiring`` section names (e1, e2 and VSS of ``dpa_cell``, 3 um) with Metal3
+tracks of that width, Metal2 columns as wide as the device terminal allows
+(3.16 um from the emitter bar of Q1, 3.3 um from the resistors), arrays of cuts,
+and the emitter resistors turned on their side with a 3 um Metal1 flag along
+each pin, covered by Via1. The MIM capacitors sit upside down in a row above the
+channel of tracks, so that no column has to climb past them. ``dpa_cell`` went
+from 151 x 59 um to 87 x 85 um.
 
-========  ==========================  =========  ==============================
-Cell      Net (npn13G2 terminal)      Estimate   Bearing
-========  ==========================  =========  ==============================
-dpa_bias  er (qr1 emitter)            103 ohm    in series with the replica's
-                                                 emitter resistor of about
-                                                 0.6 kohm, so VB1 and the cells'
-                                                 current read low in simulation
-dpa_bias  rb, eb, kb, fl, vbe, VB1,   90 to      DC nodes, bypassed or carrying
-          VB2                         145 ohm    tens of uA, no bearing at RF
-dpa_cell  e1 (Q1 emitter)             70 ohm     adds to the unbypassed emitter
-                                                 resistance (about 18 ohm), so
-                                                 it lowers gm at every frequency
-dpa_cell  mid, b2, IN, OUT            60 to      in series with Q2's emitter and
-                                      90 ohm     base and Q1's base, which
-                                                 matters at 12 GHz
-========  ==========================  =========  ==============================
+Magic reported, on the extracted ``dpa_cell`` of ``signoff extract
+signoff/dpa.toml dpa_cell`` on 2026-12-23:
 
-These figures were worked out from the generated layouts of 2026-12-23. They matter
-at 12 GHz for the gain cell, and at DC for the replica. Where the cell was
-extracted with wire resistance (``parasitics = "rc"``) on an earlier design point
-of this change, Magic reported 64 ohm on e1 and tens of ohm in the VSS return of
-``re2``, and the cells' current at tt fell from 19.4 mA on the schematic to
-10.2 mA (``signoff sim signoff/dpa.toml bias --corner tt``, with and without
-``--schematic``, run on 2026-12-23). ``dpa_cell`` therefore
-stays extracted with capacitance only until the generator draws its emitter,
-base and VSS wiring wide with several cuts.
+=====================================  ==========  ==============================
+Path                                   Extracted   Earlier generator (0.3 um
+                                                   columns, 0.5 um tracks)
+=====================================  ==========  ==============================
+Q1's emitter to re1 (e1)               3.5 ohm     64 ohm
+re1 to re2 (e2)                        4.0 ohm     70 ohm
+re1 to the bypass ce (e2)              2.5 ohm     about 48 ohm
+re2 to the bypass ce (e2)              3.3 ohm     about 48 ohm
+re2 to the VSS port                    5.6 ohm     about 48 ohm
+the bypass ce to the VSS port          1.4 ohm     21 ohm
+=====================================  ==========  ==============================
+
+By hand, e1 comes to 2.9 ohm: the Q1 column (18.6 um long, 3.16 um wide) 0.52
+ohm, two arrays of 36 Via2 cuts 0.25 ohm each, 26.1 um of 3 um track 0.77 ohm,
+the re1 column from the middle of its flag (about 14 um, 3.3 um wide) 0.37 ohm,
+the flag's Via1 array about 0.05 ohm, and the 16 Via1 cuts inside the
+npn13G2 PCell between its emitter fingers and its Metal2 bar 0.56 ohm (88
+mohm/sq for Metal2 and Metal3 and 9 ohm a Via1 or Via2 cut, from the kit's
+Magic extraction rules). Magic's 3.5 ohm is 20 % above that. The replica's
+emitter wire ``er`` in ``dpa_bias``, still drawn with 0.3 um columns and single
+cuts, comes to 81 ohm by the same hand count and to 106 ohm in Magic.
+
+The path from Q1's emitter through re1 and re2 to VSS carries 13 ohm of wire
+beside about 130 ohm of rppd (with ``re2`` 3 um wide), so the cells' current on the extracted cell fell
+about 9 % against the capacitance-only extraction at every corner (16.65 mA at
+tt against 18.33 mA, ``signoff run`` of a copy of signoff/dpa.toml with ``rc``
+on both cells, 2026-12-23). ``re2`` went from 3 um to 3.5 um wide to bring it
+back, so the cells' current now sits where it sat before, and the schematic
+carries about 10 % more than the extracted cells.
+
+``signoff`` notes that Magic extracts no resistance in the wires to an npn13G2.
+In the extracted netlists the collector and base nets of each npn13G2 join the
+next device terminal or port with no resistance between them, while its emitter
+nets (e1, er, eb, fl) carry resistance. The missing parts, worked out from the
+generated layouts of 2026-12-23 as one column, the track between the columns
+and the other column, each with its cuts:
+
+========  ==============================  =========  ==============================
+Cell      Net (npn13G2 terminal)          Estimate   Bearing
+========  ==============================  =========  ==============================
+dpa_cell  mid (Q1 collector to Q2         28 ohm     in series with Q2's emitter
+          emitter)                                   (r_e about 11 ohm at 2.3 mA):
+                                                     raises the Miller gain of
+                                                     Q1's collector-base
+                                                     capacitance from about 0.3 to
+                                                     1.1; matters at 12 GHz
+dpa_cell  IN (port to Q1's base)          14 ohm     adds to Q1's base resistance,
+                                                     so the input line's loss rises
+                                                     towards 12 GHz
+dpa_cell  b2 (Q2's base to its            14 ohm     adds to the base impedance of
+          bypass)                                    the common-base stage; bears on
+                                                     mu at 12 GHz and above
+dpa_cell  OUT (Q2's collector to port)    15 ohm     in series with a current
+                                                     source, no bearing
+dpa_bias  VSS (qa's emitter to the        63 ohm     with a core current of about
+          port; 99 ohm to the lower end              13 uA, about 0.8 mV on qa's
+          of the PTAT resistor rp)                   emitter, which the
+                                                     extraction does not see:
+                                                     about 1.5 % more PTAT
+                                                     current, under 1 % on the
+                                                     cells' current
+dpa_bias  vbe, kb, rb, VB1 (qr1's         67 to      carry qb's and qr1's base
+          collector), VB2 (ql)            115 ohm    currents or DC currents of
+                                                     tens of uA into bypassed
+                                                     nodes; no bearing at RF
+========  ==============================  =========  ==============================
+
+The emitter wire e1 adds 3.5 ohm to the unbypassed emitter resistance (about 21
+ohm of re1 plus r_e of about 11 ohm), which by hand lowers the cell's gm by 0.9
+dB at every frequency. The block's rows are still held on the schematic, so
+this loss is not in their figures yet.
 
 Review of the bias reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -380,10 +479,13 @@ strongest crossings by hand and with ngspice on copies of the schematic netlists
        -40 C), VCE of Q1 reached 1.605 to 1.616 V at the EN edges, because the
        cells' current dies before VB2 falls.
      - serious
-     - None yet. On the project's ``cell_stress`` bench on the extracted cells
-       the same crossings give 1.573 V and 1.578 V, under the limit, with the replica base resistor of D5. A switch that lowers VB2 as ENB rises
-       is the intended fix.
-     - Not covered. The crossings are not corners of signoff/dpa.toml.
+     - ``pm2`` takes its supply through its own switch ``psw`` with a bypass
+       resistor, opened by ENB together with ``pref`` (attempts 0 to 11 in
+       section Bias reference). On the project's ``cell_stress`` bench with both
+       cells extracted with wire resistance, the two crossings gave 1.585 V and
+       1.590 V before and SLOWDEV_VCE and SLOWMOS_VCE after.
+     - ``cell_vce``: both crossings are own corners of signoff/dpa.toml
+       (``slowdev_fastpas``, ``slowmos_fasthbt``).
    * - D2
      - ``qb`` reached 1.594 to 1.615 V at EN rise at the -40 C crossings, while
        ``vr`` is up and the core has not started.

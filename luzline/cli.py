@@ -42,6 +42,8 @@ def size(arguments):
         layout = BUILD / "gds" / f"{cell}.gds"
         layout.parent.mkdir(parents=True, exist_ok=True)
         command = [sys.executable, "-m", "luzline.layout", str(path), cell, str(layout)]
+        for net, width in wide_nets(point, cell).items():
+            command += ["--wide", f"{net}={width * 1e6:g}"]
         if subprocess.run(command, env=process_kit.environment()).returncode != 0:
             raise LayoutError(f"layout of {cell} failed: {' '.join(command)}")
         if not layout.is_file():
@@ -58,6 +60,20 @@ def size(arguments):
     for bench in netlist.build_benches(point, [cell for cell, _ in cells], BUILD / "benches"):
         print(f"bench {bench}")
     return 0
+
+
+def wide_nets(point, cell):
+    """The nets of a cell that carry current, with their track widths in m, from the design point's
+    wiring section; a cell that the section does not name has none."""
+    if "wiring" not in point.tree or cell not in point.tree["wiring"]:
+        return {}
+    table = point[f"wiring.{cell}.wide"]
+    if not isinstance(table, dict) or not table:
+        raise design.DesignError(f"{point.path}: wiring.{cell}.wide must name nets with their widths")
+    for net, width in table.items():
+        if isinstance(width, bool) or not isinstance(width, (int, float)):
+            raise design.DesignError(f"{point.path}: wiring.{cell}.wide.{net} is not a width in m")
+    return dict(table)
 
 
 def matched(path, cell):

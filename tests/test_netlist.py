@@ -179,12 +179,12 @@ def test_block_lines_and_cells(tmp_path, default_point):
     (_, path), = netlist.build_blocks(default_point, ["dpa_cell", "dpa_bias", "inductor2"], tmp_path)
     lines = path.read_text().splitlines()
     assert "xcin RFIN rfj cap_cmim w=80u l=80u" in lines
-    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=125.86u nr_r=1" in lines
-    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=125.86u nr_r=1" in lines
-    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=222.49u nr_r=1" in lines
+    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=125.88u nr_r=1" in lines
+    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=125.88u nr_r=1" in lines
+    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=222.53u nr_r=1" in lines
     assert "xrta ta VB1 VSS rppd w=4u l=1.275u" in lines
     assert "xrbt bt VCC VSS rppd w=10u l=2.62u" in lines
-    assert "xlo0 bt o1 VSS inductor2 w=10u s=5u d=81.45u nr_r=1" in lines
+    assert "xlo0 bt o1 VSS inductor2 w=10u s=5u d=81.44u nr_r=1" in lines
     assert "xlo4 o4 RFOUT VSS inductor2 w=10u s=5u d=41.16u nr_r=1" in lines
     assert "xb4 b4 o4 VB1 VB2 VCC VSS dpa_cell" in lines
 

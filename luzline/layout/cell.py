@@ -4,7 +4,7 @@ import klayout.db as db
 
 from luzline.layout import devices, spice
 from luzline.layout.devices import GRID, LABEL_DATATYPE, LAYERS, PIN_DATATYPE, Drawing, DeviceError
-from luzline.layout.router import Router
+from luzline.layout.router import Router, clashes, column_box
 
 RING = 1000
 RING_GAP = 400
@@ -12,6 +12,9 @@ MARGIN = 1500
 SEPARATOR_GAP = 1200
 CHANNEL_GAP = 1000
 LABEL_LENGTH = 1000
+# a device above the channel moves right in steps of 100 nm, at most this many, to clear the columns below
+FREE_STEPS = 2000
+FREE_STEP = 100
 
 
 class CellError(Exception):
@@ -104,11 +107,30 @@ def matched_groups(instances, substrate):
     return groups
 
 
+def mirrored(footprint):
+    """The footprint turned upside down, for the row above the channel: its accesses face down."""
+    flip = db.Trans(0, True, 0, 0)
+    drawing = Drawing()
+    drawing.shapes = [(layer, box.transformed(flip)) for layer, box in footprint.drawing.shapes]
+    accesses = [devices.Access(access.net, access.x, -access.y, access.width, True) for access in footprint.accesses]
+    turned = devices.Footprint(footprint.name, footprint.kind, footprint.cell, drawing, accesses)
+    turned.extra = [(cell, flip * trans) for cell, trans in footprint.extra]
+    turned.bbox = footprint.bbox.transformed(flip)
+    turned.flipped = True
+    return turned
+
+
+# devices that go in the row above the channel: tall, and with no contact to the substrate
+ABOVE = {"cap_cmim"}
+
+
 class CellBuilder:
-    def __init__(self, subcircuit, substrate="VSS", separators=True):
+    def __init__(self, subcircuit, substrate="VSS", separators=True, wide=None):
         self.subcircuit = subcircuit
         self.substrate = substrate
         self.separators = separators
+        # net: track width in nm, for the nets that carry the cells' current
+        self.wide = dict(wide or {})
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(subcircuit.name)
@@ -119,17 +141,21 @@ class CellBuilder:
         number, kind = LAYERS[name]
         return self.layout.layer(number, kind if datatype is None else datatype)
 
-    def place(self, cell, dx, dy):
-        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+    def place(self, cell, trans):
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
     def devices(self):
         kept = resolve(self.subcircuit, self.substrate, self.nets)
         substrate = self.nets.find(self.substrate)
+        wide = {self.nets.find(net): width for net, width in self.wide.items()}
+        unknown = sorted(net for net in wide if not any(net in instance.nets for instance in kept))
+        if unknown:
+            raise CellError(f"{self.subcircuit.name}: no device on the wide net {', '.join(unknown)}")
         built = []
         for instance in kept:
             copies = devices.count(instance, "m")
             for copy in range(copies):
-                built.append((instance, devices.build(self.layout, instance, substrate)))
+                built.append((instance, devices.build(self.layout, instance, substrate, wide)))
 
         # matched groups
         members = {}
@@ -141,7 +167,7 @@ class CellBuilder:
 
     def pitches(self, footprints):
         spans = {}
-        for footprint, group in zip(footprints, self.groups):
+        for footprint, group in footprints:
             if group is None:
                 continue
             left, right = spans.get(group, (footprint.bbox.left, footprint.bbox.right))
@@ -155,7 +181,7 @@ class CellBuilder:
             {"w": devices.microns(width * 1e-9), "l": devices.microns(height * 1e-9)},
             "ring",
         )
-        self.place(cell, left, bottom)
+        self.place(cell, db.Trans(left, bottom))
         return cell
 
     def bridge(self, left, bottom, right, top):
@@ -164,17 +190,26 @@ class CellBuilder:
         self.drawing.box("pSD", left - 30, bottom - 30, right + 30, top + 30)
         self.drawing.box("Metal1", left, bottom - 300, right, top + 300)
 
-    def build(self):
-        footprints = self.devices()
+    def put(self, footprint, dx, dy, accesses):
+        flip = db.Trans(0, footprint.flipped, 0, 0)
+        shift = db.Trans(dx, dy)
+        self.place(footprint.cell, shift * flip)
+        for cell, trans in footprint.extra:
+            self.place(cell, shift * trans)
+        for layer, box in footprint.drawing.shapes:
+            self.drawing.shapes.append((layer, box.moved(dx, dy)))
+        for access in footprint.accesses:
+            accesses.append(devices.Access(access.net, access.x + dx, access.y + dy, access.width, access.down))
+
+    def lower_row(self, footprints, accesses):
+        """Devices in netlist order along the bottom, separated by substrate ties."""
         pitches = self.pitches(footprints)
         row_bottom = RING + MARGIN
         x = RING + MARGIN
-        accesses = []
         row_top = row_bottom
         placed = []
-        for index, footprint in enumerate(footprints):
-            group = self.groups[index]
-            if index and group is not None and group == self.groups[index - 1]:
+        for index, (footprint, group) in enumerate(footprints):
+            if index and group is not None and group == footprints[index - 1][1]:
                 dx += pitches[group]
             else:
                 if index:
@@ -185,31 +220,82 @@ class CellBuilder:
                         x += MARGIN
                 dx = floor(x - footprint.bbox.left)
             dy = floor(row_bottom - footprint.bbox.bottom)
-            self.place(footprint.cell, dx, dy)
-            for cell, trans in footprint.extra:
-                self.place(cell, dx + trans.disp.x, dy + trans.disp.y)
-            for layer, box in footprint.drawing.shapes:
-                self.drawing.shapes.append((layer, box.moved(dx, dy)))
-            for access in footprint.accesses:
-                accesses.append(devices.Access(access.net, access.x + dx, access.y + dy, access.width))
+            self.put(footprint, dx, dy, accesses)
             x = dx + footprint.bbox.right
             row_top = max(row_top, dy + footprint.bbox.top)
-        width = floor(x + MARGIN + RING + GRID - 1)
+        return x, row_top, placed
 
-        # tracks
-        order = []
-        for access in accesses:
-            if access.net not in order:
-                order.append(access.net)
+    def upper_row(self, footprints, accesses, bottom, tracks):
+        """Devices turned upside down above the channel, each moved right until none of its
+        columns comes near a column that rises from the row below."""
+        below = [column_box(access, tracks[access.net]) for access in accesses]
+        nets = [access.net for access in accesses]
+        x = RING + MARGIN
+        right, top = x, bottom
+        for footprint in footprints:
+            dy = floor(bottom - footprint.bbox.bottom)
+            dx = floor(x - footprint.bbox.left)
+            for _ in range(FREE_STEPS):
+                columns = [
+                    (access.net, column_box(devices.Access(access.net, access.x + dx, access.y + dy, access.width, True), tracks[access.net]))
+                    for access in footprint.accesses
+                ]
+                if not any(other != net and clashes(column, box) for net, column in columns for other, box in zip(nets, below)):
+                    break
+                dx += FREE_STEP
+            else:
+                raise CellError(f"{self.subcircuit.name}: no room above the channel for {footprint.name}")
+            self.put(footprint, dx, dy, accesses)
+            x = dx + footprint.bbox.right + MARGIN
+            right = dx + footprint.bbox.right
+            top = max(top, dy + footprint.bbox.top)
+        return right, top
+
+    def order(self, lower, upper):
+        """Tracks bottom up: nets of the lower row only, nets of both rows, nets of the upper row only,
+        so that a column of one row rarely passes a track that it does not take."""
+        found = []
+        for access in lower + upper:
+            if access.net not in found:
+                found.append(access.net)
         for port in self.subcircuit.ports:
             net = self.nets.find(port)
-            if net not in order:
-                order.append(net)
+            if net not in found:
+                found.append(net)
+        low = {access.net for access in lower}
+        high = {access.net for access in upper}
+
+        def rank(net):
+            if net in low and net not in high:
+                return 0
+            if net in low and net in high:
+                return 1
+            if net in high:
+                return 2
+            return 1
+
+        return sorted(found, key=rank)
+
+    def build(self):
+        footprints = self.devices()
+        lower = [(footprint, group) for footprint, group in zip(footprints, self.groups) if footprint.kind.lower() not in ABOVE]
+        upper = [mirrored(footprint) for footprint in footprints if footprint.kind.lower() in ABOVE]
+
+        accesses = []
+        x, row_top, placed = self.lower_row(lower, accesses)
+        upper_accesses = [access for footprint in upper for access in footprint.accesses]
+        order = self.order(accesses, upper_accesses)
+        widths = {self.nets.find(net): width for net, width in self.wide.items()}
+        router = Router(floor(row_top + CHANNEL_GAP), widths)
+        tracks = router.stack(order)
+        channel_top = max(track.top for track in tracks.values())
+        right, upper_top = self.upper_row(upper, accesses, floor(channel_top + CHANNEL_GAP), tracks)
+        width = floor(max(x, right) + MARGIN + RING + GRID - 1)
         substrate = self.nets.find(self.substrate)
-        router = Router(floor(row_top + CHANNEL_GAP))
-        tracks = router.plan(accesses, order, {substrate: (RING // 2 - 250, width - RING // 2 + 250)})
+        router.plan(accesses, order, {substrate: (RING // 2 - 250, width - RING // 2 + 250)})
+        self.tracks, self.accesses, self.above = tracks, accesses, upper
         self.drawing.shapes.extend(router.draw(accesses).shapes)
-        height = floor(router.top + MARGIN + RING)
+        height = floor(max(upper_top, channel_top) + MARGIN + RING + GRID - 1)
 
         # substrate ring and separators
         self.tie(0, 0, width, RING)
@@ -246,10 +332,10 @@ class CellBuilder:
         self.layout.write(str(path), options)
 
 
-def build(netlist, cell, output, substrate="VSS"):
+def build(netlist, cell, output, substrate="VSS", wide=None):
     devices.load_library()
     subcircuit = spice.read(netlist, cell)
-    builder = CellBuilder(subcircuit, substrate)
+    builder = CellBuilder(subcircuit, substrate, wide=wide)
     builder.build()
     builder.write(output)
     return builder

@@ -53,6 +53,10 @@ ARRAY_SPACE = {"Via1": 290, "Via2": 290, "Via3": 290, "Via4": 290}
 PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
 COLUMN = 300
+# the widest column that a wide net gets, under the 10 um at which metal needs 0.6 um of space
+WIDEST = 8000
+# metal space beside a column wider than 0.39 um
+WIDE_GAP = 240
 
 
 class DeviceError(Exception):
@@ -161,6 +165,20 @@ class Access:
     x: int
     y: int
     width: int = COLUMN
+    # a column that runs down from y to its track, for a device in the row above the channel
+    down: bool = False
+
+
+def even(value):
+    return value // (2 * GRID) * 2 * GRID
+
+
+def column_access(net, left, right, y):
+    """An access whose column fills the span from left to right, on the grid with an even width."""
+    width = min(even(right - left), WIDEST)
+    if width < COLUMN:
+        raise DeviceError(f"the column of {net} has {right - left} nm, less than {COLUMN} nm")
+    return Access(net, left + width // 2, y, width)
 
 
 @dataclass
@@ -172,6 +190,8 @@ class Footprint:
     accesses: list
     extra: list = field(default_factory=list)
     bbox: db.Box = None
+    # drawn upside down, for the row above the channel
+    flipped: bool = False
 
     def finish(self):
         box = db.Box(self.cell.bbox())
@@ -276,7 +296,8 @@ class Mos:
     thick: bool
     pmos: bool
 
-    def build(self, layout, instance, substrate):
+    def build(self, layout, instance, substrate, wide=None):
+        wide = wide or {}
         check_nets(instance, 4)
         check_params(instance, ["w", "l", "ng"])
         drain, gate, source, bulk = instance.nets
@@ -364,7 +385,8 @@ class Mos:
 
 @dataclass
 class Npn:
-    def build(self, layout, instance, substrate):
+    def build(self, layout, instance, substrate, wide=None):
+        wide = wide or {}
         check_nets(instance, 4)
         check_params(instance, ["nx", "le", "we"])
         collector, base, emitter, bulk = instance.nets
@@ -404,10 +426,15 @@ class Npn:
         drawing.box("Metal1", base_x - 150, base_y - 150, base_bar.left + 100, base_y + 150)
         drawing.cuts("Via1", base_x - 150, base_y - 150, base_x + 150, base_y + 150)
 
+        # a wide emitter rises from the whole emitter bar up to the collector's column
+        if emitter in wide:
+            emitter_access = column_access(emitter, emitter_bar.left, collector_x - 150 - WIDE_GAP, emitter_bar.top - 300)
+        else:
+            emitter_access = Access(emitter, emitter_bar.left + 150, emitter_bar.top - 300)
         accesses = [
             Access(collector, collector_x, collector_y - 150),
             Access(base, base_x, base_y - 150),
-            Access(emitter, emitter_bar.left + 150, emitter_bar.top - 300),
+            emitter_access,
         ]
         return Footprint(instance.name, instance.model, cell, drawing, accesses).finish()
 
@@ -416,7 +443,8 @@ class Npn:
 class Resistor:
     pcell: str
 
-    def build(self, layout, instance, substrate):
+    def build(self, layout, instance, substrate, wide=None):
+        wide = wide or {}
         check_nets(instance, 3)
         check_params(instance, ["w", "l", "b"])
         first, second, bulk = instance.nets
@@ -436,6 +464,9 @@ class Resistor:
         pins.sort(key=lambda box: (box.bottom, box.left))
         low, high = pins
         straight, side = (high, low) if high.bottom > low.bottom else (low, high)
+        nets = {id(low): first, id(high): second}
+        if nets[id(low)] in wide or nets[id(high)] in wide:
+            return self.turned(layout, instance, cell, (nets[id(high)], nets[id(low)]), wide)
         drawing = Drawing()
         straight_x, straight_y = snap(straight.center().x), snap(straight.center().y)
         drawing.box("Metal1", straight_x - 150, straight_y - 150, straight_x + 150, straight_y + 150)
@@ -445,17 +476,43 @@ class Resistor:
         drawing.box("Metal1", side.left, side_y - 150, side_x + 150, side_y + 150)
         drawing.cuts("Via1", side_x - 150, side_y - 150, side_x + 150, side_y + 150)
 
-        nets = {id(low): first, id(high): second}
         accesses = [
             Access(nets[id(straight)], straight_x, straight_y - 150),
             Access(nets[id(side)], side_x, side_y - 150),
         ]
         return Footprint(instance.name, instance.model, cell, drawing, accesses).finish()
 
+    @staticmethod
+    def turned(layout, instance, cell, nets, wide):
+        """A resistor that carries current stands on its side, its pins upright at the left and the
+        right, and each pin gets a Metal1 flag outward along its whole length, covered by Via1 and by
+        the foot of its column."""
+        holder = layout.create_cell(layout.unique_cell_name(f"{instance.name}_turned"))
+        holder.insert(db.CellInstArray(cell.cell_index(), db.Trans(1, False, 0, 0)))
+        pins = layer_boxes(layout, holder, "Metal1", PIN_DATATYPE)
+        if len(pins) != 2:
+            raise DeviceError(f"{instance.name}: the turned resistor shows {len(pins)} terminals instead of 2")
+        left_pin, right_pin = sorted(pins, key=lambda box: box.left)
+        drawing = Drawing()
+        accesses = []
+        for pin, net, outward in ((left_pin, nets[0], -1), (right_pin, nets[1], 1)):
+            flag = even(wide.get(net, 2 * COLUMN))
+            pin_left, pin_right, bottom, top = (snap(value) for value in (pin.left, pin.right, pin.bottom, pin.top))
+            if outward < 0:
+                left, right = pin_left - flag, pin_right
+            else:
+                left, right = pin_left, pin_right + flag
+            drawing.box("Metal1", left, bottom, right, top)
+            drawing.box("Metal2", left, bottom, right, top)
+            drawing.cuts("Via1", left, bottom, right, top)
+            accesses.append(column_access(net, left, right, bottom))
+        return Footprint(instance.name, instance.model, holder, drawing, accesses).finish()
+
 
 @dataclass
 class Mim:
-    def build(self, layout, instance, substrate):
+    def build(self, layout, instance, substrate, wide=None):
+        wide = wide or {}
         check_nets(instance, 2)
         check_params(instance, ["w", "l"])
         top_plate, bottom_plate = instance.nets
@@ -467,20 +524,22 @@ class Mim:
         w, l = snap(nanometres(width)), snap(nanometres(height))
         drawing = Drawing()
 
-        # bottom plate up through a via stack at the upper left
-        drawing.box("Metal5", -600, l, 1000, l + 2600)
-        drawing.stack("Metal2", "Metal5", -400, l + 1200, 800, l + 2400)
+        # bottom plate up through a via stack at the upper left; a wide net's stack is 3 um wide
+        stack = 3000 if bottom_plate in wide else 1200
+        drawing.box("Metal5", -600, l, stack - 200, l + 1400 + stack)
+        drawing.stack("Metal2", "Metal5", -400, l + 1200, stack - 400, l + 1200 + stack)
 
-        # top plate out to the right onto a Metal5 island
-        island = (w + 1600, l + 40 - 2100, w + 3700, l + 40)
+        # top plate out to the right onto a Metal5 island; a wide net's island is 4.2 um square
+        side = 4200 if top_plate in wide else 2100
+        island = (w + 1600, l + 40 - side, w + 1600 + side, l + 40)
         drawing.box("TopMetal1", w - 1600, island[1], island[2], island[3])
         drawing.box("Metal5", *island)
         drawing.cuts("TopVia1", *island)
         drawing.stack("Metal2", "Metal5", *island)
 
         accesses = [
-            Access(top_plate, w + 2650, island[1], 1200),
-            Access(bottom_plate, 200, l + 1200, 1200),
+            Access(top_plate, w + 1600 + side // 2, island[1], side - 900),
+            Access(bottom_plate, -400 + stack // 2, l + 1200, stack),
         ]
         return Footprint(instance.name, instance.model, cell, drawing, accesses).finish()
 
@@ -500,9 +559,9 @@ KINDS = {
 TIES = {"ptap1", "ntap1"}
 
 
-def build(layout, instance, substrate):
+def build(layout, instance, substrate, wide=None):
     kind = KINDS.get(instance.model.lower())
     if kind is None:
         known = ", ".join(sorted(list(KINDS) + sorted(TIES)))
         raise DeviceError(f"{instance.name}: unknown device {instance.model} (known: {known})")
-    return kind.build(layout, instance, substrate)
+    return kind.build(layout, instance, substrate, wide or {})

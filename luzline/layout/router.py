@@ -4,7 +4,7 @@ import klayout.db as db
 
 from luzline.layout.devices import Drawing, GRID
 
-# track width and space on Metal3, column space on Metal2 (nm)
+# track width and space on Metal3, column space on Metal2 (nm); a wide net's track is wider
 TRACK_WIDTH = 500
 TRACK_SPACE = 500
 COLUMN_SPACE = 210
@@ -34,9 +34,34 @@ class Track:
         return self.y + self.width // 2
 
 
-def column_box(access, top):
+def column_box(access, track):
+    """The column from the access to the far edge of its track: up from a device below the channel,
+    down from a device above it."""
     half = access.width // 2
-    return db.Box(access.x - half, access.y, access.x + half, top)
+    if access.down:
+        return db.Box(access.x - half, track.bottom, access.x + half, access.y)
+    return db.Box(access.x - half, access.y, access.x + half, track.top)
+
+
+def space(first, second):
+    return WIDE_SPACE if max(first.width(), second.width()) > WIDE else COLUMN_SPACE
+
+
+def clashes(first, second):
+    """Whether two column boxes of different nets come closer than the Metal2 space."""
+    needed = space(first, second)
+    return first.enlarged(needed, needed).overlaps(second)
+
+
+def merged(spans):
+    """Overlapping or touching spans joined, left to right."""
+    joined = []
+    for left, right in sorted(spans):
+        if joined and left <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], right))
+        else:
+            joined.append((left, right))
+    return joined
 
 
 def check_columns(accesses):
@@ -54,14 +79,26 @@ def check_columns(accesses):
 
 
 class Router:
-    def __init__(self, bottom):
+    def __init__(self, bottom, widths=None):
         self.bottom = bottom
+        self.widths = widths or {}
         self.tracks = {}
+
+    def stack(self, order):
+        """The tracks' heights, bottom up in the given order, before their ends are known."""
+        y = self.bottom
+        for net in order:
+            width = self.widths.get(net, TRACK_WIDTH)
+            self.tracks[net] = Track(net, y + width // 2 // GRID * GRID, 0, 0, width)
+            y += width + TRACK_SPACE
+        return self.tracks
 
     def plan(self, accesses, order, reach=None):
         reach = reach or {}
-        check_columns(accesses)
-        y = self.bottom + TRACK_WIDTH // 2
+        check_columns([access for access in accesses if not access.down])
+        check_columns([access for access in accesses if access.down])
+        if not self.tracks:
+            self.stack(order)
         for net in order:
             columns = [access for access in accesses if access.net == net]
             edges = [access.x - access.width // 2 for access in columns]
@@ -73,8 +110,7 @@ class Router:
             if right - left < SHORTEST_TRACK:
                 middle = (left + right) // 2 // GRID * GRID
                 left, right = middle - SHORTEST_TRACK // 2, middle + SHORTEST_TRACK // 2
-            self.tracks[net] = Track(net, y, left, right)
-            y += TRACK_WIDTH + TRACK_SPACE
+            self.tracks[net].left, self.tracks[net].right = left, right
         for access in accesses:
             if access.net not in self.tracks:
                 raise RouteError(f"net {access.net} has no track")
@@ -90,14 +126,23 @@ class Router:
         for track in self.tracks.values():
             box = drawing.box("Metal3", track.left, track.bottom, track.right, track.top)
             nets.setdefault(("Metal3", track.net), []).append(box)
+        crossings = {}
         for access in accesses:
             track = self.tracks[access.net]
-            if access.y >= track.bottom:
+            if access.down and access.y <= track.top:
+                raise RouteError(f"column of {access.net} at x={access.x} starts below its track")
+            if not access.down and access.y >= track.bottom:
                 raise RouteError(f"column of {access.net} at x={access.x} starts above its track")
-            column = column_box(access, track.top)
+            column = column_box(access, track)
             drawing.box("Metal2", column.left, column.bottom, column.right, column.top)
-            drawing.cuts("Via2", column.left, track.bottom, column.right, track.top)
+            crossings.setdefault(access.net, []).append((column.left, column.right))
             nets.setdefault(("Metal2", access.net), []).append(column)
+
+        # columns of one net that overlap share one array of cuts on its track
+        for net, spans in crossings.items():
+            track = self.tracks[net]
+            for left, right in merged(spans):
+                drawing.cuts("Via2", left, track.bottom, right, track.top)
         self.check(nets)
         return drawing
 
@@ -112,3 +157,8 @@ class Router:
                     close = regions[first].separation_check(regions[second], COLUMN_SPACE)
                     if not close.is_empty():
                         raise RouteError(f"{layer} of {first} and {second} are closer than {COLUMN_SPACE} nm")
+                    # metal wider than 0.39 um keeps 0.24 um
+                    wide = [region.sized(-(WIDE // 2)).sized(WIDE // 2) for region in (regions[first], regions[second])]
+                    for near, far in ((wide[0], regions[second]), (wide[1], regions[first])):
+                        if not near.is_empty() and not near.separation_check(far, WIDE_SPACE).is_empty():
+                            raise RouteError(f"{layer} of {first} and {second} are closer than {WIDE_SPACE} nm")

@@ -61,7 +61,12 @@ xqb kb vbe eb VSS npn13G2 Nx={{ b.core_array.emitters | whole }}
 * vb2_delay lets VB2 follow VB1, whose line bypasses take longer to charge
 {{ res("rg2", "pg", "pg2", "rhigh", b.vb2_delay) -}}
 xcg2 VCC pg2 cap_cmim w={{ b.vb2_delay_cap.width | spice }} l={{ b.vb2_delay_cap.length | spice }}
-{{ mos("pm2", "VB2", "pg2", "VCC", "VCC", "sg13_hv_pmos", b.vb2_source) -}}
+* VB2's source takes its supply through a switch of its own, which ENB opens together with the
+* reference's, so that VB2 falls with the cells' current when EN falls; the bypass resistor still
+* lets a few tens of uA through, so that VB2 does not fall ahead of the cells' current
+{{ mos("psw", "vs2", "enb", "VCC", "VCC", "sg13_hv_pmos", b.vb2_switch) -}}
+{{ res("rsb", "VCC", "vs2", "rppd", b.vb2_switch_bypass) -}}
+{{ mos("pm2", "VB2", "pg2", "vs2", "VCC", "sg13_hv_pmos", b.vb2_source) -}}
 * VB1 replica, its base resistor matched to the cells' base current
 xqr1 VB1 rb er VSS npn13G2 Nx={{ b.vb1_replica.emitters | whole }}
 {{ chain("rbr", "VB1", "rb", b.vb1_base, "rppd") -}}

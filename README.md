@@ -17,7 +17,7 @@ The project runs on Python 3.11 with the SG13G2 PDK under `$PDK_ROOT` (default `
 
 ## Cells
 
-The design point design/dpa.json holds every device size. luzline renders the cells' SPICE subcircuits from it with Jinja2 (luzline/templates) and lays them out with KLayout from the kit's SG13_dev PCells, one row of devices with substrate taps between them and the wiring on Metal2 and Metal3. A matched group (a run of like MOS devices with a dummy at each end) is placed at one pitch with no tap inside it, and `python3 -m luzline.layout.mirror GDS NETLIST CELL` checks its common centroid, its dummies, its pitch and the absence of taps. No GDS is committed.
+The design point design/dpa.json holds every device size. luzline renders the cells' SPICE subcircuits from it with Jinja2 (luzline/templates) and lays them out with KLayout from the kit's SG13_dev PCells: a row of devices with substrate taps between them, a channel of Metal3 tracks above it, and the MIM capacitors turned upside down in a second row above the channel, all joined by Metal2 columns. The design point's `wiring` section names the nets of a cell that carry current, each with its track width (`--wide NET=UM` of `python3 -m luzline.layout`). Those nets get tracks of that width, columns as wide as their device terminals allow, arrays of cuts, and resistors turned on their side with a Metal1 flag along each pin. A matched group (a run of like MOS devices with a dummy at each end) is placed at one pitch with no tap inside it, and `python3 -m luzline.layout.mirror GDS NETLIST CELL` checks its common centroid, its dummies, its pitch and the absence of taps. No GDS is committed.
 
 | Cell | Ports | Contents |
 |---|---|---|
