@@ -114,31 +114,39 @@ with a finite difference of the phase step between neighbouring points within
 Results
 -------
 
-``signoff run signoff/dpa.toml`` on 2026-12-23, from the committed design point
-with the bias reference of *Design review of the dpa block* (section Bias
-reference), gave on the schematic:
+``.ci/run`` on a clean clone of the committed design point on 2026-12-23, whose
+``signoff run signoff/dpa.toml`` ran the bench on the schematic with the bias
+reference of *Design review of the dpa block* (section Bias reference), gave:
 
 =================  ==========  ==========  ==========  ==========  =======  =============
 Corner             s21_avg dB  s21_min dB  s11_max dB  s22_max dB  mu_min   gd_ripple ps
 =================  ==========  ==========  ==========  ==========  =======  =============
-tt                 11.43       9.37        -16.39      -10.29      2.549    8.30
-slow_hot           10.45       9.17        -17.45      -10.69      2.552    9.86
-fast_cold          12.39       9.33        -14.70      -9.72       2.237    5.50
-fast_hot           11.60       8.82        -15.33      -9.74       2.283    5.63
-fast_hot_low       11.57       8.80        -15.33      -9.76       2.293    5.63
-fastmos_slowhbt    10.39       8.62        -16.31      -10.50      2.699    8.33
+tt                 11.59       9.43        -16.38      -10.29      2.549    6.86
+slow_hot           10.61       9.24        -17.44      -10.69      2.552    8.85
+fast_cold          12.53       9.37        -14.70      -9.72       2.237    4.31
+fast_hot           11.79       8.89        -15.32      -9.74       2.282    4.39
+fast_hot_low       11.76       8.88        -15.32      -9.76       2.292    4.39
+fastmos_slowhbt    10.53       8.66        -16.30      -10.50      2.696    7.00
+slowdev_fastpas    10.98       8.32        -14.46      -10.12      2.403    4.46
+slowmos_fasthbt    12.71       10.21       -16.28      -10.09      2.421    6.69
 limit              7 min       5 min       -10 max     -8 max      1 min    25 max
 =================  ==========  ==========  ==========  ==========  =======  =============
 
 The cells' current now spreads less over the corners, so S21 does too (9.29 to
 14.22 dB of mean S21 with the earlier reference, ``signoff run`` on 2026-12-22).
-Over the 20 mismatch samples at tt, s21_avg ran from 11.14 to 11.66 dB and
-s21_min from 9.17 to 9.58 dB. Every
+Over the 20 mismatch samples at tt, s21_avg ran from 11.18 to 11.84 dB and
+s21_min from 9.12 to 9.63 dB. Every
 binding row of the bench is met on the schematic at every corner and sample, and
 so are the stretch rows s22 and gd_ripple. S21 is lowest at 2 GHz at every
-corner, because \|Y21\| of the cell rises over the band (14.62 mS at 2 GHz and
-18.98 mS at 12 GHz at tt, ``luzline size`` on 2026-12-23). S11 is highest at 2 GHz
-too (the post script's notes in the same ``signoff run``).
+corner, because \|Y21\| of the cell rises over the band (14.71 mS at 2 GHz and
+19.43 mS at 12 GHz at tt, ``luzline size`` on 2026-12-23). S11 is highest at 2 GHz
+too (the post script's notes in the same run).
+
+The schematic's cells carry about 10 % more current than the cells extracted
+with wire resistance, because the bottom emitter resistor was widened from 3 to
+3.5 um to make up for the emitter wiring of the layout (*Design review of the
+dpa block*, section Wire resistance). The figures above are therefore a little
+above what the block will give once it is laid out and held to its extraction.
 
 The gain budget n gm_eff Z0_out, with gm_eff the \|Y21\| of the cell from its
 operating-point network, came to 11.69 dB at tt and 8.64 dB at slow_hot over the
@@ -156,8 +164,8 @@ Attempts
 =======  =====================================  ===================================
 Attempt  Design point                           Outcome
 =======  =====================================  ===================================
-1        the committed point: 8 cells of Nx=2,  every sp row met at the four
-         2.2 mA a cell at tt, 75 ohm back       corners and 20 samples (above)
+1        the committed point: 8 cells of Nx=2,  every sp row met at the eight
+         2.3 mA a cell at tt, 75 ohm back       corners and 20 samples (above)
          termination, taper 1.5
 =======  =====================================  ===================================
 

@@ -8,28 +8,32 @@ the failing case in brief, its severity, the fix built or the reason for none, a
 the bench, row or test that covers it. A finding whose cover belongs to a part that
 is not built yet says so.
 
-The figures below come from ``signoff run signoff/dpa.toml`` on the extracted
-netlists of ``dpa_cell`` and ``dpa_bias`` at the four locked corners and the two
-own corners ``fast_hot_low`` and ``fastmos_slowhbt``, run on 2026-12-23 from the
-committed design point. Each is the worst over those six.
+The figures below come from ``signoff run signoff/dpa.toml`` on the netlists of
+``dpa_cell`` and ``dpa_bias`` extracted with wire resistance, at the four locked
+corners and the four own corners ``fast_hot_low``, ``fastmos_slowhbt``,
+``slowdev_fastpas`` and ``slowmos_fasthbt``, run on 2026-12-23 from the
+committed design point. Each is the worst over those eight.
 
-========================  ============  ========================================
-Row                       Limit         Worst of the six corners
-========================  ============  ========================================
-cell_vce                  1.6 V max     1.482 V (fast_cold)
-cell_vcb                  3.8 V max     1.287 V (fast_hot)
-cell_veb                  1.0 V max     0.003 V (fast_cold)
-bias_mos                  1.32 V max    0.570 V (slow_hot)
-bias_ioff                 5 uA max      3.34 uA (fast_hot)
-bias_ramp                 100 ns min    204 ns (fast_cold)
-bias_vb1_off              0.1 V max     0.12 mV (fast_hot)
-bias_vb2_off              1.35 V min    1.374 V (fastmos_slowhbt)
-bias_vb1_on               0.9 to 1.4 V  1.130 V (slow_hot) to 1.234 V (fast_cold)
-bias_vb2_on               2.1 to 2.6 V  2.178 V (fastmos_slowhbt) to 2.463 V
-bias_icells               15.5 to 22    15.92 mA (slow_hot) to 21.36 mA
-                          mA            (fast_hot)
-bias_order (printed)      0 ns          -11.5 ns (slow_hot) to -2 ns
-========================  ============  ========================================
+==========================  ============  ========================================
+Row                         Limit         Worst of the eight corners
+==========================  ============  ========================================
+cell_vce                    1.6 V max     1.554 V (slowdev_fastpas)
+cell_vcb                    3.8 V max     1.298 V (slow_hot)
+cell_veb                    1.0 V max     0.002 V (slowdev_fastpas)
+bias_mos                    1.32 V max    0.594 V (slowdev_fastpas)
+bias_ioff                   5 uA max      3.34 uA (fast_hot)
+bias_ramp                   100 ns min    181 ns (slowdev_fastpas)
+bias_vb1_off                0.1 V max     0.12 mV (fast_hot)
+bias_vb2_off                1.35 V min    1.374 V (fastmos_slowhbt)
+bias_vb1_on                 0.9 to 1.4 V  1.113 V (slow_hot) to 1.230 V
+                                          (slowdev_fastpas)
+bias_vb2_on                 2.1 to 2.6 V  2.144 V (fastmos_slowhbt) to 2.486 V
+                                          (slowmos_fasthbt)
+bias_icells                 15.5 to 22    15.89 mA (slow_hot) to 21.20 mA
+                            mA            (fast_hot)
+bias_order (printed)        0 ns          -31.5 ns (fast_hot) to -8 ns
+                                          (slowdev_fastpas)
+==========================  ============  ========================================
 
 Findings of the plan's review
 -----------------------------
@@ -233,13 +237,14 @@ reference loses its supply, and the cells' base currents pull VB2 down while the
 cells' current falls. The bypass still lets up to some tens of uA through, so
 VB2 does not fall ahead of the cells' current at the hot corners. Without the
 switch, ``pm2`` held VB2 within 20 mV of its on level until the cells' current
-had fallen from 18.5 to 3.3 mA, and Q1 then took VB2 less a small VBE (finding
-D1; ``bias`` bench at slowmos_fasthbt, ``signoff sim`` of 2026-12-23).
+had fallen from 18.5 to 3.3 mA, and Q1 then took VB2 less a small VBE. This is
+finding D1, seen on the ``bias`` bench at slowmos_fasthbt (``signoff sim`` of
+2026-12-23).
 
 The attempts below were run with ``signoff sim signoff/dpa.toml bias
 cell_stress --corner NAME`` (or build/crossings.toml for fastdev_slowpas) on
 copies of the design point, on 2026-12-23, with both cells extracted with wire
-resistance. The VCE figure is the highest of any npn13G2 on ``cell_stress``;
+resistance. The VCE figure is the highest of any npn13G2 on ``cell_stress``, and
 VB2 on is the ``bias`` bench's figure at fastmos_slowhbt, where it is lowest.
 
 =======  ===========================================  ==================================
@@ -247,14 +252,14 @@ Attempt  Change from the design without the switch     Outcome
 =======  ===========================================  ==================================
 0        none (``pm2`` 60 um, delay MIM 20 um)         Q1 1.585 V (slowdev_fastpas) and
                                                        1.590 V (slowmos_fasthbt) at EN
-                                                       fall; VB2 on 2.181 V
-1        ``pm2`` 24 um                                 Q1 1.471 and 1.505 V; VB2 on
+                                                       fall, VB2 on 2.181 V
+1        ``pm2`` 24 um                                 Q1 1.471 and 1.505 V, VB2 on
                                                        2.050 V, under bias_vb2_on
-2        ``pm2`` 16 um                                 VB2 on 1.957 V; 1.547 V at
+2        ``pm2`` 16 um                                 VB2 on 1.957 V, 1.547 V at
                                                        fast_cold
-3        switch 32 um                                  Q1 1.460 and 1.461 V; VB2 on
+3        switch 32 um                                  Q1 1.460 and 1.461 V, VB2 on
                                                        2.124 V
-4        switch 64 um                                  VB2 on 2.142 V; Q2 1.580 V at
+4        switch 64 um                                  VB2 on 2.142 V, Q2 1.580 V at
                                                        fast_hot at EN fall (VB2 ahead of
                                                        the current), 1.558 V at
                                                        fastdev_slowpas at EN rise
@@ -269,12 +274,13 @@ Attempt  Change from the design without the switch     Outcome
 10       as 7, delay MIM 15 um (committed)             1.535 V (slowmos_fasthbt), 1.515 V
                                                        (fast_cold), 1.503 V (fast_hot),
                                                        1.495 V (fastdev_slowpas), 1.491 V
-                                                       (tt); VB2 on 2.14 V
+                                                       (tt), VB2 on 2.14 V
 11       as 7, delay MIM 12 um                         1.569 V (fast_cold), 1.533 V (tt)
 =======  ===========================================  ==================================
 
-VB2 has to follow the cells' current on both edges: ahead of it, Q1 takes VB2
-less a small VBE; behind it, Q2 takes VCC less VB2 plus its VBE. The delay MIM
+VB2 has to follow the cells' current on both edges. Where VB2 runs ahead of the
+current, Q1 takes VB2 less a small VBE, and where it lags, Q2 takes VCC less VB2
+plus its VBE. The delay MIM
 sets the rising edge and the switch with its bypass the falling one.
 
 The mirror ``md1``, ``m0a``, ``m1a``, ``m1b``, ``m0b``, ``md2`` is laid out as one
@@ -288,7 +294,7 @@ devices moved by 10 and 15 nm).
 
 Findings B1 to B3 of the review after the first landing are covered as follows.
 B1 (the bias current follows VCC, temperature and process) by this reference
-and the row bias_icells. B2 (crossings break own rows) by the two own corners and
+and the row bias_icells. B2 (crossings break own rows) by the four own corners and
 the crossing table below. B3 (both ends of op1db and vce follow the current) by
 the window of bias_icells, whose ends are given next.
 
@@ -298,7 +304,7 @@ Cells' current window
 The row bias_icells holds the supply current of the eight cells with EN high to
 15.5 to 22 mA. The ends come from the probe of finding B3 (block schematic in
 the application fixture at 6 GHz, ``signoff sim`` at the four corners and six
-crossings). The bias block draws 0.77 mA (slow_hot) to 1.00 mA (fast_hot) beside
+crossings). The bias block draws 0.76 mA (slow_hot) to 0.98 mA (fast_hot) beside
 the cells (bias_ion less bias_icells in ``signoff run signoff/dpa.toml`` of
 2026-12-23). At the
 low end, OP1dB fell under 4 dBm at 15.3 mA of supply current (3.7 dBm) and
@@ -323,36 +329,40 @@ fast_cold   12.31 dB          6.39 dBm    1.504 V
 fast_hot    11.55 dB          6.54 dBm    1.473 V
 ==========  ================  ==========  ===========================
 
-slow_hot has the lowest cells' current of the corners (15.9 mA), so the low end
-of the window keeps OP1dB about 0.7 dB above the row. The highest current of the
-corners (21.4 mA at fast_hot) leaves Q2 0.13 V under 1.6 V. The high end of the
-window itself (22 mA) rests on the B3 figures.
+The probe ran before the cells were extracted with wire resistance, with
+``re2`` 3 um wide and the VB2 source without its switch, when the schematic's
+cells' current matched the extracted cells' (15.9 mA at slow_hot, 21.4 mA at
+fast_hot). The schematic now carries about 10 % more current than the extracted
+cells (see Wire resistance), so the probe was not run again on it. The extracted
+cells now carry 15.89 and 21.20 mA there. slow_hot has the lowest cells' current
+of the corners, so the low end of the window keeps OP1dB about 0.7 dB above the
+row. The highest current of the corners (fast_hot) left Q2 0.13 V under 1.6 V.
+The high end of the window itself (22 mA) rests on the B3 figures.
 
 Corners and crossings
 ~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are the cells' current of the ``bias`` bench and the highest
-VCE of the ``cell_stress`` bench, on the extracted cells (``dpa_bias`` with wire
-resistance, ``dpa_cell`` with capacitance only). The four corners and the two
-crossings that signoff/dpa.toml keeps as own corners come from
-``signoff run signoff/dpa.toml`` of 2026-12-23. The other four crossings come from
-``signoff sim build/crossings.toml bias --corner NAME`` and the same for
-``cell_stress``, where build/crossings.toml includes signoff/dpa.toml and adds
-those four corners, run on 2026-12-23.
+VCE of the ``cell_stress`` bench, on both cells extracted with wire resistance.
+The four corners and the four crossings that signoff/dpa.toml keeps as own
+corners come from ``signoff run signoff/dpa.toml`` of 2026-12-23. The other two
+crossings come from ``signoff sim build/crossings.toml bias cell_stress --corner
+NAME``, where build/crossings.toml includes signoff/dpa.toml and adds those two
+corners, run on 2026-12-23.
 
 ========================  ===================================  ===============  =============  ===========  ============
 Corner                    Process, HBT, RES, CAP, VCC, T       Cells' current   vs tt          Highest VCE  VB2 off
 ========================  ===================================  ===============  =============  ===========  ============
-tt                        tt, typ, typ, typ, 2.5 V, 27 C       18.33 mA         +0.0 %         1.450 V      1.558 V
-slow_hot                  ss, wcs, wcs, wcs, 2.375 V, 85 C     15.92 mA         -13.1 %        1.405 V      1.439 V
-fast_cold                 ff, bcs, bcs, bcs, 2.625 V, -40 C    20.67 mA         +12.8 %        1.482 V      1.679 V
-fast_hot                  ff, bcs, bcs, bcs, 2.625 V, 85 C     21.36 mA         +16.5 %        1.466 V      1.460 V
-fast_hot_low (kept)       ff, bcs, bcs, bcs, 2.375 V, 85 C     20.94 mA         +14.2 %        1.385 V      1.378 V
-fastmos_slowhbt (kept)    ff, wcs, typ, typ, 2.375 V, 85 C     17.61 mA         -3.9 %         1.347 V      1.374 V
-slow_cold                 ss, wcs, wcs, wcs, 2.375 V, -40 C    15.81 mA         -13.7 %        1.436 V      1.540 V
-slowdev_fastpas           ss, wcs, bcs, bcs, 2.625 V, -40 C    19.61 mA         +7.0 %         1.573 V      1.700 V
-fastdev_slowpas           ff, bcs, wcs, wcs, 2.625 V, -40 C    16.79 mA         -8.4 %         1.540 V      1.670 V
-slowmos_fasthbt           ss, bcs, typ, typ, 2.625 V, -40 C    18.47 mA         +0.8 %         1.578 V      1.699 V
+tt                        tt, typ, typ, typ, 2.5 V, 27 C       18.29 mA         +0.0 %         1.491 V      1.558 V
+slow_hot                  ss, wcs, wcs, wcs, 2.375 V, 85 C     15.89 mA         -13.1 %        1.473 V      1.439 V
+fast_cold                 ff, bcs, bcs, bcs, 2.625 V, -40 C    20.56 mA         +12.4 %        1.515 V      1.679 V
+fast_hot                  ff, bcs, bcs, bcs, 2.625 V, 85 C     21.20 mA         +15.9 %        1.502 V      1.460 V
+fast_hot_low (kept)       ff, bcs, bcs, bcs, 2.375 V, 85 C     20.77 mA         +13.5 %        1.408 V      1.378 V
+fastmos_slowhbt (kept)    ff, wcs, typ, typ, 2.375 V, 85 C     17.49 mA         -4.4 %         1.403 V      1.374 V
+slow_cold                 ss, wcs, wcs, wcs, 2.375 V, -40 C    15.85 mA         -13.4 %        1.370 V      1.540 V
+slowdev_fastpas (kept)    ss, wcs, bcs, bcs, 2.625 V, -40 C    19.43 mA         +6.2 %         1.554 V      1.700 V
+fastdev_slowpas           ff, bcs, wcs, wcs, 2.625 V, -40 C    16.91 mA         -7.5 %         1.494 V      1.670 V
+slowmos_fasthbt (kept)    ss, bcs, typ, typ, 2.625 V, -40 C    18.50 mA         +1.2 %         1.535 V      1.699 V
 ========================  ===================================  ===============  =============  ===========  ============
 
 The earlier reference gave, in the same order, 17.75, 10.34, 26.59, 22.14, 17.58,
@@ -360,13 +370,19 @@ The earlier reference gave, in the same order, 17.75, 10.34, 26.59, 22.14, 17.58
 the last landing).
 
 The cells' current at tt was 17.75 mA with the earlier reference, 10.34 mA at
-slow_hot and 26.59 mA at fast_cold. It now stays within -13.2 to +16.5 % of its tt value
-at the four corners and within -13.8 to +14.2 % at the six crossings. What remains is
+slow_hot and 26.59 mA at fast_cold. It now stays within -13.1 to +15.9 % of its tt value
+at the four corners and within -13.4 to +13.5 % at the six crossings. What remains is
 mostly the rppd corner (plus or minus 10 % of the resistance) and temperature.
+
+The highest VCE is Q1's at EN rise at -40 C and 2.625 V (fast_cold and the
+crossings slowdev_fastpas and slowmos_fasthbt), and Q2's at EN fall at fast_hot
+(see the attempts in section Bias reference).
 
 The two crossings that missed bias_vb2_off with the earlier design (1.344 V and
 1.341 V) are own corners ``fast_hot_low`` and ``fastmos_slowhbt`` in
-signoff/dpa.toml, because the hold level has the least margin there. The hold
+signoff/dpa.toml, because the hold level has the least margin there. The two
+crossings where Q1 came closest to 1.6 V before the switch of VB2's source
+(finding D1) are own corners ``slowdev_fastpas`` and ``slowmos_fasthbt``. The hold
 divider's top is now 260 um long (it was 300 um).
 
 Wire resistance
@@ -430,26 +446,25 @@ dpa_cell  mid (Q1 collector to Q2         28 ohm     in series with Q2's emitter
                                                      raises the Miller gain of
                                                      Q1's collector-base
                                                      capacitance from about 0.3 to
-                                                     1.1; matters at 12 GHz
+                                                     1.1, matters at 12 GHz
 dpa_cell  IN (port to Q1's base)          14 ohm     adds to Q1's base resistance,
                                                      so the input line's loss rises
                                                      towards 12 GHz
 dpa_cell  b2 (Q2's base to its            14 ohm     adds to the base impedance of
-          bypass)                                    the common-base stage; bears on
+          bypass)                                    the common-base stage, bears on
                                                      mu at 12 GHz and above
 dpa_cell  OUT (Q2's collector to port)    15 ohm     in series with a current
                                                      source, no bearing
 dpa_bias  VSS (qa's emitter to the        63 ohm     with a core current of about
-          port; 99 ohm to the lower end              13 uA, about 0.8 mV on qa's
-          of the PTAT resistor rp)                   emitter, which the
-                                                     extraction does not see:
-                                                     about 1.5 % more PTAT
-                                                     current, under 1 % on the
-                                                     cells' current
+          port, and 99 ohm to the lower              13 uA, about 0.8 mV on qa's
+          end of the PTAT resistor rp)               emitter that the extraction
+                                                     does not see, so about 1.5 %
+                                                     more PTAT current and under
+                                                     1 % more cells' current
 dpa_bias  vbe, kb, rb, VB1 (qr1's         67 to      carry qb's and qr1's base
           collector), VB2 (ql)            115 ohm    currents or DC currents of
                                                      tens of uA into bypassed
-                                                     nodes; no bearing at RF
+                                                     nodes, no bearing at RF
 ========  ==============================  =========  ==============================
 
 The emitter wire e1 adds 3.5 ohm to the unbypassed emitter resistance (about 21
@@ -483,23 +498,25 @@ strongest crossings by hand and with ngspice on copies of the schematic netlists
        resistor, opened by ENB together with ``pref`` (attempts 0 to 11 in
        section Bias reference). On the project's ``cell_stress`` bench with both
        cells extracted with wire resistance, the two crossings gave 1.585 V and
-       1.590 V before and SLOWDEV_VCE and SLOWMOS_VCE after.
+       1.590 V at EN fall before, and 1.554 V and 1.535 V after, now at EN
+       rise.
      - ``cell_vce``: both crossings are own corners of signoff/dpa.toml
        (``slowdev_fastpas``, ``slowmos_fasthbt``).
    * - D2
      - ``qb`` reached 1.594 to 1.615 V at EN rise at the -40 C crossings, while
        ``vr`` is up and the core has not started.
      - serious
-     - ``nls`` was weakened so ``vr`` rises more slowly. A cascode on the
-       collector of ``qb`` is the intended fix.
-     - ``cell_stress`` lists ``qb`` among its devices; its highest VCE at the
-       four corners and two kept crossings is in the table above.
+     - ``nls`` was weakened so ``vr`` rises more slowly. No cascode was built:
+       on the project's ``cell_stress`` bench ``qb`` reaches at most 1.214 V
+       (slowdev_fastpas) at the eight corners.
+     - ``cell_stress`` lists ``qb`` among its devices, at the four corners and
+       four kept crossings.
    * - D3
      - The cells' current spread beyond 15 % at crossings of hbt and res
        corners (14.91 to 21.17 mA against 17.80 mA at tt).
      - serious
      - D5 below. The rppd corner is the floor of the spread.
-     - bias_icells at the four corners and the two kept crossings.
+     - bias_icells at the four corners and the four kept crossings.
    * - D4
      - bias_icells missed at (ss, wcs, wcs, wcs, 2.375 V, -40 C) with 15.42 mA.
      - moderate
@@ -533,22 +550,30 @@ at 1.2 to 3.4 uA and the ramp-down over 100 ns everywhere.
 Known weaknesses
 ----------------
 
-The cell rows are met with thin margins at two crossings that are not corners of
-signoff/dpa.toml: VCE of Q1 reaches 1.573 V (slowdev_fastpas) and 1.578 V
-(slowmos_fasthbt) at the EN edges, and the review's bench found 1.605 to
-1.616 V there with the earlier replica base resistor (D1). VB2 with EN low keeps
-only 24 mV above its floor at ``fastmos_slowhbt`` (D6).
+The highest VCE keeps 46 mV under 1.6 V (Q1 at EN rise, slowdev_fastpas). The
+rising edge of VB2 is set by the delay MIM and the falling one by the switch of
+VB2's source with its bypass, and both were tuned on eight corners and two
+crossings (section Bias reference). A crossing outside these may come closer.
+VB2 with EN low keeps only 24 mV above its floor at ``fastmos_slowhbt`` (D6), and
+VB2 on keeps 44 mV above its floor there, 37 mV less than before the switch.
 
 The cells' current follows the rppd corner as 1/R, so it cannot stay within 15 %
-of tt where the rppd corner and temperature add: fast_hot is 16.5 % above tt.
+of tt where the rppd corner and temperature add: fast_hot is 15.9 % above tt.
 
-Wire resistance is extracted in ``dpa_bias`` only. ``dpa_cell`` is extracted
-with capacitance, because the generator's thin wiring adds tens of ohm to its
-emitter and base nets (see Wires to the npn13G2 devices).
+The emitter path of ``dpa_cell`` is drawn wide, but the npn13G2 nets mid, IN,
+b2 and OUT keep 0.3 um columns with single cuts, 14 to 28 ohm by hand, and
+Magic extracts none of that resistance (see Wire resistance). ``dpa_bias`` keeps
+its thin wiring: the replica's emitter wire is 106 ohm in the extraction, and
+qa's emitter sits about 99 ohm from the lower end of the PTAT resistor by hand.
+The schematic carries about 10 % more cells' current than the extracted cells,
+because ``re2`` was widened for the emitter wiring, so the block's rows, which
+are still held on the schematic, see that higher current.
 
 Mismatch is not simulated on the cell rows. The locked mismatch rows apply to the
 block.
 
 The turn-on order stays negative (bias_order, printed): VB2 comes within 50 mV
-of its on level 2 to 12 ns before the cells reach 10 % of their current, while
-``cell_stress`` holds every npn13G2 under 1.6 V over that edge.
+of its on level 8 to 31.5 ns after the cells reach 10 % of their current, while
+``cell_stress`` holds every npn13G2 under 1.6 V over that edge. (The text of the
+last landing had this edge the wrong way round: the row's figure is the time of
+the cells' 10 % less the time of VB2's arrival.)

@@ -34,7 +34,7 @@ Last, `luzline size` finds the rppd lengths of the line terminations from ngspic
 
 The `sp` bench runs the block's schematic in the application fixture from 0.1 to 30 GHz in 50 MHz steps, and `python3 -m luzline.measure sp` prints the mean and lowest S21 and the highest S11 and S22 from 2 to 12 GHz, the lowest Edwards-Sinsky mu over the whole sweep, and the group delay ripple of S21. `signoff` holds the locked rows s21_avg, s21_min, s11 and mu to it at the four corners, and mc_s21_avg and mc_s21_min over 20 mismatch samples at tt, until the block has a layout.
 
-Two more benches run on the extracted cells at the four corners and the two crossings that signoff/dpa.toml adds, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). The fixture of these two benches also holds the DC path of the input lines, whose loops join each line's bases to its termination and bypass on VB1. `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage, the off and on currents and the cells' current with EN high, which the project's row bias_icells holds to 15.5 to 22 mA. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run. `luzline size` also renders `compression`, a probe that steps a 6 GHz source of 50 ohm in available power and prints the output power and the highest VCE of Q2 at each level. No row judges it yet, and the review gives its figures.
+Two more benches run on the cells extracted with wire resistance at the four corners and the four crossings that signoff/dpa.toml adds, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). The fixture of these two benches also holds the DC path of the input lines, whose loops join each line's bases to its termination and bypass on VB1. `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage, the off and on currents and the cells' current with EN high, which the project's row bias_icells holds to 15.5 to 22 mA. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run. `luzline size` also renders `compression`, a probe that steps a 6 GHz source of 50 ohm in available power and prints the output power and the highest VCE of Q2 at each level. No row judges it yet, and the review gives its figures.
 
 ## Sign-off
 
