@@ -231,7 +231,7 @@ the cells' base currents lower their own drive. ``pm2`` takes its gate through
 ``vb2_delay`` and ``vb2_delay_cap``, about 27 kohm against 0.34 pF of MIM (15 x
 15 um) and about 0.3 pF of gate, so 17 ns by hand. ``pm2`` draws its supply
 through a switch of its own, ``psw``, whose gate is ENB like that of ``pref``,
-with ``vb2_switch_bypass`` (rppd, about 5.3 kohm) across it. When EN falls, ENB
+with ``vb2_switch_bypass`` (rppd, about 5.2 kohm) across it. When EN falls, ENB
 opens both switches together. VB2 then loses most of its source as the
 reference loses its supply, and the cells' base currents pull VB2 down while the
 cells' current falls. The bypass still lets up to some tens of uA through, so
@@ -260,13 +260,13 @@ Attempt  Change from the design without the switch     Outcome
 3        switch 32 um                                  Q1 1.460 and 1.461 V, VB2 on
                                                        2.124 V
 4        switch 64 um                                  VB2 on 2.142 V, Q2 1.580 V at
-                                                       fast_hot at EN fall (VB2 ahead of
-                                                       the current), 1.558 V at
-                                                       fastdev_slowpas at EN rise
+                                                       fast_hot at EN fall (VB2 falling
+                                                       ahead of the current), 1.558 V
+                                                       at fastdev_slowpas at EN rise
 5        switch 96 um                                  VB2 on 2.148 V
 6        switch 64 um, its gate through 109 kohm       Q2 1.576 V (fast_hot), 1.561 V
                                                        (fastdev_slowpas)
-7        switch 64 um with the 5.3 kohm bypass         Q2 1.502 V (fast_hot), 1.557 V
+7        switch 64 um with the 5.2 kohm bypass         Q2 1.502 V (fast_hot), 1.557 V
                                                        (fastdev_slowpas) at EN rise
 8        switch 64 um, delay MIM 10 um                 Q1 1.539 V at tt at EN rise (VB2
                                                        ahead of the current)
@@ -274,14 +274,16 @@ Attempt  Change from the design without the switch     Outcome
 10       as 7, delay MIM 15 um (committed)             1.535 V (slowmos_fasthbt), 1.515 V
                                                        (fast_cold), 1.503 V (fast_hot),
                                                        1.495 V (fastdev_slowpas), 1.491 V
-                                                       (tt), VB2 on 2.14 V
+                                                       (tt), VB2 on 2.14 V, and in the
+                                                       full run 1.554 V
+                                                       (slowdev_fastpas)
 11       as 7, delay MIM 12 um                         1.569 V (fast_cold), 1.533 V (tt)
 =======  ===========================================  ==================================
 
 VB2 has to follow the cells' current on both edges. Where VB2 runs ahead of the
 current, Q1 takes VB2 less a small VBE, and where it lags, Q2 takes VCC less VB2
-plus its VBE. The delay MIM
-sets the rising edge and the switch with its bypass the falling one.
+plus its VBE. The delay MIM sets the rising edge and the switch with its bypass
+the falling one.
 
 The mirror ``md1``, ``m0a``, ``m1a``, ``m1b``, ``m0b``, ``md2`` is laid out as one
 group at one pitch with no substrate tap inside it. ``luzline size`` runs
