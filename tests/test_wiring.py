@@ -8,9 +8,10 @@ import pytest
 from luzline import cli, design
 from luzline.layout import LayoutErrors, build
 from luzline.layout.__main__ import widths
+from luzline.layout import cell
 from luzline.layout.cell import CellError
 from luzline.layout.devices import LAYERS
-from luzline.layout.router import TRACK_WIDTH, clashes, merged
+from luzline.layout.router import TRACK_WIDTH, RouteError, Router, clashes, merged
 
 CASES = Path(__file__).parent / "cases" / "wiring"
 
@@ -139,3 +140,25 @@ def test_the_default_point_widens_the_emitter_path():
 
 def test_layout_errors_cover_the_wiring():
     assert CellError in LayoutErrors
+
+
+def test_a_device_above_with_no_room_left_fails(tmp_path, monkeypatch):
+    # the bypass clashes with the columns below at its first place, so one try is not enough
+    monkeypatch.setattr(cell, "FREE_STEPS", 1)
+    with pytest.raises(CellError, match="no room above the channel for xce"):
+        build(CASES / "emitter.spice", "emitter", tmp_path / "x.gds", wide={"E1": 3000, "E2": 3000, "VSS": 2000})
+
+
+@pytest.mark.parametrize(
+    "gap, wide, fails",
+    [(239, True, True), (240, True, False), (209, False, True), (210, False, False)],
+)
+def test_the_router_keeps_the_wide_metal_space(gap, wide, fails):
+    first = db.Box(0, 0, 3000 if wide else 300, 5000)
+    second = db.Box(first.right + gap, 0, first.right + gap + 300, 5000)
+    for nets in ({("Metal2", "A"): [first], ("Metal2", "B"): [second]}, {("Metal2", "A"): [second], ("Metal2", "B"): [first]}):
+        if fails:
+            with pytest.raises(RouteError):
+                Router(0).check(nets)
+        else:
+            Router(0).check(nets)
