@@ -142,10 +142,11 @@ corner, because \|Y21\| of the cell rises over the band (14.71 mS at 2 GHz and
 19.43 mS at 12 GHz at tt, ``luzline size`` on 2026-12-23). S11 is highest at 2 GHz
 too (the post script's notes in the same run).
 
-The schematic's cells carry about 10 % more current than the cells extracted
-with wire resistance, because the bottom emitter resistor was widened from 3 to
-3.5 um to make up for the emitter wiring of the layout (*Design review of the
-dpa block*, section Wire resistance). The figures above are therefore a little
+The schematic's cells carry 2 % (tt) to 4 % (slow_hot) more current than the
+cells extracted with wire resistance, because the bottom emitter resistor was
+widened from 3 to 3.5 um to make up for the emitter wiring of the layout
+(*Design review of the dpa block*, section Wire resistance, which names the
+run). The figures above are therefore a little
 above what the block will give once it is laid out and held to its extraction.
 
 The gain budget n gm_eff Z0_out, with gm_eff the \|Y21\| of the cell from its

@@ -234,7 +234,8 @@ through a switch of its own, ``psw``, whose gate is ENB like that of ``pref``,
 with ``vb2_switch_bypass`` (rppd, about 5.2 kohm) across it. When EN falls, ENB
 opens both switches together. VB2 then loses most of its source as the
 reference loses its supply, and the cells' base currents pull VB2 down while the
-cells' current falls. The bypass still lets up to some tens of uA through, so
+cells' current falls. The bypass still lets through up to about 60 uA by hand (0.3 V across 5.2
+kohm at 2.625 V), so
 VB2 does not fall ahead of the cells' current at the hot corners. Without the
 switch, ``pm2`` held VB2 within 20 mV of its on level until the cells' current
 had fallen from 18.5 to 3.3 mA, and Q1 then took VB2 less a small VBE. This is
@@ -334,9 +335,9 @@ fast_hot    11.55 dB          6.54 dBm    1.473 V
 The probe ran before the cells were extracted with wire resistance, with
 ``re2`` 3 um wide and the VB2 source without its switch, when the schematic's
 cells' current matched the extracted cells' (15.9 mA at slow_hot, 21.4 mA at
-fast_hot). The schematic now carries about 10 % more current than the extracted
-cells (see Wire resistance), so the probe was not run again on it. The extracted
-cells now carry 15.89 and 21.20 mA there. slow_hot has the lowest cells' current
+fast_hot). The probe was not run again on the new design. The extracted cells
+now carry 15.89 and 21.20 mA there, and the schematic 16.55 mA at slow_hot (see
+Wire resistance). slow_hot has the lowest cells' current
 of the corners, so the low end of the window keeps OP1dB about 0.7 dB above the
 row. The highest current of the corners (fast_hot) left Q2 0.13 V under 1.6 V.
 The high end of the window itself (22 mA) rests on the B3 figures.
@@ -398,7 +399,8 @@ tracks of that width, Metal2 columns as wide as the device terminal allows
 and the emitter resistors turned on their side with a 3 um Metal1 flag along
 each pin, covered by Via1. The MIM capacitors sit upside down in a row above the
 channel of tracks, so that no column has to climb past them. ``dpa_cell`` went
-from 151 x 59 um to 87 x 85 um.
+from 151 x 59 um to 87 x 85 um (the GDS that ``luzline size`` wrote before and
+after the change, 2026-12-23).
 
 Magic reported, on the extracted ``dpa_cell`` of ``signoff extract
 signoff/dpa.toml dpa_cell`` on 2026-12-23:
@@ -430,8 +432,12 @@ beside about 130 ohm of rppd (with ``re2`` 3 um wide), so the cells' current on 
 about 9 % against the capacitance-only extraction at every corner (16.65 mA at
 tt against 18.33 mA, ``signoff run`` of a copy of signoff/dpa.toml with ``rc``
 on both cells, 2026-12-23). ``re2`` went from 3 um to 3.5 um wide to bring it
-back, so the cells' current now sits where it sat before, and the schematic
-carries about 10 % more than the extracted cells.
+back, so the cells' current now sits where it sat before. On the schematic the
+cells draw 18.67 mA at tt and 16.55 mA at slow_hot, 2 % and 4 % above the
+extracted cells (``signoff sim signoff/dpa.toml bias --schematic --corner NAME``,
+2026-12-23). The gap is smaller than the cell's emitter wiring alone would give,
+because the replica's own emitter wire in the extracted ``dpa_bias`` (106 ohm)
+raises VB1 there as well.
 
 ``signoff`` notes that Magic extracts no resistance in the wires to an npn13G2.
 In the extracted netlists the collector and base nets of each npn13G2 join the
@@ -567,9 +573,9 @@ b2 and OUT keep 0.3 um columns with single cuts, 14 to 28 ohm by hand, and
 Magic extracts none of that resistance (see Wire resistance). ``dpa_bias`` keeps
 its thin wiring: the replica's emitter wire is 106 ohm in the extraction, and
 qa's emitter sits about 99 ohm from the lower end of the PTAT resistor by hand.
-The schematic carries about 10 % more cells' current than the extracted cells,
-because ``re2`` was widened for the emitter wiring, so the block's rows, which
-are still held on the schematic, see that higher current.
+The schematic carries 2 to 4 % more cells' current than the extracted cells
+(tt and slow_hot), because ``re2`` was widened for the emitter wiring, so the
+block's rows, which are still held on the schematic, see that higher current.
 
 Mismatch is not simulated on the cell rows. The locked mismatch rows apply to the
 block.

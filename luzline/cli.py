@@ -38,6 +38,7 @@ def size(arguments):
     for cell, path in cells:
         print(f"netlist {path}")
 
+    check_wiring(point, [cell for cell, _ in cells])
     for cell, path in cells:
         layout = BUILD / "gds" / f"{cell}.gds"
         layout.parent.mkdir(parents=True, exist_ok=True)
@@ -74,6 +75,13 @@ def wide_nets(point, cell):
         if isinstance(width, bool) or not isinstance(width, (int, float)):
             raise design.DesignError(f"{point.path}: wiring.{cell}.wide.{net} is not a width in m")
     return dict(table)
+
+
+def check_wiring(point, cells):
+    named = set(point.tree["wiring"]) if "wiring" in point.tree else set()
+    unknown = sorted(named - set(cells))
+    if unknown:
+        raise design.DesignError(f"{point.path}: the wiring section names {', '.join(unknown)}, which is no cell")
 
 
 def matched(path, cell):

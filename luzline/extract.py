@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from luzline import inductor, netlist
+from luzline.layout.devices import read_cell
 
 TIES = ("ptap1", "ntap1")
 TOP_METALS = ((134, 0), (126, 0))
@@ -183,14 +184,7 @@ def check_loops(layout, cell):
     """Each inductor marker must hold one open piece of TopMetal2 and TopMetal1 that both of its pins lie on.
     The kit's deck cuts the metal under the marker from the nets, so it extracts a closed ring as a loop
     between LA and LB."""
-    drawn = db.Layout()
-    try:
-        drawn.read(str(layout))
-    except RuntimeError as error:
-        raise ExtractError(f"{layout}: cannot read the layout ({error})") from None
-    top = drawn.cell(cell)
-    if top is None:
-        raise ExtractError(f"{layout}: no cell {cell}")
+    drawn, top = read_cell(layout, cell, ExtractError)
 
     def region(pair):
         index = drawn.find_layer(*pair)

@@ -232,5 +232,7 @@ def test_loop_check_needs_the_cell_and_a_readable_file(drawn_loop, tmp_path):
         extract.check_loops(path, "other")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
-    with pytest.raises(extract.ExtractError, match="cannot read the layout"):
+    with pytest.raises(extract.ExtractError, match="unreadable GDS"):
         extract.check_loops(garbled, "dpa_drain_loop")
+    with pytest.raises(extract.ExtractError, match="no such GDS"):
+        extract.check_loops(tmp_path / "missing.gds", "dpa_drain_loop")

@@ -133,6 +133,13 @@ def test_a_garbled_wiring_section_fails(tmp_path, wide):
         cli.wide_nets(write_point(tmp_path, {"wiring": {"dpa_cell": {"wide": wide}}}), "dpa_cell")
 
 
+def test_a_wiring_section_for_no_cell_fails(tmp_path):
+    point = write_point(tmp_path, {"wiring": {"dpa_cel": {"wide": {"e1": 3e-6}}}})
+    with pytest.raises(design.DesignError, match="dpa_cel, which is no cell"):
+        cli.check_wiring(point, ["dpa_cell", "dpa_bias"])
+    cli.check_wiring(write_point(tmp_path, {"wiring": {"dpa_cell": {"wide": {"e1": 3e-6}}}}), ["dpa_cell", "dpa_bias"])
+
+
 def test_the_default_point_widens_the_emitter_path():
     point = design.load(Path(__file__).parent.parent / "design" / "dpa.json")
     assert set(cli.wide_nets(point, "dpa_cell")) == {"e1", "e2", "VSS"}

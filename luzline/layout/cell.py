@@ -147,7 +147,7 @@ class CellBuilder:
     def devices(self):
         kept = resolve(self.subcircuit, self.substrate, self.nets)
         substrate = self.nets.find(self.substrate)
-        wide = {self.nets.find(net): width for net, width in self.wide.items()}
+        wide = self.widths = {self.nets.find(net): width for net, width in self.wide.items()}
         unknown = sorted(net for net in wide if not any(net in instance.nets for instance in kept))
         if unknown:
             raise CellError(f"{self.subcircuit.name}: no device on the wide net {', '.join(unknown)}")
@@ -285,8 +285,7 @@ class CellBuilder:
         x, row_top, placed = self.lower_row(lower, accesses)
         upper_accesses = [access for footprint in upper for access in footprint.accesses]
         order = self.order(accesses, upper_accesses)
-        widths = {self.nets.find(net): width for net, width in self.wide.items()}
-        router = Router(floor(row_top + CHANNEL_GAP), widths)
+        router = Router(floor(row_top + CHANNEL_GAP), self.widths)
         tracks = router.stack(order)
         channel_top = max(track.top for track in tracks.values())
         right, upper_top = self.upper_row(upper, accesses, floor(channel_top + CHANNEL_GAP), tracks)

@@ -205,6 +205,22 @@ class Footprint:
         return self
 
 
+def read_cell(path, cell, error):
+    """A GDS file and its cell of that name, or error raised with the reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as reason:
+        raise error(f"{path}: unreadable GDS ({reason})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise error(f"{path}: no cell {cell}")
+    return layout, top
+
+
 def layer_boxes(layout, cell, name, datatype=None):
     number_, kind = LAYERS[name] if datatype is None else (LAYERS[name][0], datatype)
     index = layout.find_layer(number_, kind)

@@ -1,13 +1,12 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from luzline.layout import spice
 from luzline.layout.cell import CellError, Nets, dummy, enclosed, matched_groups, resolve, runs
-from luzline.layout.devices import GRID, KINDS, LAYERS, DeviceError
+from luzline.layout.devices import GRID, KINDS, LAYERS, DeviceError, read_cell
 
 
 class MirrorError(Exception):
@@ -25,21 +24,6 @@ class Member:
     @property
     def centre(self):
         return (self.box.left + self.box.right) / 2, (self.box.bottom + self.box.top) / 2
-
-
-def read_layout(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise MirrorError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MirrorError(f"{path}: unreadable GDS ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise MirrorError(f"{path}: no cell {cell}")
-    return layout, top
 
 
 def find_groups(subcircuit, substrate):
@@ -155,7 +139,7 @@ def check_group(members, substrate_taps):
 def check(gds, netlist, cell, substrate="VSS"):
     subcircuit = spice.read(netlist, cell)
     groups, substrate = find_groups(subcircuit, substrate)
-    layout, top = read_layout(gds, cell)
+    layout, top = read_cell(gds, cell, MirrorError)
     substrate_taps = taps(layout, top)
     results = []
     misses = []

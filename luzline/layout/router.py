@@ -2,13 +2,13 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from luzline.layout.devices import Drawing, GRID
+from luzline.layout.devices import WIDE_GAP, Drawing, GRID
 
 # track width and space on Metal3, column space on Metal2 (nm); a wide net's track is wider
 TRACK_WIDTH = 500
 TRACK_SPACE = 500
 COLUMN_SPACE = 210
-WIDE_SPACE = 240
+WIDE_SPACE = WIDE_GAP
 WIDE = 390
 SHORTEST_TRACK = 1000
 
@@ -43,13 +43,13 @@ def column_box(access, track):
     return db.Box(access.x - half, access.y, access.x + half, track.top)
 
 
-def space(first, second):
-    return WIDE_SPACE if max(first.width(), second.width()) > WIDE else COLUMN_SPACE
+def space(first_width, second_width):
+    return WIDE_SPACE if max(first_width, second_width) > WIDE else COLUMN_SPACE
 
 
 def clashes(first, second):
     """Whether two column boxes of different nets come closer than the Metal2 space."""
-    needed = space(first, second)
+    needed = space(first.width(), second.width())
     return first.enlarged(needed, needed).overlaps(second)
 
 
@@ -69,7 +69,7 @@ def check_columns(accesses):
     for index, first in enumerate(columns):
         for second in columns[index + 1 :]:
             gap = (second.x - second.width // 2) - (first.x + first.width // 2)
-            needed = WIDE_SPACE if max(first.width, second.width) > WIDE else COLUMN_SPACE
+            needed = space(first.width, second.width)
             if gap >= needed + 2 * WIDE:
                 break
             if first.net != second.net and gap < needed:
@@ -97,9 +97,9 @@ class Router:
         reach = reach or {}
         check_columns([access for access in accesses if not access.down])
         check_columns([access for access in accesses if access.down])
-        if not self.tracks:
-            self.stack(order)
         for net in order:
+            if net not in self.tracks:
+                raise RouteError(f"net {net} has no track")
             columns = [access for access in accesses if access.net == net]
             edges = [access.x - access.width // 2 for access in columns]
             edges += [access.x + access.width // 2 for access in columns]
@@ -115,10 +115,6 @@ class Router:
             if access.net not in self.tracks:
                 raise RouteError(f"net {access.net} has no track")
         return self.tracks
-
-    @property
-    def top(self):
-        return max(track.top for track in self.tracks.values())
 
     def draw(self, accesses):
         drawing = Drawing()

@@ -22,7 +22,7 @@ The design point design/dpa.json holds every device size. luzline renders the ce
 | Cell | Ports | Contents |
 |---|---|---|
 | `dpa_cell` | IN OUT VB1 VB2 VCC VSS | the half-size npn13G2 cascode, its emitter drop of rppd and its bypass, the base feeds and the split VB2 bypass |
-| `dpa_bias` | EN VB1 VB2 VCC VSS | the EN level shift and reference switch, a delta-VBE core with its start-up and a VBE/R branch whose currents add into the sg13_lv_nmos mirror with dummies, the hv cascodes and PMOS sources, the VB1 replica with its base resistor, the delayed VB2 source, the VB2 clamp and the VB2 hold divider |
+| `dpa_bias` | EN VB1 VB2 VCC VSS | the EN level shift and reference switch, a delta-VBE core with its start-up and a VBE/R branch whose currents add into the sg13_lv_nmos mirror with dummies, the hv cascodes and PMOS sources, the VB1 replica with its base resistor, the delayed VB2 source with its own ENB switch, the VB2 clamp and the VB2 hold divider |
 | `dpa_drain_loop` | LA LB VSS | the largest drain loop of the output line, a single-turn TopMetal2 loop with the kit's inductor marker, and a substrate tie |
 | `dpa` | RFIN RFOUT VCC EN VSS | the block: the bias block, the DC block at RFIN, two input lines of loops terminated to VB1, eight gain cells, and the output line of loops from its back termination on VCC to RFOUT. Schematic only, no layout yet |
 
@@ -32,7 +32,7 @@ Next, `luzline size` writes the loop model build/spice/inductor2.lib, which sign
 
 Last, `luzline size` finds the rppd lengths of the line terminations from ngspice operating points, writes the loops' diameters and the terminations' lengths into the design point as `lines.sized`, and renders the block's schematic build/spice/dpa.spice from the design point. It stops with an error where a line inductor cannot be drawn as a loop. The `lines.sized` branch of design/dpa.json is therefore written by `luzline size`, and edits to it are overwritten. The reference *The dpa block on the schematic* (doc/) holds the block's schematic, its S-parameter results and the attempts at the design point.
 
-The `sp` bench runs the block's schematic in the application fixture from 0.1 to 30 GHz in 50 MHz steps, and `python3 -m luzline.measure sp` prints the mean and lowest S21 and the highest S11 and S22 from 2 to 12 GHz, the lowest Edwards-Sinsky mu over the whole sweep, and the group delay ripple of S21. `signoff` holds the locked rows s21_avg, s21_min, s11 and mu to it at the four corners, and mc_s21_avg and mc_s21_min over 20 mismatch samples at tt, until the block has a layout.
+The `sp` bench runs the block's schematic in the application fixture from 0.1 to 30 GHz in 50 MHz steps, and `python3 -m luzline.measure sp` prints the mean and lowest S21 and the highest S11 and S22 from 2 to 12 GHz, the lowest Edwards-Sinsky mu over the whole sweep, and the group delay ripple of S21. `signoff` holds the locked rows s21_avg, s21_min, s11 and mu to it at the four corners and the four own corners of signoff/dpa.toml, and mc_s21_avg and mc_s21_min over 20 mismatch samples at tt, until the block has a layout.
 
 Two more benches run on the cells extracted with wire resistance at the four corners and the four crossings that signoff/dpa.toml adds, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). The fixture of these two benches also holds the DC path of the input lines, whose loops join each line's bases to its termination and bypass on VB1. `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage, the off and on currents and the cells' current with EN high, which the project's row bias_icells holds to 15.5 to 22 mA. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run. `luzline size` also renders `compression`, a probe that steps a 6 GHz source of 50 ohm in available power and prints the output power and the highest VCE of Q2 at each level. No row judges it yet, and the review gives its figures.
 
