@@ -3,8 +3,10 @@ The dpa block on the schematic
 
 ``luzline size`` renders the whole ``dpa`` block from the design point into
 ``build/spice/dpa.spice``, after it has sized the lines and drawn their loops.
-Until the block is laid out, ``signoff run`` holds the locked small-signal rows
-to this schematic at the four corners and over 20 mismatch samples at tt.
+Until the block is laid out, ``signoff run`` holds the locked rows of the block
+to this schematic: the small-signal rows of the ``sp`` bench at the four corners,
+the four own corners and over 20 mismatch samples at tt, and the rows of the
+``tone``, ``enable`` and ``stress`` benches at the same eight corners.
 
 Schematic
 ---------
@@ -111,12 +113,126 @@ delay is known in closed form. The group delay of the bench's own S21 agrees
 with a finite difference of the phase step between neighbouring points within
 1 % or 0.2 ps.
 
+Tone bench
+----------
+
+The ``tone`` bench places the block in the same fixture with EN at 1.2 V and
+drives RFIN at the specification's tone (6 GHz) from a 50 ohm source whose
+available power steps from -20 dBm (the small-signal reference) to -10 dBm and
+then up in 1 dB steps to +8 dBm. Each level is a transient of its own, 20 ns from
+the operating point with a 4 ps step, and its last 4 ns go to
+``tone_<level>.txt``. The deck stops after the first level whose gain lies
+1.5 dB under the reference's, and ``tone_levels.txt`` records the planned levels,
+which of them ran, the tone and the fixture's resistances.
+
+``python3 -m luzline.measure tone`` takes the fundamental of each waveform over
+the last 18 whole periods (3 ns) by the trapezoid rule, and the DC power as the
+mean of v i of the VCC and EN sources over the same span.
+
+==============  ============================================================
+Figure          Definition
+==============  ============================================================
+gain_db         transducer gain of the reference level: power at the load
+                over the source's available power
+ip1db_dbm       available power at which the gain first lies 1 dB or more
+                under the reference's, interpolated in dB between that level
+                and the one before
+op1db_dbm       ip1db_dbm plus the reference gain less 1 dB
+pae_pct         (output power less the power into RFIN) over the DC power of
+                the whole block, interpolated between the same two levels
+pdc_mw          that DC power, interpolated the same way
+==============  ============================================================
+
+The script refuses a missing level file or column, levels that do not rise,
+levels that ran other than two or more from the first, a waveform that does not
+cover the last 4 ns up to the stop or whose times do not rise, a source whose
+available power lies more than 1 % off its level, a block that draws no DC power,
+a gain that has not fallen 1 dB by the last level that ran, and any line that
+does not parse.
+
+tests/test_tone.py holds it to the stand-in tests/cases/tone/cubic.spice, a
+50 ohm input and a current of 0.1 v - 0.16 v³ out of RFOUT, whose 1 dB point and
+PAE the test works out by bisection on the gain law gm + 3/4 g3 a² through the
+fixture. On the deck run in ngspice the gain agrees within 0.05 dB, OP1dB within
+0.1 dB and PAE within 5 % of the hand values. Further cases: a stronger cubic term
+that compresses earlier, a linear amplifier that never compresses (refused), a
+drop just on each side of 1 dB, the first crossing taken where the gain
+recovers, and each refusal above. Runs of 30 ns in place of 20 ns moved OP1dB
+by 0.05 dB, and a 2 ps step in place of 4 ps by 0.003 dB (the bench at tt, run on
+copies of its deck with the longer run and the shorter step, 2026-12-23).
+
+Enable bench
+------------
+
+The ``enable`` bench drives the block in the fixture with a -30 dBm tone at
+6 GHz. Two operating points come first: EN at 1.2 V gives ion_ma, the supply
+current of VCC, and EN at 0 V gives ioff_ua, the supply current at the settled
+DC point with EN low. Then EN rises at 5 ns with the fixture's 1 ns edge, stays
+high for 200 ns and falls, in a transient to 225 ns with a 5 ps step.
+
+``python3 -m luzline.measure enable`` finds the EN edges at 50 % of the highest
+EN level and takes the envelope of the load voltage as the amplitude of the tone
+in each whole period after EN rises (32 points a period). The final level is the
+mean envelope over the last 10 ns before EN falls, and settle_ns is the time from
+EN's 50 % crossing to the end of the last period that lies outside 0.5 dB of that
+level. Where the output never rises 0.5 dB above its level with EN low, the
+whole 200 ns is printed with the note "not settled"; where it still leaves the
+band in the last 10 ns, the figure is printed with that note. out_on_mv and
+out_off_mv give the final level and the highest envelope before EN rises.
+
+tests/test_enable.py holds the script to envelopes of known shape: an RC rise of
+10 ns from below, which enters the band after ln(1/(1 - 10^(-0.5/20))) = 2.88
+time constants, an overshoot from above (2.13 time constants), each within
+0.2 ns, the same rise read from a later EN edge, a step just inside and just
+outside the band (0.49 and 0.51 dB), an output still moving at the end, one that
+never turns on, missing files and columns, a run that stops before EN falls and
+a garbled line. The deck itself runs on tests/cases/enable/rc_gain.spice, whose
+gain follows EN through a 10 ns RC.
+
+Stress bench
+------------
+
+The ``stress`` bench flattens the block's netlist (the block, ``dpa_cell`` and
+``dpa_bias`` as ``luzline size`` renders them) to every npn13G2 and
+sg13_lv_nmos in it, and writes for each npn13G2 its VCE, its reverse VCB
+(collector less base) and its reverse VEB (emitter less base), and for each
+sg13_lv_nmos the magnitude of the voltage between each pair of its four
+terminals. It takes the highest value of each over these states, in the fixture:
+
+- the DC point with EN high and the DC point with EN low;
+- the enable transient of the enable bench with its -30 dBm tone, through both
+  edges and on for 1 us after EN falls, with a 10 ps step (16 points a period of
+  the tone), because the reference ramps down over some hundred ns after EN
+  falls;
+- the same edges without the tone, EN high for 1.5 us of a 5 us run with a
+  0.5 ns step, over the slow tail after EN falls;
+- the tone sweep of the tone bench, each level's highest values over its last
+  4 ns.
+
+``python3 -m luzline.measure stress`` finds the 1 dB drive of the deck's own
+tone sweep as the tone bench does, and takes each figure at
+that drive as the highest over the levels below it and the value interpolated
+between the two levels that bracket it. It prints vce_max_v, vcb_max_v,
+veb_max_v and mos_vmax_v, each the highest over every device and state, with a
+note naming the device and the state.
+
+tests/test_block_stress.py checks that the highest device and state are picked
+with unequal values in both orders and in each state, that the tone state is
+read at the 1 dB drive and keeps a higher peak under it, and that a device
+missing from one state or missing a figure, a missing state file, two rows, an
+unparsed line and a column that names no figure are refused. The deck runs on the
+cubic stand-in, whose npn13G2 sits on fixed levels (VCE 1.1 V, VCB 1.4 V, VEB
+0.3 V) and whose sg13_lv_nmos has its drain on RFOUT. The highest voltage across
+that sg13_lv_nmos agrees within 2 % with VCC plus the crest of the load voltage
+at the 1 dB drive, worked out by hand.
+
 Results
 -------
 
-``.ci/run`` on a clean clone of the committed design point on 2026-12-23, whose
-``signoff run signoff/dpa.toml`` ran the bench on the schematic with the bias
-reference of *Design review of the dpa block* (section Bias reference), gave:
+``signoff run signoff/dpa.toml`` on the committed design point on 2026-12-23
+ran the four benches on the schematic with the bias reference of *Design review
+of the dpa block* (section Bias reference). The ``sp`` bench gave the same
+figures as ``.ci/run`` on a clean clone of the previous landing, the same day:
 
 =================  ==========  ==========  ==========  ==========  =======  =============
 Corner             s21_avg dB  s21_min dB  s11_max dB  s22_max dB  mu_min   gd_ripple ps
@@ -141,6 +257,60 @@ so are the stretch rows s22 and gd_ripple. S21 is lowest at 2 GHz at every
 corner, because \|Y21\| of the cell rises over the band (14.71 mS at 2 GHz and
 19.43 mS at 12 GHz at tt, ``luzline size`` on 2026-12-23). S11 is highest at 2 GHz
 too (the post script's notes in the same run).
+
+The same run gave these figures of the ``tone`` and ``enable`` benches. The
+tone lies at 6 GHz, PAE and the DC power are those at the 1 dB point, and ion
+and ioff are the supply currents of the ``enable`` bench's operating points.
+
+=================  =======  ==========  =======  ======  ==========  =======  =======
+Corner             Gain dB  OP1dB dBm   PAE %    Pdc mW  settle ns   ion mA   ioff uA
+=================  =======  ==========  =======  ======  ==========  =======  =======
+tt                 11.70    6.22        7.51     51.0    185.0       19.61    1.89
+slow_hot           10.76    5.17        6.89     42.7    201 (a)     17.40    1.69
+fast_cold          12.61    7.07        7.92     59.9    141.8       21.83    2.21
+fast_hot           11.90    7.12        7.63     62.1    152.8       22.60    3.34
+fast_hot_low       11.87    6.92        8.23     54.8    154.3       22.05    2.92
+fastmos_slowhbt    10.66    5.79        7.15     47.2    167.8       19.33    2.20
+slowdev_fastpas    11.04    6.65        7.32     57.0    189.5       20.93    2.18
+slowmos_fasthbt    12.81    6.38        7.58     53.5    201 (b)     19.50    1.64
+limit                       4 min       3 min            100 max     45 max   5 max
+=================  =======  ==========  =======  ======  ==========  =======  =======
+
+(a) The output had not risen 0.5 dB above its level with EN low when EN fell,
+so the script printed the whole time that EN was high (201 ns between its 50 %
+crossings) with its note. (b) The output still left the 0.5 dB band in the last
+10 ns before EN fell, so the figure is that whole time as well.
+
+The ``stress`` bench of the same run gave the highest figures below, each with
+the device and the state where it lies. The last column is the highest VCE of
+any npn13G2 in the tone state alone, at the 1 dB drive, worked out with the
+post script's functions from the files of the same run.
+
+=================  =========  ==========================  =========  =========  ============  ==================
+Corner             VCE V      at                          VCB V      VEB V      MOS V         VCE at 1 dB V
+=================  =========  ==========================  =========  =========  ============  ==================
+tt                 1.800      Q1 of ``xa1``, enable       1.254      0.010      0.523         1.452 (Q2, ``xb4``)
+slow_hot           1.751      Q1 of ``xa1``, tail         1.270      0.010      0.562         1.365 (Q2, ``xb4``)
+fast_cold          1.825      Q1 of ``xa1``, enable       1.208      0.010      0.478         1.563 (Q2, ``xb4``)
+fast_hot           1.828      Q1 of ``xb1``, enable       1.349      0.009      0.495         1.544 (Q2, ``xb4``)
+fast_hot_low       1.726      Q1 of ``xa1``, enable       1.265      0.009      0.490         1.462 (Q2, ``xb4``)
+fastmos_slowhbt    1.706      Q1 of ``xb1``, enable       1.218      0.009      0.476         1.438 (Q2, ``xb4``)
+slowdev_fastpas    1.862      Q1 of ``xb1``, enable       1.226      0.009      0.585         1.522 (Q2, ``xb4``)
+slowmos_fasthbt    1.837      Q1 of ``xb1``, enable       1.228      0.010      0.571         1.504 (Q1, ``xb1``)
+limit              1.6 max                                3.8 max    1.0 max    1.32 max
+=================  =========  ==========================  =========  =========  ============  ==================
+
+op1db, ioff, vcb, veb and mos are met on the schematic at every corner, and so
+are the stretch rows ion and pae. settle and vce miss at every corner. The
+highest VCE lies on Q1 of the first cell of a line as the cells turn on: a probe
+of the bench's deck at slowdev_fastpas (``ngspice``, 2026-12-23) put it 176 ns
+after EN rises, with VB2 already at 2.52 V and VB1 at 0.71 V. The enable state
+and the tail state share that edge, so their figures agree within 3 mV. At the 1
+dB drive of the tone sweep every npn13G2 stays under 1.6 V, 37 mV under it at
+fast_cold. The cells turn on late because ENB falls slowly through the weak
+level shift against ``pull_up_cap``, and VB1 charges the bypasses of the input
+lines and, through the lines, the DC block. The attempts below record the
+search for a faster turn-on that keeps every npn13G2 under 1.6 V.
 
 The schematic's cells carry 2 % (tt) to 4 % (slow_hot) more current than the
 cells extracted with wire resistance, because the bottom emitter resistor was
@@ -170,11 +340,146 @@ Attempt  Design point                           Outcome
          termination, taper 1.5
 =======  =====================================  ===================================
 
+The committed bias reference misses settle and vce on the schematic (section
+Results). The attempts below tried to speed the turn-on and to keep every
+npn13G2 under 1.6 V over the EN edges. Attempts 2 to 11 ran on 2026-12-23 as
+probe decks of the block's schematic in the application fixture (tt and
+slow_hot for the turn-on, the corners named for the stress), with ngspice on
+copies of the design point. Attempt 12 is ``signoff run signoff/dpa.toml`` on a
+copy of the working tree with that design point, on 2026-12-23. Attempts 13 to
+18 ran ``signoff sim signoff/dpa.toml cell_stress bias stress enable
+--schematic`` at the corners named, on copies, on 2026-12-23, and attempts 19 to
+22 ran ``signoff run signoff/dpa.toml --only drc,lvs,pex`` and then ``signoff
+sim signoff/dpa.toml bias cell_stress`` on copies, the same day. "Cells on"
+is the time from EN until the cells' current reaches 94 % of its final value;
+Q1 and Q2 are the highest VCE of the block's cells over the EN edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Attempt
+     - Change from the committed bias reference
+     - Outcome
+   * - 2
+     - level shift ``nls`` 2 um or 4 um wide at 0.5 um
+     - settle 112 and 138 ns, and 108 and 132 ns (tt, slow_hot)
+   * - 3
+     - VB1 replica and its source doubled
+     - cells on at 101 and 124 ns
+   * - 4
+     - VB2 delay MIM 5 um
+     - cells on at 81 and 99 ns, Q1 1.95 to 1.99 V
+   * - 5
+     - input line bypasses 40 um in place of 60 um
+     - cells on at 96 and 117 ns
+   * - 6
+     - attempts 3 and 5 together
+     - cells on at 69 and 86 ns, Q1 1.79 to 1.85 V
+   * - 7
+     - as 6, with a 30 um delay resistor and ``pm2`` 0.5 um long
+     - cells on at 49 and 76 ns, Q1 1.65 to 1.76 V, ``qb`` 1.76 V
+   * - 8
+     - as 7, with VB2's source behind a second switch that VB1 turns on, in
+       place of the delay network
+     - Q1 1.47 V, but Q2 1.76 to 1.85 V (VB2 late)
+   * - 9
+     - as 8, with a bypass of 2.6, 5.2 or 10.4 kohm across the VB1-driven switch
+     - Q1 1.69, 1.59 and 1.53 V; Q2 1.51, 1.52 and 1.64 V
+   * - 10
+     - as 9 with a bypass of 25 um of rppd (about 6.5 kohm)
+     - Q1 1.566 V, Q2 1.548 V, ``qb`` 1.653 V
+   * - 11
+     - as 10 with a MIM of 15, 25 or 35 um from ``qb``'s collector to VSS
+     - ``qb`` at most 0.93 V; Q2 1.549, 1.564 and 1.572 V (fast_hot)
+   * - 12
+     - as 11 with the 25 um MIM, ``nls`` 2 um wide at 0.5 um, the replica's
+       emitter resistor 1.17 um wide and ``mk`` 16 um
+     - every row of the block met on the schematic at the eight corners:
+       settle 33.5 (fast_cold) to 67.3 ns (slow_hot), vce 1.455 to 1.569 V
+       (slowmos_fasthbt), op1db 5.77 to 7.10 dBm, ioff 1.64 to 3.35 uA, s11
+       -12.57 dB at worst. But cell_vce missed with 1.640 V (Q2 at EN rise,
+       fast_hot) and bias_icells with 22.83 mA (fast_hot), both on the
+       extracted cells and both met by the committed reference, so it was not
+       committed
+   * - 13
+     - as 12 with the input line bypasses back at 60 um
+     - ``cell_stress`` 1.597 V (Q2, fast_hot); block Q1 1.597 V
+       (slowmos_fasthbt), 1.581 V (fast_hot); settle 76.3 ns (slow_hot)
+   * - 14
+     - as 13 with the bypass of the VB1-driven switch 20 um long
+     - ``cell_stress`` 1.554 V (fast_hot); block Q1 1.623 V
+       (slowmos_fasthbt), 1.604 V (fast_hot)
+   * - 15
+     - as 12 with the clamp's divider raised, 17 over 5 segments
+     - ``cell_stress`` 1.613 V (Q2, fast_hot) and 1.623 V (Q1,
+       slowmos_fasthbt); block Q1 1.610 V (fast_hot)
+   * - 16
+     - as 12 with the clamp's divider at 16 over 5 segments
+     - ``cell_stress`` 1.593 V (fast_hot) and 1.628 V (slowmos_fasthbt);
+       block Q1 1.629 V (fast_hot)
+   * - 17
+     - as 12 with the clamp divider's bottom of rppd (12 segments of 98 um), so
+       that the clamp's level rises with temperature
+     - ``cell_stress`` 1.585 V (Q2, fast_hot), 1.563 V (slowmos_fasthbt); block
+       Q1 1.637 V (fast_hot)
+   * - 18
+     - as 17 with segments of 90 um
+     - ``cell_stress`` 1.613 V (fast_hot); block Q1 1.610 V (fast_hot)
+   * - 19
+     - as 12, the layout of ``dpa_bias`` with a 3 um wide replica emitter net
+     - cells' current on the extracted cells 14.88 mA at tt (19.58 mA with
+       the thin nets of attempt 12, 18.78 mA on the schematic), Q2 1.638 V
+       (fast_hot)
+   * - 20
+     - as 19 with VB1 wide too
+     - 15.37 (slow_hot) to 18.84 mA (fast_hot), 16.42 mA at tt; Q2 1.641 V
+   * - 21
+     - as 20 with VSS wide too
+     - 14.95 mA at tt
+   * - 22
+     - as 21 with VCC wide too
+     - 15.31 mA at tt
+
+Attempts 13 to 18 show the limit of the arrangement. At fast_hot, while Q1 is
+off, its collector floats about 0.13 V under VB2, so Q1 takes VB2 less 0.13 V;
+once Q1 conducts, Q2 takes VCC less VB2 plus about 0.7 V. At 2.625 V both stay
+under 1.6 V only if VB2 lies between about 1.72 and 1.73 V when Q1 starts to
+conduct (probe of attempt 16 at fast_hot, block schematic, 2026-12-23). The
+``cell_stress`` fixture has no DC block on the input lines, so with the 40 um
+bypasses of attempt 12 VB1 carries about 4.8 pF there against about 14 pF in the
+block (by hand), and a VB2 timing that holds one misses the other. The next step is a change of structure, not of sizes: a
+defined current through Q2 while Q1 is off, so that its collector no longer
+floats up to VB2, or a VB2 level before the cells conduct that does not depend
+on the speed of VB1.
+
+Attempts 19 to 22 found why the extracted cells' current moves with the bias
+block's wiring. In the extraction of attempt 22, the sources of the 24 fingers
+of ``pm1`` sit 42 to 46 mV under the source of the diode ``pd`` (an ngspice
+operating point of the extracted ``dpa_bias`` with the schematic's cells at tt),
+because their current runs along the source bar of the device and up one
+column. The replica then carries 0.84 mA where the schematic carries 1.01 mA.
+
 Open items
 ----------
 
-The rows are met on the schematic only. The block has no layout yet, so the
-locked rows themselves stay on the pending list. The line sizing still takes the
+The rows of the ``sp`` bench and op1db, ioff, vcb, veb and mos are met on the
+schematic only. The block has no layout yet, so the locked rows themselves stay
+on the pending list. settle and vce miss on the schematic at every corner and
+stay on the pending list with their figures. The attempts show that sizes alone
+do not bring both under their limits together, and the next step is the change
+of structure named after them. The planted fault of an undersized enable switch
+(tests/faults/slow_enable.patch) is written but not entered as a fault, because
+settle already misses without it, so it cannot show that the row catches it.
+
+The ``enable`` bench holds EN high for 200 ns, so a turn-on slower than that is
+printed as the whole 200 ns with a note and not measured. The ``stress`` bench
+follows the turn-off with the tone for 1 us and without it to 5 us, while the
+bias block's current ramps down over 180 to 350 ns (bias_ramp), so the slow tail
+is covered. A fall of EN less than 200 ns after its rise, before the cells have
+turned on, is not run.
+
+The line sizing still takes the
 loop capacitance as the 40 fF estimate, while the loop model gives each node
 less, because the substrate branch stands in series with the oxide. At 7 GHz the
 two loop ends on an inner input node come to about 31 fF and those on an output

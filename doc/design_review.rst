@@ -54,7 +54,10 @@ Findings of the plan's review
      - VB2 rests on the hold divider (740 um of rhigh in 13 segments, about
        2.0 Mohm) and VB1 falls to VSS through ``vb1_pull_down``.
      - The DC point with EN low in ``cell_stress`` (rows cell_vce, cell_vcb,
-       cell_veb) and the rows bias_vb1_off, bias_vb2_off and bias_ioff.
+       cell_veb) and the rows bias_vb1_off, bias_vb2_off and bias_ioff on the
+       extracted cells, and the DC point with EN low of the block's ``stress``
+       bench (rows vce, vcb and veb on the schematic) at the four corners and
+       the four own corners.
    * - R2
      - At the compression drive VCE(Q2) exceeds 1.6 V.
      - serious
@@ -62,8 +65,11 @@ Findings of the plan's review
        tracks one VBE below a VCC-derived level. Q1's emitter drops about 0.35 V
        across ``emitter_top`` and ``emitter_bottom``, bypassed by
        ``emitter_bypass``.
-     - Not covered yet. The compression drive needs the lines and the tone
-       bench, and the locked row vce holds it as a pending row of the block.
+     - The block's ``stress`` bench, which takes the highest VCE of every
+       npn13G2 over the tone sweep up to the 1 dB drive that the ``tone`` bench
+       finds, on the schematic at the four corners and the four own corners
+       (row vce). The tone state stays under the row at every corner; the row
+       itself misses at the enable state (see R3).
    * - R3
      - Enable edges overstress Q2: VB2 rising after VB1, and an abrupt
        turn-off kicking the choke.
@@ -72,6 +78,10 @@ Findings of the plan's review
        reference current ramps down through ``pull_up_cap`` on ENB.
      - ``cell_stress`` takes its maxima over both EN edges with the fixture's
        bias tee. bias_ramp holds the turn-off ramp. bias_order is printed only.
+       The block's ``stress`` bench takes both edges in the application
+       fixture, with the input lines and the DC block, at the four corners and
+       the four own corners (row vce). There Q1 misses at EN rise: see
+       *The dpa block on the schematic*, sections Results and Attempts.
    * - R4
      - A series base capacitor and the internal emitter resistance make the
        gain budget about 6 dB optimistic.
@@ -315,32 +325,18 @@ reached 4.0 dBm at 15.5 mA, while 18.7 mA gave 5.5 dBm, so 15.5 mA of cells'
 current (about 16.4 mA of supply) keeps about 0.5 dB above the row. At the high
 end, VCE of Q2 at the 1 dB drive was 1.51 to 1.54 V at 22.4 to 23.6 mA and
 1.62 V at 24.1 mA, so 22 mA of cells' current (about 23 mA of supply) keeps it
-under 1.6 V. The compression probe was run again on the new reference, on the block's
-schematic with the deck that luzline renders from templates/compression.sp.j2
-into build/benches/compression.sp (available power at -12 dBm and from -8 dBm in
-1 dB steps, 30 ns each, the fundamental taken over the last 18 periods). It was run with
-``signoff sim build/probe.toml compression --schematic --corner NAME``, where
-build/probe.toml includes signoff/dpa.toml and adds that bench, on 2026-12-23.
-The 1 dB point was interpolated between the levels.
+under 1.6 V. The compression probe that gave these figures was a deck of its
+own, since replaced by the ``tone`` and ``stress`` benches of the block.
 
-==========  ================  ==========  ===========================
-Corner      Small-signal      OP1dB       Highest VCE of Q2 at the
-            gain                          1 dB drive
-==========  ================  ==========  ===========================
-slow_hot    10.43 dB          4.75 dBm    1.335 V
-fast_cold   12.31 dB          6.39 dBm    1.504 V
-fast_hot    11.55 dB          6.54 dBm    1.473 V
-==========  ================  ==========  ===========================
-
-The probe ran before the cells were extracted with wire resistance, with
-``re2`` 3 um wide and the VB2 source without its switch, when the schematic's
-cells' current matched the extracted cells' (15.9 mA at slow_hot, 21.4 mA at
-fast_hot). The probe was not run again on the new design. The extracted cells
-now carry 15.89 and 21.20 mA there, and the schematic 16.55 mA at slow_hot (see
-Wire resistance). slow_hot has the lowest cells' current
-of the corners, so the low end of the window keeps OP1dB about 0.7 dB above the
-row. The highest current of the corners (fast_hot) left Q2 0.13 V under 1.6 V.
-The high end of the window itself (22 mA) rests on the B3 figures.
+On the committed design point, ``signoff run signoff/dpa.toml`` of 2026-12-23
+gave OP1dB from 5.17 dBm (slow_hot, 15.89 mA of cells' current on the extracted
+cells) to 7.12 dBm (fast_hot, 21.20 mA), so the lowest current of the corners
+keeps OP1dB 1.17 dB above the row. At the 1 dB drive the highest VCE of any npn13G2
+was 1.563 V (Q2, fast_cold) and 1.544 V at fast_hot (*The dpa block on the
+schematic*, section Results). The block's figures come from the schematic, whose
+cells carry 2 to 4 % more current than the extracted ones (see Wire
+resistance). The high end of the window itself (22 mA) still rests on the B3
+figures.
 
 Corners and crossings
 ~~~~~~~~~~~~~~~~~~~~~
@@ -558,7 +554,28 @@ at 1.2 to 3.4 uA and the ramp-down over 100 ns everywhere.
 Known weaknesses
 ----------------
 
-The highest VCE keeps 46 mV under 1.6 V (Q1 at EN rise, slowdev_fastpas). The
+The block misses settle and vce on the schematic at every corner (*The dpa block
+on the schematic*, sections Results and Attempts). The cells turn on 142 to more
+than 200 ns after EN rises, and while they turn on, Q1 of the first cells takes
+up to 1.862 V (slowdev_fastpas), because VB2 is already up while VB1 still
+charges the input lines' bypasses and the DC block. The ``cell_stress`` fixture
+has no DC block on the input lines, so VB1 there carries about half the
+capacitance that it carries in the block (about 11 pF of bypass against about
+20 pF with the 9.6 pF DC block, by hand), and there the same reference keeps
+every npn13G2 under 1.6 V.
+The attempt that met both block rows (attempt 12 there) missed cell_vce in that
+fixture with 1.640 V (Q2 at EN rise, fast_hot), so neither fixture alone shows
+the turn-on to be safe.
+
+In the extracted ``dpa_bias`` of that attempt, the sources of the 24 fingers of
+the VB1 source ``pm1`` sat 42 to 46 mV under the source of the diode ``pd``,
+because the device generator joins the source strips of a MOS with one Metal1
+bar and takes it up one column. The committed reference has 12 fingers there
+and carries about half the current, and its extracted cells' current stays
+within the window, but the same wiring limits any wider source.
+
+On the extracted cells in the ``cell_stress`` fixture, the highest VCE keeps
+46 mV under 1.6 V (Q1 at EN rise, slowdev_fastpas). The
 rising edge of VB2 is set by the delay MIM and the falling one by the switch of
 VB2's source with its bypass, and both were tuned on eight corners and two
 crossings (section Bias reference). A crossing outside these may come closer.

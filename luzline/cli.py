@@ -55,10 +55,13 @@ def size(arguments):
 
     sized = lines(target, point, process_kit, dict(cells))
     drawn = loops(target, point, process_kit, sized)
-    point = block(target, point, process_kit, sized, drawn, [cell for cell, _ in cells])
+    point, blocks = block(target, point, process_kit, sized, drawn, [cell for cell, _ in cells])
 
-    # the benches take the line terminations that sizing has just written
-    for bench in netlist.build_benches(point, [cell for cell, _ in cells], BUILD / "benches"):
+    # the benches take the line terminations that sizing has just written, and the stress bench
+    # the devices of every netlist
+    netlists = {name: Path(path).read_text() for name, path in cells + blocks}
+    benches = netlist.build_benches(point, [cell for cell, _ in cells], BUILD / "benches", tone=target.tone, netlists=netlists)
+    for bench in benches:
         print(f"bench {bench}")
     return 0
 
@@ -198,9 +201,10 @@ def block(target, point, process_kit, sized, drawn, cells):
     changed = design.record(point.path, SIZED, values)
     print(f"design point {point.path}: {SIZED} {'written' if changed else 'unchanged'}")
     point = design.load(point.path)
-    for name, path in netlist.build_blocks(point, cells + [inductor.MODEL], BUILD / "spice"):
+    blocks = netlist.build_blocks(point, cells + [inductor.MODEL], BUILD / "spice")
+    for name, path in blocks:
         print(f"block {name}: {path}")
-    return point
+    return point, blocks
 
 
 def _committed(point):

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -73,7 +74,7 @@ def worst(tables, kind):
     return best
 
 
-def stress(folder):
+def cell_stress(folder):
     tables = [read_table(Path(folder) / name) for name in STRESS_FILES]
     devices = {name[4:] for table in tables for name in table if name[:4] in {k + "_" for k in STRESS_KINDS}}
     for kind in STRESS_KINDS:
@@ -266,6 +267,289 @@ def sp(folder):
     return figures
 
 
+TONE_LEVELS = "tone_levels.txt"
+TONE_COLUMNS = ("available_dbm", "ran", "frequency", "source_ohm", "load_ohm", "stop_s", "window_s")
+TONE_WAVES = ("time", "vs", "vi", "ii", "vl", "vcc", "icc", "ven", "ien")
+# the fundamental is taken over this many whole periods at the end of each level's window
+TONE_PERIODS = 18
+# a window may end this much (relative) short of the run's stop, and a step may differ this much
+TONE_SLACK = 1e-6
+COMPRESSION_DB = 1.0
+# the source's power, taken from its waveform, may differ this much (relative) from its level's
+SOURCE_TOLERANCE = 0.01
+
+
+@dataclass(frozen=True)
+class Level:
+    """One level of the tone sweep: powers in W, the source's available power in dBm."""
+
+    available_dbm: float
+    available_w: float
+    input_w: float
+    output_w: float
+    supply_w: float
+
+    @property
+    def gain_db(self):
+        return 10 * math.log10(self.output_w / self.available_w)
+
+    @property
+    def pae(self):
+        return (self.output_w - self.input_w) / self.supply_w
+
+
+def fundamental(times, values, frequency, periods=TONE_PERIODS):
+    """Complex amplitude of VALUES at FREQUENCY over the last PERIODS whole periods of TIMES, and
+    the mean of VALUES over the same span, both by the trapezoid rule on the samples."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    start = times[-1] - periods / frequency
+    if start < times[0] - TONE_SLACK * (times[-1] - times[0]):
+        raise MeasureError(f"the window holds less than {periods} periods of {frequency / 1e9:g} GHz")
+    keep = times > start
+    grid = np.concatenate(([start], times[keep]))
+    sampled = np.concatenate(([np.interp(start, times, values)], values[keep]))
+    span = grid[-1] - grid[0]
+    amplitude = 2 * np.trapezoid(sampled * np.exp(-2j * np.pi * frequency * grid), grid) / span
+    return amplitude, np.trapezoid(sampled, grid) / span
+
+
+def tone_plan(folder):
+    """The planned levels with the tone and the fixture's resistances, and the levels that ran."""
+    table = read_table(Path(folder) / TONE_LEVELS)
+    for name in TONE_COLUMNS:
+        if name not in table:
+            raise MeasureError(f"{TONE_LEVELS}: no column {name}")
+    for name in ("frequency", "source_ohm", "load_ohm", "stop_s", "window_s"):
+        values = set(table[name])
+        if len(values) != 1 or min(values) <= 0:
+            raise MeasureError(f"{TONE_LEVELS}: {name} must be one positive value for every level")
+    levels = table["available_dbm"]
+    if any(after <= before for before, after in zip(levels, levels[1:])):
+        raise MeasureError(f"{TONE_LEVELS}: the levels do not rise")
+    ran = table["ran"]
+    if any(flag not in (0, 1) for flag in ran) or any(a < b for a, b in zip(ran, ran[1:])) or sum(ran) < 2:
+        raise MeasureError(f"{TONE_LEVELS}: the levels that ran must be two or more from the first, not {ran}")
+    setup = {name: table[name][0] for name in ("frequency", "source_ohm", "load_ohm", "stop_s", "window_s")}
+    return levels[: int(sum(ran))], setup
+
+
+def tone_level(folder, index, available_dbm, setup):
+    name = f"tone_{index}.txt"
+    table = read_table(Path(folder) / name)
+    for column in TONE_WAVES:
+        if column not in table:
+            raise MeasureError(f"{name}: no column {column}")
+    times = table["time"]
+    stop, window = setup["stop_s"], setup["window_s"]
+    if times[-1] < stop * (1 - TONE_SLACK) or times[0] > stop - window * (1 - TONE_SLACK):
+        raise MeasureError(
+            f"{name}: the waveform runs from {times[0] * 1e9:g} to {times[-1] * 1e9:g} ns, "
+            f"not over the last {window * 1e9:g} ns up to {stop * 1e9:g} ns"
+        )
+    if any(after <= before for before, after in zip(times, times[1:])):
+        raise MeasureError(f"{name}: the times do not rise")
+    frequency = setup["frequency"]
+    at = lambda column: fundamental(times, table[column], frequency)
+    source, _ = at("vs")
+    voltage, _ = at("vi")
+    current, _ = at("ii")
+    load, _ = at("vl")
+    supply = 0.0
+    for rail, drawn in (("vcc", "icc"), ("ven", "ien")):
+        _, power = fundamental(times, np.asarray(table[rail]) * np.asarray(table[drawn]), frequency)
+        supply += power
+    available = abs(source) ** 2 / (8 * setup["source_ohm"])
+    expected = 1e-3 * 10 ** (available_dbm / 10)
+    if not math.isclose(available, expected, rel_tol=SOURCE_TOLERANCE):
+        raise MeasureError(f"{name}: the source gives {available * 1e3:.4g} mW, not the {expected * 1e3:.4g} mW of its level")
+    if supply <= 0:
+        raise MeasureError(f"{name}: the block draws no DC power")
+    return Level(
+        available_dbm=available_dbm,
+        available_w=available,
+        input_w=0.5 * (voltage * np.conj(current)).real,
+        output_w=abs(load) ** 2 / (2 * setup["load_ohm"]),
+        supply_w=supply,
+    )
+
+
+def compression(levels, drop=COMPRESSION_DB):
+    """The available power (dBm) at which the gain has first fallen DROP dB under the first level's,
+    interpolated in dB between the levels that bracket it, with the index of the upper one and the
+    fraction of the way to it."""
+    reference = levels[0].gain_db
+    for index in range(1, len(levels)):
+        gain = levels[index].gain_db
+        if gain <= reference - drop:
+            before = levels[index - 1]
+            fraction = (before.gain_db - (reference - drop)) / (before.gain_db - gain)
+            available = before.available_dbm + fraction * (levels[index].available_dbm - before.available_dbm)
+            return available, index, fraction
+    raise MeasureError(
+        f"the gain does not fall {drop:g} dB under its first level's by the last level that ran, "
+        f"{levels[-1].available_dbm:g} dBm available"
+    )
+
+
+def tone_sweep(folder):
+    planned, setup = tone_plan(folder)
+    levels = [tone_level(folder, index, value, setup) for index, value in enumerate(planned)]
+    return levels, setup
+
+
+def tone(folder):
+    levels, setup = tone_sweep(folder)
+    available, index, fraction = compression(levels)
+    low, high = levels[index - 1], levels[index]
+    figures = {}
+    figures["gain_db"] = levels[0].gain_db
+    figures["ip1db_dbm"] = available
+    figures["op1db_dbm"] = available + levels[0].gain_db - COMPRESSION_DB
+    figures["pae_pct"] = 100 * (low.pae + fraction * (high.pae - low.pae))
+    figures["pdc_mw"] = 1e3 * (low.supply_w + fraction * (high.supply_w - low.supply_w))
+    figures["* tone"] = f"{setup['frequency'] / 1e9:g} GHz"
+    figures["* 1 dB point between"] = f"{low.available_dbm:g} and {high.available_dbm:g} dBm available"
+    return figures
+
+
+ENABLE_SETUP = "enable_setup.txt"
+ENABLE_FILE = "enable_tran.txt"
+# the output counts as settled within this of its final value, read over FINAL_READ before EN falls
+SETTLE_DB = 0.5
+FINAL_READ = 10e-9
+# samples of each period of the tone in the envelope
+ENVELOPE_POINTS = 32
+
+
+def envelope(times, values, frequency, start, stop):
+    """The amplitude of VALUES at FREQUENCY in each whole period from START up to STOP, with the end
+    time of each period."""
+    period = 1 / frequency
+    count = int(math.floor((stop - start) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"less than one period of {frequency / 1e9:g} GHz between {start * 1e9:g} and {stop * 1e9:g} ns")
+    if start < times[0] or start + count * period > times[-1] * (1 + 1e-12):
+        raise MeasureError(f"the waveform does not cover {start * 1e9:g} to {stop * 1e9:g} ns")
+    grid = start + np.arange(count * ENVELOPE_POINTS) * (period / ENVELOPE_POINTS)
+    sampled = np.interp(grid, times, values).reshape(count, ENVELOPE_POINTS)
+    turn = np.exp(-2j * np.pi * np.arange(ENVELOPE_POINTS) / ENVELOPE_POINTS)
+    amplitudes = 2 * np.abs(sampled @ turn) / ENVELOPE_POINTS
+    ends = start + period * np.arange(1, count + 1)
+    return ends, amplitudes
+
+
+def settling(ends, amplitudes, rise, fall, band_db=SETTLE_DB, final_read=FINAL_READ):
+    """Time from RISE until the envelope stays within BAND_DB of its mean over FINAL_READ before FALL,
+    whether it still left the band within that read, and that mean."""
+    final = ends > fall - final_read
+    if np.count_nonzero(final) < 2:
+        raise MeasureError(f"less than two periods in the last {final_read * 1e9:g} ns before EN falls")
+    level = float(np.mean(amplitudes[final]))
+    if level <= 0:
+        raise MeasureError("the output carries no tone before EN falls")
+    band = 10 ** (band_db / 20)
+    outside = (amplitudes > level * band) | (amplitudes < level / band)
+    if not np.any(outside):
+        return ends[0] - rise, False, level
+    last = ends[np.nonzero(outside)[0][-1]]
+    return last - rise, bool(last > fall - final_read), level
+
+
+def enable(folder):
+    folder = Path(folder)
+    setup = read_table(folder / ENABLE_SETUP)
+    if "frequency" not in setup or len(setup["frequency"]) != 1 or setup["frequency"][0] <= 0:
+        raise MeasureError(f"{ENABLE_SETUP}: no single positive frequency")
+    frequency = setup["frequency"][0]
+    table = read_table(folder / ENABLE_FILE)
+    for name in ("time", "en", "vl"):
+        if name not in table:
+            raise MeasureError(f"{ENABLE_FILE}: no column {name}")
+    times = table["time"]
+    if any(after <= before for before, after in zip(times, times[1:])):
+        raise MeasureError(f"{ENABLE_FILE}: the times do not rise")
+    rise, fall = edges(times, table["en"], max(table["en"]) / 2)
+    _, off = envelope(times, table["vl"], frequency, rise - math.floor((rise - times[0]) * frequency) / frequency, rise)
+    ends, amplitudes = envelope(times, table["vl"], frequency, rise, fall)
+    time, moving, level = settling(ends, amplitudes, rise, fall)
+    figures = {"settle_ns": time * 1e9, "out_on_mv": level * 1e3, "out_off_mv": float(np.max(off)) * 1e3}
+    figures["* tone"] = f"{frequency / 1e9:g} GHz"
+    if level <= float(np.max(off)) * 10 ** (SETTLE_DB / 20):
+        # the output never left its level with EN low, so the whole time EN was high is reported
+        figures["settle_ns"] = (fall - rise) * 1e9
+        figures["* not settled"] = "the output does not rise above its level with EN low before EN falls"
+    elif moving:
+        figures["* not settled"] = (
+            f"the output still leaves the {SETTLE_DB:g} dB band in the last {FINAL_READ * 1e9:g} ns before EN falls"
+        )
+    return figures
+
+
+# the states of the block's stress bench that are one row each; the tone sweep adds its levels
+BLOCK_STATES = ("on", "off", "enable", "tail")
+BLOCK_KINDS = {"vce": "vce_max_v", "vcb": "vcb_max_v", "veb": "veb_max_v", "mos": "mos_vmax_v"}
+
+
+def stress_row(path):
+    table = read_table(path)
+    table.pop("state", None)
+    if not table:
+        raise MeasureError(f"{Path(path).name}: no figures")
+    rows = {len(values) for values in table.values()}
+    if rows != {1}:
+        raise MeasureError(f"{Path(path).name}: one row of highest values expected")
+    return {name: values[0] for name, values in table.items()}
+
+
+def at_drive(rows, index, fraction):
+    """Each figure's highest value over the levels under the 1 dB drive and at the drive itself,
+    interpolated between the levels INDEX - 1 and INDEX that bracket it."""
+    figures = {}
+    for name in rows[0]:
+        below = max(row[name] for row in rows[:index])
+        low, high = rows[index - 1][name], rows[index][name]
+        figures[name] = max(below, low + fraction * (high - low))
+    return figures
+
+
+def stress(folder):
+    """The block's highest VCE, reverse VCB and VEB of any npn13G2 and highest voltage across any
+    sg13_lv_nmos over the DC points, the enable transients and the tone at its 1 dB drive."""
+    folder = Path(folder)
+    states = {state: stress_row(folder / f"stress_{state}.txt") for state in BLOCK_STATES}
+    levels, _ = tone_sweep(folder)
+    _, index, fraction = compression(levels)
+    rows = [stress_row(folder / f"stress_tone_{level}.txt") for level in range(index + 1)]
+    names = set(states["on"])
+    for state, row in list(states.items()) + [(f"tone_{level}", row) for level, row in enumerate(rows)]:
+        if set(row) != names:
+            missing = sorted(names - set(row)) or sorted(set(row) - names)
+            raise MeasureError(f"stress_{state}.txt: the devices differ from stress_on.txt ({', '.join(missing[:3])})")
+    states["tone"] = at_drive(rows, index, fraction)
+    devices = {}
+    for name in names:
+        kind, _, device = name.partition("_")
+        if kind not in BLOCK_KINDS or not device:
+            raise MeasureError(f"stress_on.txt: column {name} is no figure of a device")
+        devices.setdefault(device, set()).add(kind)
+    for device, kinds in devices.items():
+        if kinds != {"mos"} and kinds != {"vce", "vcb", "veb"}:
+            raise MeasureError(f"stress_on.txt: device {device} has {', '.join(sorted(kinds))}")
+    figures, notes = {}, {}
+    for kind, figure in BLOCK_KINDS.items():
+        best = None
+        for state, row in states.items():
+            for name, value in row.items():
+                if name.startswith(kind + "_") and (best is None or value > best[0]):
+                    best = (value, name[len(kind) + 1 :], state)
+        if best is None:
+            raise MeasureError(f"no {kind} figure of any device")
+        figures[figure] = best[0]
+        notes[f"* {kind} worst"] = f"{best[1]} ({best[2]})"
+    figures.update(notes)
+    return figures
+
+
 def show(figures):
     lines = []
     for name, value in figures.items():
@@ -276,7 +560,7 @@ def show(figures):
     return "\n".join(lines)
 
 
-MEASURES = {"stress": stress, "bias": bias, "sp": sp}
+MEASURES = {"cell_stress": cell_stress, "bias": bias, "sp": sp, "tone": tone, "enable": enable, "stress": stress}
 
 
 def main(argv=None):

@@ -48,6 +48,8 @@ def environment(folder):
     environment.filters["spice"] = spice_number
     environment.filters["whole"] = whole
     environment.globals["fail"] = _fail
+    environment.globals["flatten"] = flatten
+    environment.globals["stress_columns"] = stress_columns
     return environment
 
 
@@ -150,6 +152,86 @@ def check_multipliers(text, own, where):
             )
 
 
+# the kit devices whose terminal voltages the stress bench watches, with their terminals in netlist order
+WATCHED = {"npn13g2": ("c", "b", "e"), "sg13_lv_nmos": ("d", "g", "s", "b")}
+
+
+@dataclass(frozen=True)
+class Device:
+    """A watched kit device of a flattened block: its instance path (xdut.xa1.xq1), a name made of the
+    path for vectors (xdut_xa1_xq1), its model and the bench node of each terminal ("0" for ground)."""
+
+    path: str
+    name: str
+    model: str
+    nodes: dict
+
+
+def flatten(netlists, top, instance, nets):
+    """Every watched device under subcircuit TOP, placed in a bench as INSTANCE on NETS, through the
+    subcircuits that the texts in NETLISTS define; a model that they do not define is a kit device."""
+    definitions = {}
+    for text in netlists.values():
+        for name in subcircuits(text):
+            if name in definitions:
+                raise NetlistError(f"subcircuit {name} is defined twice")
+            definitions[name] = subcircuit(text, name)
+    if top.lower() not in definitions:
+        raise NetlistError(f"no subcircuit {top} to flatten")
+    found = []
+    _descend(definitions, top.lower(), instance.lower(), [net.lower() for net in nets], found, ())
+    if not found:
+        raise NetlistError(f"subcircuit {top} holds no {' or '.join(WATCHED)}")
+    return found
+
+
+def _descend(definitions, name, path, nets, found, above):
+    ports, elements = definitions[name]
+    if len(ports) != len(nets):
+        raise NetlistError(f"{path}: {len(nets)} nets on the {len(ports)} ports of {name}")
+    if name in above:
+        raise NetlistError(f"{path}: subcircuit {name} holds itself")
+    where = dict(zip((port.lower() for port in ports), nets))
+    node = lambda net: "0" if net == "0" else where.get(net.lower(), f"{path}.{net.lower()}")
+    for item in elements:
+        model = item.model.lower()
+        child = f"{path}.{item.name}"
+        if model in definitions:
+            _descend(definitions, model, child, [node(net) for net in item.nodes], found, above + (name,))
+        elif model in WATCHED:
+            terminals = WATCHED[model]
+            if len(item.nodes) < len(terminals):
+                raise NetlistError(f"{child}: {model} needs {len(terminals)} terminals")
+            nodes = {terminal: node(net) for terminal, net in zip(terminals, item.nodes)}
+            found.append(Device(child, child.replace(".", "_"), model, nodes))
+
+
+def probe(node):
+    """The voltage of a bench node as an ngspice expression."""
+    return "0" if node == "0" else f"v({node})"
+
+
+# the pairs of MOS terminals between which the stress bench takes the voltage
+MOS_PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
+
+
+def stress_columns(devices):
+    """The stress bench's figures of each watched device, as (vector name, ngspice expression):
+    VCE, reverse VCB and reverse VEB of an npn13G2, and the magnitude between each pair of terminals
+    of a MOS device."""
+    columns = []
+    for device in devices:
+        n = device.nodes
+        if device.model == "npn13g2":
+            columns.append((f"vce_{device.name}", f"{probe(n['c'])} - {probe(n['e'])}"))
+            columns.append((f"vcb_{device.name}", f"{probe(n['c'])} - {probe(n['b'])}"))
+            columns.append((f"veb_{device.name}", f"{probe(n['e'])} - {probe(n['b'])}"))
+        else:
+            for first, second in MOS_PAIRS:
+                columns.append((f"mos_{device.name}_{first}{second}", f"abs({probe(n[first])} - {probe(n[second])})"))
+    return columns
+
+
 def build_cells(design, folder=Path("build/spice"), templates=TEMPLATES):
     cells = []
     for template in _templates(templates, CELL_SUFFIX, "cell"):
@@ -174,10 +256,11 @@ def build_blocks(design, cells, folder=Path("build/spice"), templates=TEMPLATES)
     return blocks
 
 
-def build_benches(design, cells, folder=Path("build/benches"), templates=TEMPLATES):
+def build_benches(design, cells, folder=Path("build/benches"), templates=TEMPLATES, **context):
+    """Every bench, rendered from the design point and CONTEXT (the specification's tone frequency)."""
     benches = []
     for template in _templates(templates, BENCH_SUFFIX, "bench"):
-        title, _, body = render(template, design, own=cells).partition("\n")
+        title, _, body = render(template, design, own=cells, **context).partition("\n")
         # the first line of a deck is its title, so the note goes below it
         benches.append(_write(folder / template.name.removesuffix(".j2"), f"{title}\n{note(design)}\n{body}"))
     return benches

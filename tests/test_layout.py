@@ -83,3 +83,60 @@ def test_pcell_library_loads_in_a_folder_of_its_own(tmp_path):
     result = subprocess.run(command, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert [path.name for path in tmp_path.iterdir()] == ["bondpad_code_pre.py"]
+
+
+def tie_reach(path):
+    """The farthest that any point of the active area of each PMOS lies from its nearest well tap
+    along the row, in um, and the number of taps."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    activ = layout.find_layer(*LAYERS["Activ"])
+    taps, pmos = [], {}
+    for instance in top.each_inst():
+        name = instance.cell.name
+        found = instance.cell.begin_shapes_rec(activ)
+        boxes = []
+        while not found.at_end():
+            boxes.append(found.shape().bbox().transformed(found.trans()).transformed(instance.trans))
+            found.next()
+        if "ntap1" in name:
+            taps.extend(boxes)
+        elif "pmos" in name.lower():
+            pmos[name] = boxes
+    reach = {}
+    for name, boxes in pmos.items():
+        far = 0
+        for box in boxes:
+            for x in range(box.left, box.right + 1, 50):
+                far = max(far, min(max(tap.left - x, x - tap.right, 0) for tap in taps))
+        reach[name] = far / 1000
+    return reach, len(taps)
+
+
+@pytest.mark.parametrize("width, fingers, tap_count", [("4u", 1, 1), ("40u", 10, 1), ("96u", 12, 1), ("96u", 24, 2)])
+def test_a_long_pmos_has_a_well_tap_within_the_latch_up_reach(tmp_path, width, fingers, tap_count):
+    # LU.a of the kit's layout rules: P+ active in an n-well at most 20 um from an n-well tie
+    source = tmp_path / "long.spice"
+    source.write_text(f".subckt long D G VCC VSS\nXM1 D G VCC VCC sg13_hv_pmos w={width} l=1u ng={fingers}\n.ends long\n")
+    build(source, "long", tmp_path / "long.gds")
+    reach, taps = tie_reach(tmp_path / "long.gds")
+    assert taps == tap_count
+    assert reach and max(reach.values()) <= 19
+
+
+def test_a_pmos_too_long_for_two_taps_fails(tmp_path):
+    # one finger more than the longest that two taps serve
+    source = tmp_path / "long.spice"
+    source.write_text(".subckt long D G VCC VSS\nXM1 D G VCC VCC sg13_hv_pmos w=100u l=1u ng=25\n.ends long\n")
+    with pytest.raises(LayoutErrors, match="split the device"):
+        build(source, "long", tmp_path / "long.gds")
+
+
+def test_the_bias_cells_pmos_keep_the_latch_up_reach(tmp_path):
+    point = design.load(ROOT / "design" / "dpa.json")
+    cells = dict(netlist.build_cells(point, tmp_path))
+    build(cells["dpa_bias"], "dpa_bias", tmp_path / "dpa_bias.gds")
+    reach, _ = tie_reach(tmp_path / "dpa_bias.gds")
+    assert "xpm1_pmosHV" in reach
+    assert max(reach.values()) <= 19

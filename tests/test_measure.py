@@ -49,7 +49,7 @@ def test_read_table_refuses_missing(tmp_path):
 @pytest.mark.parametrize("first, second, worst", [(1.2, 1.5, "b"), (1.5, 1.2, "a")])
 def test_stress_worst_in_both_orders(tmp_path, first, second, worst):
     stress_files(tmp_path, [first, 0.1, 0.2, second, 0.3, 0.4], [[0.5, 0.1, 0.1, 0.5, 0.1, 0.1]])
-    figures = measure.stress(tmp_path)
+    figures = measure.cell_stress(tmp_path)
     assert figures["vce_max_v"] == max(first, second)
     assert figures["* vce worst"] == worst
     assert figures["vcb_max_v"] == 0.3
@@ -62,7 +62,7 @@ def test_stress_takes_the_transient_peak(tmp_path):
         [1.0, 0.1, 0.1, 1.0, 0.1, 0.1],
         [[1.0, 0.1, 0.1, 1.0, 0.1, 0.1], [1.0, 0.1, 0.1, 1.61, 0.1, 0.1], [1.0, 0.1, 0.1, 1.0, 0.1, 0.1]],
     )
-    assert measure.stress(tmp_path)["vce_max_v"] == 1.61
+    assert measure.cell_stress(tmp_path)["vce_max_v"] == 1.61
 
 
 def test_stress_takes_the_off_point_when_it_is_higher(tmp_path):
@@ -71,16 +71,16 @@ def test_stress_takes_the_off_point_when_it_is_higher(tmp_path):
         [1.0, 0.1, 0.1, 1.62, 0.1, 0.1],
         [[1.0, 0.1, 0.1, 1.0, 0.1, 0.1], [1.0, 0.1, 0.1, 1.59, 0.1, 0.1]],
     )
-    assert measure.stress(tmp_path)["vce_max_v"] == 1.62
+    assert measure.cell_stress(tmp_path)["vce_max_v"] == 1.62
 
 
 def test_stress_refuses_a_missing_file_or_column(tmp_path):
     with pytest.raises(measure.MeasureError):
-        measure.stress(tmp_path)
+        measure.cell_stress(tmp_path)
     stress_files(tmp_path, [1.0] * 6, [[1.0] * 6])
     write(tmp_path / "stress_off.txt", ["time", "vce_a", "vcb_a", "veb_a", "vce_b", "vcb_b"], [[0] + [1.0] * 5])
     with pytest.raises(measure.MeasureError, match="veb_b"):
-        measure.stress(tmp_path)
+        measure.cell_stress(tmp_path)
 
 
 def bias_rows(vb2_late=0.0, fall_time=200e-9, mirror=(0.5, 0.3)):
@@ -172,7 +172,7 @@ def test_main_fails_without_a_folder(monkeypatch, capsys):
 
 def test_main_prints_figures(tmp_path, capsys):
     stress_files(tmp_path, [1.0, 0.1, 0.1, 1.2, 0.1, 0.1], [[1.0, 0.1, 0.1, 1.0, 0.1, 0.1]])
-    assert measure.main(["stress", str(tmp_path)]) == 0
+    assert measure.main(["cell_stress", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert "vce_max_v = 1.2" in out
     assert "* vce worst: b" in out

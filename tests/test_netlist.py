@@ -146,12 +146,14 @@ def test_design_point_cells(tmp_path):
 def test_design_point_benches_hold_every_cell(tmp_path):
     point = design.load(Path(__file__).parent.parent / "design" / "dpa.json")
     cells = [name for name, _ in netlist.build_cells(point, tmp_path / "spice")]
-    for bench in netlist.build_benches(point, cells + ["dpa"], tmp_path / "benches"):
+    blocks = dict(netlist.build_blocks(point, cells + ["inductor2"], tmp_path / "spice"))
+    netlists = {name: (tmp_path / "spice" / f"{name}.spice").read_text() for name in cells + list(blocks)}
+    for bench in netlist.build_benches(point, cells + ["dpa"], tmp_path / "benches", tone=6e9, netlists=netlists):
         text = bench.read_text()
         if bench.name == "sp.sp":
             assert "xdut p1 rfout vcc en 0 dpa\n" in text
             continue
-        if bench.name == "compression.sp":
+        if bench.name in ("tone.sp", "enable.sp", "stress.sp"):
             assert "xdut rfin rfout vcc en 0 dpa\n" in text
             continue
         assert text.count("dpa_cell\n") == point["block.cells"]
@@ -243,3 +245,52 @@ def test_subcircuit_elements():
 def test_subcircuit_refuses(text, message):
     with pytest.raises(netlist.NetlistError, match=message):
         netlist.subcircuit(text, "top")
+
+
+def test_flatten_finds_every_watched_device_of_the_block(tmp_path, default_point):
+    cells = dict(netlist.build_cells(default_point, tmp_path))
+    blocks = dict(netlist.build_blocks(default_point, list(cells) + ["inductor2"], tmp_path))
+    texts = {name: path.read_text() for name, path in (cells | blocks).items()}
+    devices = netlist.flatten(texts, "dpa", "xdut", ["rfin", "rfout", "vcc", "en", "0"])
+    models = [device.model for device in devices]
+    assert models.count("npn13g2") == 2 * default_point["block.cells"] + 4
+    assert models.count("sg13_lv_nmos") == 6
+    found = {device.path: device for device in devices}
+    assert found["xdut.xa1.xq2"].nodes == {"c": "xdut.o1", "b": "xdut.xa1.b2", "e": "xdut.xa1.mid"}
+    assert found["xdut.xb4.xq1"].nodes == {"c": "xdut.xb4.mid", "b": "xdut.b4", "e": "xdut.xb4.e1"}
+    assert found["xdut.xbias.xqa"].nodes["e"] == "0"
+    assert found["xdut.xbias.xm1a"].name == "xdut_xbias_xm1a"
+
+
+STANDIN = """.subckt top A B
+xi A B inner
+.ends top
+.subckt inner P Q
+xq P Q 0 0 npn13G2 Nx=1
+xm P Q n 0 sg13_lv_nmos w=1u l=0.13u ng=1
+.ends inner
+"""
+
+
+def test_flatten_maps_ports_and_inner_nets():
+    devices = netlist.flatten({"top": STANDIN}, "top", "xdut", ["in", "0"])
+    assert [device.nodes for device in devices] == [{"c": "in", "b": "0", "e": "0"}, {"d": "in", "g": "0", "s": "xdut.xi.n", "b": "0"}]
+    columns = dict(netlist.stress_columns(devices))
+    assert columns["vce_xdut_xi_xq"] == "v(in) - 0"
+    assert columns["mos_xdut_xi_xm_ds"] == "abs(v(in) - v(xdut.xi.n))"
+    assert len(columns) == 3 + len(netlist.MOS_PAIRS)
+
+
+@pytest.mark.parametrize(
+    "text, top, nets, message",
+    [
+        (STANDIN, "none", ["a", "b"], "no subcircuit none"),
+        (STANDIN, "top", ["a"], "1 nets on the 2 ports"),
+        (".subckt top A\nxr A 0 rppd w=1u l=1u\n.ends top\n", "top", ["a"], "holds no"),
+        (".subckt top A\nxt A top\n.ends top\n", "top", ["a"], "holds itself"),
+        (".subckt top A\nxq A 0 npn13G2\n.ends top\n", "top", ["a"], "needs 3 terminals"),
+    ],
+)
+def test_flatten_refuses_broken_netlists(text, top, nets, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.flatten({"top": text}, top, "xdut", nets)

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -193,7 +194,8 @@ def sized_block(point, cells, folder):
 
 
 def run_bench(point, corner, cells, block, folder):
-    benches = netlist.build_benches(point, list(cells) + ["dpa"], folder / "benches")
+    netlists = {name: Path(path).read_text() for name, path in cells.items()} | {"dpa": Path(block[1]).read_text()}
+    benches = netlist.build_benches(point, list(cells) + ["dpa"], folder / "benches", tone=6e9, netlists=netlists)
     deck = next(path for path in benches if path.name == "sp.sp").read_text()
     includes = block[:1] + [cells[name] for name in sorted(cells)] + block[1:]
     ngspice.run(deck, folder / "run", kit.open_kit(), corner, includes=includes)

@@ -11,7 +11,7 @@ from luzline.layout.__main__ import widths
 from luzline.layout import cell
 from luzline.layout.cell import CellError
 from luzline.layout.devices import LAYERS
-from luzline.layout.router import TRACK_WIDTH, RouteError, Router, clashes, merged
+from luzline.layout.router import TRACK_WIDTH, RouteError, Router, clashes, column_box, merged
 
 CASES = Path(__file__).parent / "cases" / "wiring"
 
@@ -169,3 +169,37 @@ def test_the_router_keeps_the_wide_metal_space(gap, wide, fails):
                 Router(0).check(nets)
         else:
             Router(0).check(nets)
+
+
+@pytest.mark.parametrize(
+    "gap, same, near",
+    [
+        # another net keeps the space even where the columns touch
+        (0, False, True),
+        (209, False, True),
+        (210, False, False),
+        # its own net may touch or overlap, but not leave a notch under the space
+        (0, True, False),
+        (-100, True, False),
+        (50, True, True),
+        (209, True, True),
+        (210, True, False),
+    ],
+)
+def test_a_column_from_above_keeps_the_space_or_joins_its_own_net(gap, same, near):
+    below = db.Box(0, 0, 300, 5000)
+    above = db.Box(300 + gap, 4000, 300 + gap + 300, 9000)
+    other = "A" if same else "B"
+    assert cell.too_near("A", above, other, below) is near
+    # the column from above on the left of the one from below
+    mirrored_above = db.Box(-gap - 300, 4000, -gap, 9000)
+    assert cell.too_near("A", mirrored_above, other, below) is near
+
+
+def test_a_column_from_above_leaves_no_notch_beside_its_own_net(tmp_path):
+    # before the fix, this cell left a Metal2 notch of 50 nm, which the kit's DRC found
+    builder = build(CASES / "bias_notch.spice", "dpa_bias", tmp_path / "bias_notch.gds")
+    up = [(access.net, column_box(access, builder.tracks[access.net])) for access in builder.accesses if not access.down]
+    down = [(access.net, column_box(access, builder.tracks[access.net])) for access in builder.accesses if access.down]
+    assert down
+    assert [(net, box) for net, box in down for other, column in up if cell.too_near(net, box, other, column)] == []

@@ -120,6 +120,14 @@ def mirrored(footprint):
     return turned
 
 
+def too_near(net, column, other, box):
+    """Whether a column from above comes too near a column from below: nearer than the Metal2 space
+    on another net, or on its own net nearer than that without touching it, which leaves a notch."""
+    if not clashes(column, box):
+        return False
+    return other != net or not column.touches(box)
+
+
 # devices that go in the row above the channel: tall, and with no contact to the substrate
 ABOVE = {"cap_cmim"}
 
@@ -240,7 +248,7 @@ class CellBuilder:
                     (access.net, column_box(devices.Access(access.net, access.x + dx, access.y + dy, access.width, True), tracks[access.net]))
                     for access in footprint.accesses
                 ]
-                if not any(other != net and clashes(column, box) for net, column in columns for other, box in zip(nets, below)):
+                if not any(too_near(net, column, other, box) for net, column in columns for other, box in zip(nets, below)):
                     break
                 dx += FREE_STEP
             else:

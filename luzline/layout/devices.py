@@ -57,6 +57,10 @@ COLUMN = 300
 WIDEST = 8000
 # metal space beside a column wider than 0.39 um
 WIDE_GAP = 240
+# the width of a PMOS's well tap, and the farthest that its active area may reach from a tap, 1 um
+# inside the 20 um of the latch-up rule LU.a of the kit's layout rules
+TAP_WIDTH = 1000
+TAP_REACH = 19000
 
 
 class DeviceError(Exception):
@@ -386,15 +390,28 @@ class Mos:
         if self.pmos:
             tap_height = max(1000, snap(top))
             tap = pcell(layout, "ntap1", {"w": "1u", "l": microns(tap_height * 1e-9)}, instance.name)
-            tap_x = outline.left - 2000
-            footprint.extra.append((tap, db.Trans(tap_x, 0)))
-            tap_middle = tap_x + 500
-            drawing.cuts("Via1", tap_middle - 150, tap_height // 2 - 150, tap_middle + 150, tap_height // 2 + 150)
-            accesses.append(Access(bulk, tap_middle, tap_height // 2 - 150))
+            # a tap on the left, and one on the right where the far end of the active area lies beyond
+            # the latch-up rule's reach from the left one
+            places = [outline.left - 2000]
+            active = layer_boxes(layout, cell, "Activ")
+            near, far = min(box.left for box in active), max(box.right for box in active)
+            if far - (places[0] + TAP_WIDTH) > TAP_REACH:
+                places.append(outline.right + 1000)
+                # the middle of the active area lies farthest from both taps
+                if (places[1] - (places[0] + TAP_WIDTH)) / 2 > TAP_REACH:
+                    raise DeviceError(
+                        f"{instance.name}: the active area reaches {(far - near) / 1000:g} um, too long for a well "
+                        f"tap at each end within {TAP_REACH / 1000:g} um; split the device"
+                    )
             well = outline.enlarged(310, 310)
             for box in layer_boxes(layout, cell, "NWell"):
                 well += box
-            well += tap.bbox().transformed(db.Trans(tap_x, 0))
+            for tap_x in places:
+                footprint.extra.append((tap, db.Trans(tap_x, 0)))
+                tap_middle = tap_x + TAP_WIDTH // 2
+                drawing.cuts("Via1", tap_middle - 150, tap_height // 2 - 150, tap_middle + 150, tap_height // 2 + 150)
+                accesses.append(Access(bulk, tap_middle, tap_height // 2 - 150))
+                well += tap.bbox().transformed(db.Trans(tap_x, 0))
             drawing.box("NWell", well.left, well.bottom, well.right, well.top)
         return footprint.finish()
 

@@ -48,7 +48,7 @@ def space(first_width, second_width):
 
 
 def clashes(first, second):
-    """Whether two column boxes of different nets come closer than the Metal2 space."""
+    """Whether two column boxes come closer than the Metal2 space (or overlap)."""
     needed = space(first.width(), second.width())
     return first.enlarged(needed, needed).overlaps(second)
 

@@ -1,0 +1,9 @@
+{#- the enable transient, shared by the enable and stress benches -#}
+{# EN rises after RISE and stays high for ON; the small tone is resolved with STEP #}
+{% set rise, on, step = 5e-9, 200e-9, 5e-12 %}
+{# the stress bench follows the turn-off with the tone for AFTER, because ENB's slow rise delays it
+   by some hundred ns, on a STRESS_STEP that still gives the tone 16 points a period #}
+{% set after, stress_step = 1e-6, 10e-12 %}
+{# the tone-free run that follows the slow tail after EN falls: EN high for LONG_ON of LONG_STOP #}
+{% set long_on, long_stop, long_step = 1.5e-6, 5e-6, 0.5e-9 %}
+{% macro pulse(d, high_for) %}PULSE(0 {{ d.fixture.en_high | spice }} {{ rise | spice }} {{ d.fixture.edge | spice }} {{ d.fixture.edge | spice }} {{ high_for | spice }} 1){% endmacro %}

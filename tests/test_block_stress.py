@@ -1,0 +1,141 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from luzline import kit, measure, netlist, ngspice
+from test_tone import FREQUENCY, G3, GM, amplitude_of, cubic_gain_db, fixture_gain, synthetic_sweep
+
+CASES = Path(__file__).parent / "cases"
+NPN = ("vce", "vcb", "veb")
+MOS = tuple(f"mos_m_{pair}" for pair in netlist.MOS_PAIRS)
+
+
+def write(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.10g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def columns(npn=("q1", "q2")):
+    return [f"{kind}_{device}" for device in npn for kind in NPN] + list(MOS)
+
+
+def stress_files(folder, states=None, tone_rows=None, npn=("q1", "q2")):
+    """Rows of highest values for each state; unnamed figures are 0.5 V."""
+    names = columns(npn)
+    synthetic_sweep(folder)
+    levels, _ = measure.tone_sweep(folder)
+    _, index, _ = measure.compression(levels)
+    for state in measure.BLOCK_STATES:
+        values = dict.fromkeys(names, 0.5) | (states or {}).get(state, {})
+        write(folder / f"stress_{state}.txt", ["state"] + names, [[0] + [values[n] for n in names]])
+    for level in range(len(levels)):
+        values = dict.fromkeys(names, 0.5) | (tone_rows or {}).get(level, {})
+        write(folder / f"stress_tone_{level}.txt", ["state"] + names, [[0] + [values[n] for n in names]])
+    return index
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.2, 1.5, "q2"), (1.5, 1.2, "q1")])
+def test_worst_device_in_both_orders(tmp_path, first, second, worst):
+    stress_files(tmp_path, {"on": {"vce_q1": first, "vce_q2": second}})
+    figures = measure.stress(tmp_path)
+    assert figures["vce_max_v"] == max(first, second)
+    assert figures["* vce worst"] == f"{worst} (on)"
+
+
+@pytest.mark.parametrize("state", ["on", "off", "enable", "tail"])
+def test_worst_state_is_found_in_each(tmp_path, state):
+    stress_files(tmp_path, {state: {"vcb_q2": 1.6001, "veb_q1": 0.9, "mos_m_gs": 1.33}})
+    figures = measure.stress(tmp_path)
+    assert figures["vcb_max_v"] == 1.6001
+    assert figures["veb_max_v"] == 0.9
+    assert figures["mos_vmax_v"] == 1.33
+    assert figures["* mos worst"] == f"m_gs ({state})"
+
+
+def test_tone_state_is_read_at_the_1_db_drive(tmp_path):
+    index = stress_files(tmp_path)
+    levels, _ = measure.tone_sweep(tmp_path)
+    _, _, fraction = measure.compression(levels)
+    # 1.0 V at the level under the drive and 2.0 V at the one over it, and higher still past it
+    stress_files(tmp_path, tone_rows={index - 1: {"vce_q2": 1.0}, index: {"vce_q2": 2.0}, index + 1: {"vce_q2": 3.0}})
+    figures = measure.stress(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.0 + fraction)
+    assert figures["* vce worst"] == "q2 (tone)"
+
+
+def test_tone_state_keeps_a_peak_under_the_drive(tmp_path):
+    index = stress_files(tmp_path)
+    stress_files(tmp_path, tone_rows={1: {"vce_q1": 1.55}, index: {"vce_q1": 1.0}})
+    assert measure.stress(tmp_path)["vce_max_v"] == 1.55
+
+
+def test_refuses_a_device_missing_from_one_state(tmp_path):
+    stress_files(tmp_path)
+    names = columns(("q1",))
+    write(tmp_path / "stress_tail.txt", ["state"] + names, [[0] + [0.5] * len(names)])
+    with pytest.raises(measure.MeasureError, match="stress_tail.txt: the devices differ"):
+        measure.stress(tmp_path)
+
+
+def test_refuses_a_device_missing_a_figure(tmp_path):
+    stress_files(tmp_path)
+    names = [name for name in columns() if name != "veb_q2"]
+    for path in tmp_path.glob("stress_*.txt"):
+        write(path, ["state"] + names, [[0] + [0.5] * len(names)])
+    with pytest.raises(measure.MeasureError, match="device q2 has vcb, vce"):
+        measure.stress(tmp_path)
+
+
+def test_refuses_a_missing_state(tmp_path):
+    stress_files(tmp_path)
+    (tmp_path / "stress_enable.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="stress_enable.txt"):
+        measure.stress(tmp_path)
+
+
+def test_refuses_two_rows_and_an_unparsed_line(tmp_path):
+    stress_files(tmp_path)
+    names = columns()
+    write(tmp_path / "stress_on.txt", ["state"] + names, [[0] + [0.5] * len(names), [1] + [0.5] * len(names)])
+    with pytest.raises(measure.MeasureError, match="one row"):
+        measure.stress(tmp_path)
+    stress_files(tmp_path)
+    path = tmp_path / "stress_off.txt"
+    path.write_text(path.read_text().replace("0.5", "0.5?", 1))
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.stress(tmp_path)
+
+
+def test_refuses_a_column_that_names_no_figure(tmp_path):
+    stress_files(tmp_path)
+    names = columns() + ["vbe_q1"]
+    for path in tmp_path.glob("stress_*.txt"):
+        write(path, ["state"] + names, [[0] + [0.5] * len(names)])
+    with pytest.raises(measure.MeasureError, match="vbe_q1 is no figure"):
+        measure.stress(tmp_path)
+
+
+def test_stress_bench_on_the_cubic_stand_in(tmp_path, default_point, default_spec):
+    """The stress deck and post script against the stand-in's fixed levels and its output swing."""
+    text = (CASES / "tone" / "cubic.spice").read_text()
+    deck = netlist.render(netlist.TEMPLATES / "stress.sp.j2", default_point, own=["dpa"], tone=FREQUENCY, netlists={"dpa": text})
+    corner = default_spec.typical()
+    ngspice.run(deck, tmp_path, kit.open_kit(), corner, includes=[CASES / "tone" / "cubic.spice"])
+    figures = measure.stress(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["vcb_max_v"] == pytest.approx(1.4, abs=1e-6)
+    assert figures["veb_max_v"] == pytest.approx(0.3, abs=1e-6)
+
+    # the drain of the nmos is RFOUT, whose crest at the 1 dB drive is VCC plus the load voltage at
+    # the crest of the cubic current, gm a + g3 a^3
+    transfer = fixture_gain(default_point)
+    reference = cubic_gain_db(amplitude_of(-20), transfer)
+    low, high = 0.0, 0.9 * math.sqrt(-GM / G3)
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if cubic_gain_db(middle, transfer) > reference - 1 else (low, middle)
+    crest = corner.vdd + transfer * (GM * low + G3 * low**3)
+    assert figures["mos_vmax_v"] == pytest.approx(crest, rel=0.02)
+    assert figures["* mos worst"].startswith("xdut_xm_") and figures["* mos worst"].endswith("(tone)")
