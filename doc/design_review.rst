@@ -568,8 +568,9 @@ fixture with 1.640 V (Q2 at EN rise, fast_hot), so neither fixture alone shows
 the turn-on to be safe.
 
 In the extracted ``dpa_bias`` of that attempt, the sources of the 24 fingers of
-the VB1 source ``pm1`` sat 42 to 46 mV under the source of the diode ``pd``,
-because the device generator joins the source strips of a MOS with one Metal1
+the VB1 source ``pm1`` sat 42 to 46 mV under the source of the diode ``pd``
+(an ngspice operating point at tt of that extraction with the schematic's cells,
+2026-12-23), because the device generator joins the source strips of a MOS with one Metal1
 bar and takes it up one column. The committed reference has 12 fingers there
 and carries about half the current, and its extracted cells' current stays
 within the window, but the same wiring limits any wider source.

@@ -59,16 +59,17 @@ def _number(text):
 
 
 def worst(tables, kind):
-    """Highest value of any column KIND_<device> in any table, with its device."""
+    """Highest value of any column KIND_<device> in any of TABLES ({label: table}), with its device
+    and the label of its table."""
     best = None
-    for table in tables:
+    for label, table in tables.items():
         for name, values in table.items():
             if not name.startswith(kind + "_"):
                 continue
             device = name[len(kind) + 1 :]
             peak = max(values)
             if best is None or peak > best[0]:
-                best = (peak, device)
+                best = (peak, device, label)
     if best is None:
         raise MeasureError(f"no {kind}_ columns")
     return best
@@ -84,7 +85,7 @@ def cell_stress(folder):
                     raise MeasureError(f"{name}: no column {kind}_{device}")
     figures = {}
     for kind in STRESS_KINDS:
-        value, device = worst(tables, kind)
+        value, device, _ = worst(dict(zip(STRESS_FILES, tables)), kind)
         figures[f"{kind}_max_v"] = value
         figures[f"* {kind} worst"] = device
     return figures
@@ -272,7 +273,7 @@ TONE_COLUMNS = ("available_dbm", "ran", "frequency", "source_ohm", "load_ohm", "
 TONE_WAVES = ("time", "vs", "vi", "ii", "vl", "vcc", "icc", "ven", "ien")
 # the fundamental is taken over this many whole periods at the end of each level's window
 TONE_PERIODS = 18
-# a window may end this much (relative) short of the run's stop, and a step may differ this much
+# a waveform may start or end this much (relative) inside the span that it must cover
 TONE_SLACK = 1e-6
 COMPRESSION_DB = 1.0
 # the source's power, taken from its waveform, may differ this much (relative) from its level's
@@ -535,17 +536,12 @@ def stress(folder):
     for device, kinds in devices.items():
         if kinds != {"mos"} and kinds != {"vce", "vcb", "veb"}:
             raise MeasureError(f"stress_on.txt: device {device} has {', '.join(sorted(kinds))}")
+    tables = {state: {name: [value] for name, value in row.items()} for state, row in states.items()}
     figures, notes = {}, {}
     for kind, figure in BLOCK_KINDS.items():
-        best = None
-        for state, row in states.items():
-            for name, value in row.items():
-                if name.startswith(kind + "_") and (best is None or value > best[0]):
-                    best = (value, name[len(kind) + 1 :], state)
-        if best is None:
-            raise MeasureError(f"no {kind} figure of any device")
-        figures[figure] = best[0]
-        notes[f"* {kind} worst"] = f"{best[1]} ({best[2]})"
+        value, device, state = worst(tables, kind)
+        figures[figure] = value
+        notes[f"* {kind} worst"] = f"{device} ({state})"
     figures.update(notes)
     return figures
 

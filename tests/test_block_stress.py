@@ -139,3 +139,12 @@ def test_stress_bench_on_the_cubic_stand_in(tmp_path, default_point, default_spe
     crest = corner.vdd + transfer * (GM * low + G3 * low**3)
     assert figures["mos_vmax_v"] == pytest.approx(crest, rel=0.02)
     assert figures["* mos worst"].startswith("xdut_xm_") and figures["* mos worst"].endswith("(tone)")
+
+
+def test_refuses_a_block_without_an_lv_nmos(tmp_path):
+    stress_files(tmp_path)
+    names = [name for name in columns() if not name.startswith("mos_")]
+    for path in tmp_path.glob("stress_*.txt"):
+        write(path, ["state"] + names, [[0] + [0.5] * len(names)])
+    with pytest.raises(measure.MeasureError, match="no mos_ columns"):
+        measure.stress(tmp_path)

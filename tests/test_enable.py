@@ -88,23 +88,22 @@ def test_refuses_missing_files_and_columns(tmp_path):
         measure.enable(tmp_path)
 
 
-def test_refuses_a_truncated_run(tmp_path):
-    """A run that stops before EN falls has no falling edge to read the final level against."""
-    enable_files(tmp_path, lambda t: 0.04 + 0 * t)
-    path = tmp_path / measure.ENABLE_FILE
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
-    with pytest.raises(measure.MeasureError, match="rise once and then fall once"):
-        measure.enable(tmp_path)
+def first_half(lines):
+    return lines[: len(lines) // 2]
 
 
-def test_refuses_a_garbled_line(tmp_path):
-    enable_files(tmp_path, lambda t: 0.04 + 0 * t)
-    path = tmp_path / measure.ENABLE_FILE
-    lines = path.read_text().splitlines()
+def extra_field(lines):
     lines[400] = lines[400] + " 1"
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(measure.MeasureError, match="fields"):
+    return lines
+
+
+# a run that stops before EN falls has no falling edge to read the final level against
+@pytest.mark.parametrize("edit, message", [(first_half, "rise once and then fall once"), (extra_field, "fields")])
+def test_refuses_a_truncated_run_or_a_garbled_line(tmp_path, edit, message):
+    enable_files(tmp_path, lambda t: 0.04 + 0 * t)
+    path = tmp_path / measure.ENABLE_FILE
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(measure.MeasureError, match=message):
         measure.enable(tmp_path)
 
 

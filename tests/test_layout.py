@@ -114,9 +114,10 @@ def tie_reach(path):
     return reach, len(taps)
 
 
-@pytest.mark.parametrize("width, fingers, tap_count", [("4u", 1, 1), ("40u", 10, 1), ("96u", 12, 1), ("96u", 24, 2)])
+@pytest.mark.parametrize("width, fingers, tap_count", [("4u", 1, 1), ("40u", 10, 1), ("48u", 12, 1), ("52u", 13, 2), ("96u", 24, 2)])
 def test_a_long_pmos_has_a_well_tap_within_the_latch_up_reach(tmp_path, width, fingers, tap_count):
-    # LU.a of the kit's layout rules: P+ active in an n-well at most 20 um from an n-well tie
+    # LU.a of the kit's layout rules: P+ active in an n-well at most 20 um from an n-well tie; 12
+    # fingers of 4 um reach 18.8 um from one tap, 13 need a second
     source = tmp_path / "long.spice"
     source.write_text(f".subckt long D G VCC VSS\nXM1 D G VCC VCC sg13_hv_pmos w={width} l=1u ng={fingers}\n.ends long\n")
     build(source, "long", tmp_path / "long.gds")

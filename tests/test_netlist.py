@@ -294,3 +294,8 @@ def test_flatten_maps_ports_and_inner_nets():
 def test_flatten_refuses_broken_netlists(text, top, nets, message):
     with pytest.raises(netlist.NetlistError, match=message):
         netlist.flatten({"top": text}, top, "xdut", nets)
+
+
+def test_flatten_refuses_a_subcircuit_defined_twice():
+    with pytest.raises(netlist.NetlistError, match="inner is defined twice"):
+        netlist.flatten({"top": STANDIN, "again": ".subckt inner P Q\n.ends inner\n"}, "top", "xdut", ["in", "0"])

@@ -135,30 +135,34 @@ def test_refuses_a_missing_level_file(tmp_path):
         measure.tone(tmp_path)
 
 
-def test_refuses_a_truncated_waveform(tmp_path):
+def truncate(lines):
+    return lines[:-100]
+
+
+def garble(lines):
+    lines[50] = lines[50].replace(" ", " x", 1)
+    return lines
+
+
+@pytest.mark.parametrize("edit, message", [(truncate, "not over the last"), (garble, "not a number")])
+def test_refuses_a_truncated_or_garbled_waveform(tmp_path, edit, message):
     synthetic_sweep(tmp_path)
     path = tmp_path / "tone_2.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-100]) + "\n")
-    with pytest.raises(measure.MeasureError, match="not over the last"):
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(measure.MeasureError, match=message):
         measure.tone(tmp_path)
 
 
-def test_refuses_a_garbled_line(tmp_path):
-    synthetic_sweep(tmp_path)
-    path = tmp_path / "tone_1.txt"
-    lines = path.read_text().splitlines()
-    lines[50] = lines[50].replace(" ", " x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(measure.MeasureError):
-        measure.tone(tmp_path)
-
-
-def test_refuses_a_source_off_its_level(tmp_path):
+# the source's available power 1.09 % and 0.90 % off the level that the plan names, and 12 % off
+@pytest.mark.parametrize("level, refused", [("-20.047", True), ("-20.039", False), ("-19.5", True)])
+def test_a_source_off_its_level(tmp_path, level, refused):
     synthetic_sweep(tmp_path)
     path = tmp_path / measure.TONE_LEVELS
-    path.write_text(path.read_text().replace("\n0 -20 ", "\n0 -19.5 ", 1))
-    with pytest.raises(measure.MeasureError, match="not the"):
+    path.write_text(path.read_text().replace("\n0 -20 ", f"\n0 {level} ", 1))
+    if refused:
+        with pytest.raises(measure.MeasureError, match="not the"):
+            measure.tone(tmp_path)
+    else:
         measure.tone(tmp_path)
 
 

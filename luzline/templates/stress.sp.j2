@@ -1,6 +1,6 @@
 stress bench: every npn13G2 and sg13_lv_nmos of the dpa block in the application fixture, with EN high and low, over the enable transient, and at the tone's 1 dB compression drive
 {% from "fixture.inc.j2" import tee %}
-{% from "tone.inc.j2" import source, sweep, small, amplitude, levels, level_stop, level_step, level_window %}
+{% from "tone.inc.j2" import source, sweep, small, levels, level_stop, level_step, level_window %}
 {% from "enable.inc.j2" import pulse, rise, on, after, stress_step, long_on, long_stop, long_step %}
 {% set f = d.fixture %}
 {% set devices = flatten(netlists, "dpa", "xdut", ["rfin", "rfout", "vcc", "en", "0"]) %}
