@@ -5,8 +5,8 @@ The dpa block on the schematic
 ``build/spice/dpa.spice``, after it has sized the lines and drawn their loops.
 Until the block is laid out, ``signoff run`` holds the locked rows of the block
 to this schematic: the small-signal rows of the ``sp`` bench at the four corners,
-the four own corners and over 20 mismatch samples at tt, and the rows of the
-``tone``, ``enable`` and ``stress`` benches at the same eight corners.
+the six own corners and over 20 mismatch samples at tt, and the rows of the
+``tone``, ``enable`` and ``stress`` benches at the same ten corners.
 
 Schematic
 ---------
@@ -206,6 +206,8 @@ terminals. It takes the highest value of each over these states, in the fixture:
   falls;
 - the same edges without the tone, EN high for 1.5 us of a 5 us run with a
   0.5 ns step, over the slow tail after EN falls;
+- a burst cut short, EN high for 20 ns of a 2 us run with a 0.2 ns step and no
+  tone, so that EN falls before the cells have turned on;
 - the tone sweep of the tone bench, each level's highest values over its last
   4 ns.
 
@@ -217,7 +219,7 @@ veb_max_v and mos_vmax_v, each the highest over every device and state, with a
 note naming the device and the state.
 
 tests/test_block_stress.py checks that the highest device and state are picked
-with unequal values in both orders and in each state, that the tone state is
+with unequal values in both orders and in each of the five states, that the tone state is
 read at the 1 dB drive and keeps a higher peak under it, and that a device
 missing from one state or missing a figure, a missing state file, two rows, an
 unparsed line and a column that names no figure are refused. The deck runs on the
@@ -231,7 +233,9 @@ Results
 
 ``signoff run signoff/dpa.toml`` on the committed design point on 2026-12-23
 ran the four benches on the schematic with the bias reference of *Design review
-of the dpa block* (section Bias reference). The ``sp`` bench gave the same
+of the dpa block* (section Bias reference). The rows of slow_cold and
+fastdev_slowpas, the two crossings that became own corners, come from the
+run with all ten corners later that day, which gave the other rows again. The ``sp`` bench gave the same
 figures as ``.ci/run`` on a clean clone of the previous landing, the same day:
 
 =================  ==========  ==========  ==========  ==========  =======  =============
@@ -245,6 +249,8 @@ fast_hot_low       11.76       8.88        -15.32      -9.76       2.292    4.39
 fastmos_slowhbt    10.53       8.66        -16.30      -10.50      2.696    7.00
 slowdev_fastpas    10.98       8.32        -14.46      -10.12      2.403    4.46
 slowmos_fasthbt    12.71       10.21       -16.28      -10.09      2.421    6.69
+slow_cold          11.35       9.80        -17.27      -10.78      2.634    8.91
+fastdev_slowpas    12.85       10.91       -17.67      -10.32      2.618    8.97
 limit              7 min       5 min       -10 max     -8 max      1 min    25 max
 =================  ==========  ==========  ==========  ==========  =======  =============
 
@@ -273,6 +279,8 @@ fast_hot_low       11.87    6.92        8.23     54.8    154.3       22.05    2.
 fastmos_slowhbt    10.66    5.79        7.15     47.2    167.8       19.33    2.20
 slowdev_fastpas    11.04    6.65        7.32     57.0    189.5       20.93    2.18
 slowmos_fasthbt    12.81    6.38        7.58     53.5    201 (b)     19.50    1.64
+slow_cold          11.46    5.44        7.55     41.9    201 (a)     16.98    1.18
+fastdev_slowpas    12.96    5.88        7.34     49.3    175.3       17.98    1.34
 limit                       4 min       3 min            100 max     45 max   5 max
 =================  =======  ==========  =======  ======  ==========  =======  =======
 
@@ -297,11 +305,15 @@ fast_hot_low       1.726      Q1 of ``xa1``, enable       1.265      0.009      
 fastmos_slowhbt    1.706      Q1 of ``xb1``, enable       1.218      0.009      0.476         1.438 (Q2, ``xb4``)
 slowdev_fastpas    1.862      Q1 of ``xb1``, enable       1.226      0.009      0.585         1.522 (Q2, ``xb4``)
 slowmos_fasthbt    1.837      Q1 of ``xb1``, enable       1.228      0.010      0.571         1.504 (Q1, ``xb1``)
+slow_cold          1.651      Q1 of ``xb2``, enable       1.063      0.010      0.558         1.389 (Q2, ``xb4``)
+fastdev_slowpas    1.759      Q1 of ``xa2``, enable       1.199      0.010      0.458         1.490 (Q2, ``xb4``)
 limit              1.6 max                                3.8 max    1.0 max    1.32 max
 =================  =========  ==========================  =========  =========  ============  ==================
 
 op1db, ioff, vcb, veb and mos are met on the schematic at every corner, and so
-are the stretch rows ion and pae. settle and vce miss at every corner. The
+are the stretch rows ion and pae. The burst of 20 ns stays under every limit at
+every corner: its highest VCE is 1.432 V (Q2 of ``xa4``, fastdev_slowpas), because
+neither VB1 nor VB2 moves far before EN falls (the files of the ten-corner run). settle and vce miss at every corner. The
 highest VCE lies on Q1 of the first cell of a line as the cells turn on: a probe
 of the bench's deck at slowdev_fastpas (``ngspice``, 2026-12-23) put it 176 ns
 after EN rises, with VB2 already at 2.52 V and VB1 at 0.71 V. The enable state
@@ -460,6 +472,148 @@ operating point of the extracted ``dpa_bias`` with the schematic's cells at tt),
 because their current runs along the source bar of the device and up one
 column. The replica then carries 0.84 mA where the schematic carries 1.01 mA.
 
+Window of the middle node
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Q1's VCE is the middle node less Q1's emitter, and Q2's VCE is Q2's collector
+(VCC plus the output swing) less the middle node. The window for the middle
+node was worked out at three points, with the figures of probe decks of the
+block's schematic in the application fixture (ngspice, 2026-12-23, the operating
+points with EN low and EN high and the tone at 6 GHz, committed design point).
+
+=====================  ===========================================  ============================
+Point                  Bounds on the middle node                    Committed design
+=====================  ===========================================  ============================
+first microampere      under 1.6 V for Q1, over VCC less 1.6 V for  the middle node sits under
+(emitter drop about    Q2 (1.025 V at 2.625 V, 0.775 V at           VB2 by 0.17 V at 85 C and
+0 V)                   2.375 V)                                     by 0.475 V at -40 C, and VB1
+                                                                    raises it by a further 0.15 V
+                                                                    through Q1's collector-base
+                                                                    capacitance as VB1 rises from
+                                                                    0 to 0.5 V (fast_hot)
+quiescent point        under 1.6 V plus the emitter drop for Q1,    1.386 V (slow_hot) to 1.579 V
+(emitter drop 0.26 to  over VCC less 1.6 V for Q2                   (fast_hot), so Q1 1.13 to
+0.28 V)                                                             1.30 V and Q2 0.97 to 1.05 V
+1 dB crest             over VCC plus the swing less 1.6 V for Q2,   1.568 V at fast_cold with a
+                       about 1.55 V at 2.625 V with the 0.52 V      crest VCE of 1.563 V (Q2 of
+                       swing of the last output node                ``xb4``)
+=====================  ===========================================  ============================
+
+Before the cells conduct, their middle node is held only by leakage, so it
+follows VB2 and VB1 through the junction capacitances rather than the cells'
+current. A target for Q1's VCE of about 1.3 V over the emitter therefore puts the
+middle node near 1.3 V plus 0.15 V of coupling at the first microampere and near
+1.57 V at the quiescent point at 2.625 V, inside both ends. A fixed middle node
+cannot do so, because the bounds move by the 0.27 V of the emitter drop.
+
+The VB2 net carries the eight cells' split bypasses, 0.387 pF (``base2_top``)
+and 0.097 pF (``base2_bottom``) each, 3.87 pF in all (ngspice AC of the kit's
+cap_cmim at 1 MHz, tt, 2026-12-23), beside the bases of Q2 and the bias block's
+own devices.
+
+The two EN edges of the committed design at its worst corner (slowdev_fastpas),
+from a probe deck of the block's schematic in the application fixture without
+the tone (EN high from 5 to 205 ns, 0.1 ns step, ngspice, 2026-12-23). Supply
+current is that of the whole block.
+
+========  ======  ======  ======  ===========  ===========  ===========  ==============
+Time ns   EN      VB1 V   VB2 V   Middle V     Q1 VCE V     Q2 VCE V     Supply mA
+========  ======  ======  ======  ===========  ===========  ===========  ==============
+0         low     0.000   1.700   1.213        1.213        1.412        0.00
+150.0     high    0.141   1.737   1.274        1.274        1.351        0.59
+176.2     high    0.714   2.519   1.860        1.860        0.765        0.85
+206.0     high    1.142   2.526   1.586        1.384        0.996        16.45
+300.1     low     1.218   2.504   1.550        1.285        1.063        20.83
+600.0     low     0.806   2.150   1.345        1.343        1.280        0.15
+2990.0    low     0.045   1.808   1.233        1.233        1.392        0.00
+========  ======  ======  ======  ===========  ===========  ===========  ==============
+
+VB2 reaches 2.52 V while the block draws 0.85 mA, and the middle
+node follows it to 1.86 V. After EN falls, the reference keeps the cells on for
+about 200 ns more, and the turn-off itself stays inside the window.
+
+Attempts at the structure
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts below changed the structure of ``dpa_bias`` so that VB2 follows the
+cells' current. Every one removed the VB2 delay, its switch and the clamp, and
+added a replica cascode on VB1 and VB2 whose middle node a five-transistor
+amplifier (hv NMOS pair, hv PMOS mirror, tail copied from the reference) holds
+on a target above the replica's emitter, with VB2 as the amplifier's output. A
+fast inverse of EN opened a switch in VB1's source and discharged VB1 through
+10 kohm of rppd, so that the cells' current decays in VBE while the reference
+still runs, and the level shift was 2 um at 0.5 um. Unless said otherwise, the
+figures come from probe decks of the block's schematic in the application
+fixture at the ten corners of signoff/dpa.toml, without the tone (EN high from
+5 to 205 ns of a 3 us run, 0.1 ns step, ngspice, 2026-12-23); Q1 and Q2 are the
+highest VCE of any cell over both edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Outcome
+   * - 23
+     - replica of one emitter each with 1.3 kohm of emitter rppd; target 0.58 of
+       VCC above the replica's emitter; tail 84 uA, pair 8 um
+     - VB1 up at 80 ns at fast_hot (about 160 ns before). Q1 1.75 V at fast_hot:
+       the tail's turn-on pulled the replica's middle node 0.17 V down through
+       the pair's gate, and the amplifier raised VB2 while the cells carried
+       nothing
+   * - 24
+     - replica as a whole cell (two emitters, the cell's emitter resistors),
+       pair 1 um
+     - Q1 1.60 to 1.68 V at fast_hot; Q2 1.74 V at slow_hot, because a tail of
+       84 uA cannot source the cells' 69 uA of base current there
+   * - 25
+     - target from a copy of the reference current over rppd (1.44 V), tail
+       500 uA
+     - Q2 1.84 V at fast_hot 0.9 us after EN falls: the target fades with the
+       reference while the amplifier still draws VB2 down
+   * - 26
+     - as 25, with the amplifier's tail cut by ENB well before the reference
+       fades
+     - clean turn-off, but the reference current overshoots at start, so the
+       target lies 0.3 V high for about 50 ns (1.56 V against 1.26 V at
+       fast_cold) and Q1 reaches 1.59 to 1.61 V
+   * - 27
+     - target 0.556 of VCC above the replica's emitter, tail 500 uA
+     - worst VCE 1.582 V (Q2, fast_hot, 50.6 ns). ``signoff sim signoff/dpa.toml
+       stress tone enable --schematic`` at the eight corners of then: settle
+       63.8 (fast_cold) to 117.5 ns (slow_hot), but OP1dB 3.04 dBm at slow_hot.
+       A pair of 1 um cannot carry the tail at ss and 85 C, so VB2 stays at
+       1.65 V and the middle node at 0.82 V
+   * - 28
+     - as 27 with a pair of 4 um, VB1's source 13 % stronger through a PMOS diode
+       whose source drops as much as VB1's switch
+     - gain and compression within 0.1 dB of the committed design at tt and
+       slow_hot; Q1 1.669 V at fast_hot at EN rise, at most 1.55 V elsewhere.
+       ``signoff run`` of this point missed bias_vb2_on (1.979 V) and
+       bias_icells (14.55 mA) at slow_hot on the extracted cells
+   * - 29
+     - as 28 with the hold's lower leg ending in an npn13G2 diode, so that VB2
+       with EN low falls with temperature (1.467 V at fast_hot, 1.560 V at
+       fast_cold, 1.357 V at fast_hot_low)
+     - Q1 at fast_hot 1.626 V with a pair of 4 um, 1.612 V with 3 um and 1.571 V
+       with 2 um, but the smaller pairs lose the regulation at slow_hot (middle
+       node 1.07 V with 2 um). A pair of 16 um holds the middle node at 1.32 V
+       at slow_hot and gives 1.634 V at fast_hot, and its operating point with
+       EN low did not converge at fastdev_slowpas
+
+The review of attempt 28 (*Design review of the dpa block*, section Review of
+the replica cascode) found four more cases that put a device over its limit:
+EN raised again 0.7 to 5 us after it fell, a VCC ramp of 100 ns or less with EN
+high, the replica's own Q2 at EN rise at 2.625 V, and the target divider lagging
+VCC. The structure therefore stays unbuilt. Its open problems are the charge that
+the amplifier's input draws from the replica's middle node as its tail turns on,
+which the real cells do not see, the amplifier's headroom at ss and 2.375 V with
+hv NMOS inputs at 1.2 to 1.4 V, and a middle node with EN low that is defined
+only by leakage. A buffer on the replica's middle node that carries its own
+standing current, and a VB2 held on its EN-low level until the replica conducts,
+are the next steps.
+
 Open items
 ----------
 
@@ -467,17 +621,19 @@ The rows of the ``sp`` bench and op1db, ioff, vcb, veb and mos are met on the
 schematic only. The block has no layout yet, so the locked rows themselves stay
 on the pending list. settle and vce miss on the schematic at every corner and
 stay on the pending list with their figures. The attempts show that sizes alone
-do not bring both under their limits together, and the next step is the change
-of structure named after them. The planted fault of an undersized enable switch
+do not bring both under their limits together, and the attempts at the structure
+(attempts 23 to 29) brought them close but missed rows that the committed design
+meets. The planted fault of an undersized enable switch
 (tests/faults/slow_enable.patch) is written but not entered as a fault, because
 settle already misses without it, so it cannot show that the row catches it.
 
 The ``enable`` bench holds EN high for 200 ns, so a turn-on slower than that is
 printed as the whole 200 ns with a note and not measured. The ``stress`` bench
 follows the turn-off with the tone for 1 us and without it to 5 us, while the
-bias block's current ramps down over 180 to 350 ns (bias_ramp), so the slow tail
-is covered. A fall of EN less than 200 ns after its rise, before the cells have
-turned on, is not run.
+bias block's current ramps down over 180 to 370 ns (bias_ramp), so the slow tail
+is covered. It also runs a fall of EN 20 ns after its rise. Falls between 20 and
+200 ns after the rise, and EN raised again soon after it fell, are not run on the
+committed design.
 
 The line sizing still takes the
 loop capacitance as the 40 fF estimate, while the loop model gives each node

@@ -3,19 +3,21 @@ Design review of the dpa block
 
 This table carries every finding of the plan's design review (R1 to R8), the
 cases of the second review of the plan (C1 to C4) and the review of the bias
-reference (D1 to D7) into the project. Each row gives
+reference (D1 to D7) and the review of the replica cascode that was tried for
+VB2 (H1 to H7) into the project. Each row gives
 the failing case in brief, its severity, the fix built or the reason for none, and
 the bench, row or test that covers it. A finding whose cover belongs to a part that
 is not built yet says so.
 
 The figures below come from ``signoff run signoff/dpa.toml`` on the netlists of
 ``dpa_cell`` and ``dpa_bias`` extracted with wire resistance, at the four locked
-corners and the four own corners ``fast_hot_low``, ``fastmos_slowhbt``,
-``slowdev_fastpas`` and ``slowmos_fasthbt``, run on 2026-12-23 from the
-committed design point. Each is the worst over those eight.
+corners and the six own corners ``fast_hot_low``, ``fastmos_slowhbt``,
+``slowdev_fastpas``, ``slowmos_fasthbt``, ``slow_cold`` and ``fastdev_slowpas``,
+run on 2026-12-23 from the committed design point. Each is the worst over those
+ten.
 
 ==========================  ============  ========================================
-Row                         Limit         Worst of the eight corners
+Row                         Limit         Worst of the ten corners
 ==========================  ============  ========================================
 cell_vce                    1.6 V max     1.554 V (slowdev_fastpas)
 cell_vcb                    3.8 V max     1.298 V (slow_hot)
@@ -29,9 +31,9 @@ bias_vb1_on                 0.9 to 1.4 V  1.113 V (slow_hot) to 1.230 V
                                           (slowdev_fastpas)
 bias_vb2_on                 2.1 to 2.6 V  2.144 V (fastmos_slowhbt) to 2.486 V
                                           (slowmos_fasthbt)
-bias_icells                 15.5 to 22    15.89 mA (slow_hot) to 21.20 mA
+bias_icells                 15.5 to 22    15.85 mA (slow_cold) to 21.20 mA
                             mA            (fast_hot)
-bias_order (printed)        0 ns          -31.5 ns (fast_hot) to -8 ns
+bias_order (printed)        0 ns          -34 ns (fastdev_slowpas) to -8 ns
                                           (slowdev_fastpas)
 ==========================  ============  ========================================
 
@@ -78,10 +80,11 @@ Findings of the plan's review
        reference current ramps down through ``pull_up_cap`` on ENB.
      - ``cell_stress`` takes its maxima over both EN edges with the fixture's
        bias tee. bias_ramp holds the turn-off ramp. bias_order is printed only.
-       The block's ``stress`` bench takes both edges in the application
-       fixture, with the input lines and the DC block, at the four corners and
-       the four own corners (row vce). There Q1 misses at EN rise: see
-       *The dpa block on the schematic*, sections Results and Attempts.
+       The block's ``stress`` bench takes both edges and a burst of 20 ns in
+       the application fixture, with the input lines and the DC block, at the
+       four corners and the six own corners (row vce). There Q1 misses at EN
+       rise: see *The dpa block on the schematic*, sections Results, Attempts
+       and Attempts at the structure.
    * - R4
      - A series base capacitor and the internal emitter resistance make the
        gain budget about 6 dB optimistic.
@@ -343,11 +346,11 @@ Corners and crossings
 
 The figures below are the cells' current of the ``bias`` bench and the highest
 VCE of the ``cell_stress`` bench, on both cells extracted with wire resistance.
-The four corners and the four crossings that signoff/dpa.toml keeps as own
-corners come from ``signoff run signoff/dpa.toml`` of 2026-12-23. The other two
-crossings come from ``signoff sim build/crossings.toml bias cell_stress --corner
-NAME``, where build/crossings.toml includes signoff/dpa.toml and adds those two
-corners, run on 2026-12-23.
+The four corners and the six crossings that signoff/dpa.toml keeps as own
+corners come from ``signoff run signoff/dpa.toml`` of 2026-12-23. slow_cold and
+fastdev_slowpas, the last two kept, gave the same figures there as earlier the
+same day with ``signoff sim`` on a configuration that added them to
+signoff/dpa.toml.
 
 ========================  ===================================  ===============  =============  ===========  ============
 Corner                    Process, HBT, RES, CAP, VCC, T       Cells' current   vs tt          Highest VCE  VB2 off
@@ -358,9 +361,9 @@ fast_cold                 ff, bcs, bcs, bcs, 2.625 V, -40 C    20.56 mA         
 fast_hot                  ff, bcs, bcs, bcs, 2.625 V, 85 C     21.20 mA         +15.9 %        1.502 V      1.460 V
 fast_hot_low (kept)       ff, bcs, bcs, bcs, 2.375 V, 85 C     20.77 mA         +13.5 %        1.408 V      1.378 V
 fastmos_slowhbt (kept)    ff, wcs, typ, typ, 2.375 V, 85 C     17.49 mA         -4.4 %         1.403 V      1.374 V
-slow_cold                 ss, wcs, wcs, wcs, 2.375 V, -40 C    15.85 mA         -13.4 %        1.370 V      1.540 V
+slow_cold (kept)          ss, wcs, wcs, wcs, 2.375 V, -40 C    15.85 mA         -13.4 %        1.370 V      1.540 V
 slowdev_fastpas (kept)    ss, wcs, bcs, bcs, 2.625 V, -40 C    19.43 mA         +6.2 %         1.554 V      1.700 V
-fastdev_slowpas           ff, bcs, wcs, wcs, 2.625 V, -40 C    16.91 mA         -7.5 %         1.494 V      1.670 V
+fastdev_slowpas (kept)    ff, bcs, wcs, wcs, 2.625 V, -40 C    16.91 mA         -7.5 %         1.494 V      1.670 V
 slowmos_fasthbt (kept)    ss, bcs, typ, typ, 2.625 V, -40 C    18.50 mA         +1.2 %         1.535 V      1.699 V
 ========================  ===================================  ===============  =============  ===========  ============
 
@@ -382,7 +385,11 @@ The two crossings that missed bias_vb2_off with the earlier design (1.344 V and
 signoff/dpa.toml, because the hold level has the least margin there. The two
 crossings where Q1 came closest to 1.6 V before the switch of VB2's source
 (finding D1) are own corners ``slowdev_fastpas`` and ``slowmos_fasthbt``. The hold
-divider's top is now 260 um long (it was 300 um).
+divider's top is now 260 um long (it was 300 um). ``slow_cold`` and
+``fastdev_slowpas`` are own corners because the block's output had not settled
+(slow_cold) or settled late (175.3 ns, fastdev_slowpas) and Q1 reached 1.651 and
+1.759 V there at EN rise (finding E2), so that every bench, the block's among
+them, holds them in CI.
 
 Wire resistance
 ~~~~~~~~~~~~~~~
@@ -551,11 +558,90 @@ VCC ramp with EN low within every limit (1.39 V at most on any npn13G2, 0.06 V
 on the lv NMOS), the sg13_lv_nmos within 0.59 V at the EN edges, the off current
 at 1.2 to 3.4 uA and the ramp-down over 100 ns everywhere.
 
+Review of the replica cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A separate review, given only the requirements and the change, read attempt 28
+of *The dpa block on the schematic* (section Attempts at the structure): VB2
+driven by a five-transistor amplifier that holds the middle node of a replica
+cascode on 0.556 of VCC above the replica's emitter, VB1's source behind a switch
+opened by a fast inverse of EN. It worked start-up, VCC ramps with EN high and
+low, both EN edges, a burst of 20 ns, EN raised again after 30 ns to 5 us and the
+amplifier's behaviour, with ngspice on copies of the block's schematic netlists at
+the ten corners, on 2026-12-23. The attempt was not committed, so none of these
+findings has a fix in the design. Each is an open problem of that structure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - No.
+     - Failing case
+     - Severity
+     - Bearing on the next attempt
+   * - H1
+     - VB2 rises before Q1 conducts. Q1 reached 1.669 V at fast_hot 41.6 ns into
+       an EN rise (VB1 0.51 V, VB2 1.84 V, no cell current), 1.709 V at fast_hot
+       on an EN rise after a VCC ramp of 1 us with EN low, and 1.626 V after a
+       burst of 20 ns.
+     - serious
+     - The amplifier's tail draws charge from the replica's middle node through
+       the input device as it turns on, which the cells do not see; keep VB2 on
+       its EN-low level until the replica conducts, or buffer the middle node.
+   * - H2
+     - EN raised again 0.7 to 5 us after it fell: Q2 reached 1.634 to 1.650 V at
+       fast_hot and 1.608 to 1.622 V at fast_cold, and the replica's Q2 1.659 V.
+     - serious
+     - The replica's middle node with EN low is set by leakage and drifts over
+       microseconds, so the amplifier starts from a level that depends on the
+       history. It needs a defined level with EN low.
+   * - H3
+     - A VCC step of 10 ns with EN high gave Q2 2.517 V (fastdev_slowpas) and at
+       least 1.78 V at every corner; a ramp of 100 ns gave 1.658 V (tt) and
+       1.891 V (fastdev_slowpas). Ramps of 300 ns and 1 us passed.
+     - serious where VCC can rise within 100 ns
+     - The target divider (2.4 Mohm of rhigh) lags VCC, so the amplifier pulls
+       VB2 down. The committed design also needs a ramp of 1 us or more with EN
+       high (D7).
+   * - H4
+     - The replica's Q2 reached 1.651 to 1.659 V at EN rise at the corners of
+       2.625 V and -40 C, from 1.55 V with EN low.
+     - moderate
+     - The same charge as H1, on a device that the stress bench counts like any
+       other npn13G2.
+   * - H5
+     - At the quiescent point the replica's middle node sat 75 to 210 mV under
+       the target at every corner, with VB2 0.15 to 0.32 V under VCC.
+     - moderate
+     - The amplifier's tail ran out of headroom with hv NMOS inputs at 1.2 to
+       1.4 V. Attempt 29 regained the regulation with a wider pair, at the cost
+       of H1.
+   * - H6
+     - Settling of the 6 GHz output took 106.7 ns at slow_hot and 97.4 ns at
+       slow_cold.
+     - moderate
+     - VB1 charges 20 pF or so from a source of about 0.5 mA; more current early,
+       or less capacitance, is needed together with H1.
+   * - H7
+     - After EN fell, the fading tail pulled VB2 to 1.331 V (fast_hot_low) and
+       VB2 took more than 1.3 us to return to the hold level at fastdev_slowpas.
+     - minor
+     - The hold divider alone is too weak to take VB2 over from the amplifier.
+
+That review found no fault on the falling edge at any corner (Q1 1.517 V and
+Q2 1.376 V at most), with VCC ramps of 300 ns and 1 us with EN high, with EN
+raised again after 30 or 100 ns, across the sg13_lv_nmos (0.605 V at most), in
+the reverse VCB and VEB (1.768 and 0.225 V at most) and in the off current (1.18
+to 2.90 uA at the EN-low operating points). It did not run mismatch, an AC
+analysis of the amplifier's loop, or the settling at the fast corners.
+
 Known weaknesses
 ----------------
 
 The block misses settle and vce on the schematic at every corner (*The dpa block
-on the schematic*, sections Results and Attempts). The cells turn on 142 to more
+on the schematic*, sections Results and Attempts). The replica cascode that was
+tried for VB2 (section Attempts at the structure there, and H1 to H7 above) is
+not built. The cells turn on 142 to more
 than 200 ns after EN rises, and while they turn on, Q1 of the first cells takes
 up to 1.862 V (slowdev_fastpas), because VB2 is already up while VB1 still
 charges the input lines' bypasses and the DC block. The ``cell_stress`` fixture

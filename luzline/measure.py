@@ -487,7 +487,7 @@ def enable(folder):
 
 
 # the states of the block's stress bench that are one row each; the tone sweep adds its levels
-BLOCK_STATES = ("on", "off", "enable", "tail")
+BLOCK_STATES = ("on", "off", "enable", "tail", "burst")
 BLOCK_KINDS = {"vce": "vce_max_v", "vcb": "vcb_max_v", "veb": "veb_max_v", "mos": "mos_vmax_v"}
 
 

@@ -44,7 +44,7 @@ def test_worst_device_in_both_orders(tmp_path, first, second, worst):
     assert figures["* vce worst"] == f"{worst} (on)"
 
 
-@pytest.mark.parametrize("state", ["on", "off", "enable", "tail"])
+@pytest.mark.parametrize("state", ["on", "off", "enable", "tail", "burst"])
 def test_worst_state_is_found_in_each(tmp_path, state):
     stress_files(tmp_path, {state: {"vcb_q2": 1.6001, "veb_q1": 0.9, "mos_m_gs": 1.33}})
     figures = measure.stress(tmp_path)

@@ -6,4 +6,6 @@
 {% set after, stress_step = 1e-6, 10e-12 %}
 {# the tone-free run that follows the slow tail after EN falls: EN high for LONG_ON of LONG_STOP #}
 {% set long_on, long_stop, long_step = 1.5e-6, 5e-6, 0.5e-9 %}
+{# a burst cut short: EN high for BURST_ON, then the turn-off followed for BURST_STOP #}
+{% set burst_on, burst_stop, burst_step = 20e-9, 2e-6, 0.2e-9 %}
 {% macro pulse(d, high_for) %}PULSE(0 {{ d.fixture.en_high | spice }} {{ rise | spice }} {{ d.fixture.edge | spice }} {{ d.fixture.edge | spice }} {{ high_for | spice }} 1){% endmacro %}

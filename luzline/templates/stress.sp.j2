@@ -1,7 +1,7 @@
 stress bench: every npn13G2 and sg13_lv_nmos of the dpa block in the application fixture, with EN high and low, over the enable transient, and at the tone's 1 dB compression drive
 {% from "fixture.inc.j2" import tee %}
 {% from "tone.inc.j2" import source, sweep, small, levels, level_stop, level_step, level_window %}
-{% from "enable.inc.j2" import pulse, rise, on, after, stress_step, long_on, long_stop, long_step %}
+{% from "enable.inc.j2" import pulse, rise, on, after, stress_step, long_on, long_stop, long_step, burst_on, burst_stop, burst_step %}
 {% set f = d.fixture %}
 {% set devices = flatten(netlists, "dpa", "xdut", ["rfin", "rfout", "vcc", "en", "0"]) %}
 {% set columns = stress_columns(devices) %}
@@ -47,6 +47,11 @@ alter @vsrc[sin] = [ 0 0 {{ tone | spice }} ]
 alter @ven[pulse] = [ 0 {{ f.en_high | spice }} {{ rise | spice }} {{ f.edge | spice }} {{ f.edge | spice }} {{ long_on | spice }} 1 ]
 tran {{ long_step | spice }} {{ long_stop | spice }}
 {{ write("tail", true) -}}
+
+* a burst cut short: EN high for {{ burst_on * 1e9 }} ns, before the cells have turned on, then low
+alter @ven[pulse] = [ 0 {{ f.en_high | spice }} {{ rise | spice }} {{ f.edge | spice }} {{ f.edge | spice }} {{ burst_on | spice }} 1 ]
+tran {{ burst_step | spice }} {{ burst_stop | spice }}
+{{ write("burst", true) -}}
 
 * the tone sweep of the tone bench with EN high, each level's highest values
 alter ven dc = {{ f.en_high | spice }}
