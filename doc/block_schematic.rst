@@ -601,6 +601,17 @@ highest VCE of any cell over both edges.
        node 1.07 V with 2 um). A pair of 16 um holds the middle node at 1.32 V
        at slow_hot and gives 1.634 V at fast_hot, and its operating point with
        EN low did not converge at fastdev_slowpas
+   * - 30
+     - as 29 with the pair of 16 um and an hv NMOS of 2 um whose gate is on the
+       replica's middle node and whose source and drain are on EN, so that EN's
+       rise returns the charge that the pair draws as its tail turns on
+     - at most 1.565 V (Q1, fast_hot) at the ten corners on one EN pulse, and
+       1.600 V and 1.580 V with 1.5 and 3 um in its place. But EN raised again
+       1.5 us after it fell gave Q2 1.766 (slow_cold) to 2.048 V (fast_hot),
+       because the amplifier still runs when EN rises again and the returned
+       charge then pulls VB2 down, and the burst of 20 ns put the replica's Q2
+       at 1.660 to 1.699 V at the corners of 2.625 V and -40 C (the review's
+       decks on copies, 2026-12-23)
 
 The review of attempt 28 (*Design review of the dpa block*, section Review of
 the replica cascode) found four more cases that put a device over its limit:
@@ -622,7 +633,7 @@ schematic only. The block has no layout yet, so the locked rows themselves stay
 on the pending list. settle and vce miss on the schematic at every corner and
 stay on the pending list with their figures. The attempts show that sizes alone
 do not bring both under their limits together, and the attempts at the structure
-(attempts 23 to 29) brought them close but missed rows that the committed design
+(attempts 23 to 30) brought them close but missed rows that the committed design
 meets. The planted fault of an undersized enable switch
 (tests/faults/slow_enable.patch) is written but not entered as a fault, because
 settle already misses without it, so it cannot show that the row catches it.
