@@ -13,18 +13,19 @@ The figures below come from ``signoff run signoff/dpa.toml`` on the netlists of
 ``dpa_cell`` and ``dpa_bias`` extracted with wire resistance, at the four locked
 corners and the six own corners ``fast_hot_low``, ``fastmos_slowhbt``,
 ``slowdev_fastpas``, ``slowmos_fasthbt``, ``slow_cold`` and ``fastdev_slowpas``,
-run on 2026-12-23 from the committed design point. Each is the worst over those
-ten.
+run on 2026-12-23 from the committed design point, with the ``cell_stress`` and
+``bias`` benches still at their 0.5 ns step (section Bench run time gives the
+1 ns step's differences). Each is the worst over those ten.
 
 ==========================  ============  ========================================
 Row                         Limit         Worst of the ten corners
 ==========================  ============  ========================================
-cell_vce                    1.6 V max     1.554 V (slowdev_fastpas)
+cell_vce                    1.595 V max   1.554 V (slowdev_fastpas)
 cell_vcb                    3.8 V max     1.298 V (slow_hot)
 cell_veb                    1.0 V max     0.002 V (slowdev_fastpas)
 bias_mos                    1.32 V max    0.594 V (slowdev_fastpas)
 bias_ioff                   5 uA max      3.34 uA (fast_hot)
-bias_ramp                   100 ns min    181 ns (slowdev_fastpas)
+bias_ramp                   101 ns min    181 ns (slowdev_fastpas)
 bias_vb1_off                0.1 V max     0.12 mV (fast_hot)
 bias_vb2_off                1.35 V min    1.374 V (fastmos_slowhbt)
 bias_vb1_on                 0.9 to 1.4 V  1.113 V (slow_hot) to 1.230 V
@@ -482,6 +483,41 @@ The emitter wire e1 adds 3.5 ohm to the unbypassed emitter resistance (about 21
 ohm of re1 plus r_e of about 11 ohm), which by hand lowers the cell's gm by 0.9
 dB at every frequency. The block's rows are still held on the schematic, so
 this loss is not in their figures yet.
+
+Bench run time
+~~~~~~~~~~~~~~
+
+With the ten corners and the burst of the block's ``stress`` bench, ``.ci/run``
+on a clean clone beside a copy of shared/, pinned to two cores with ``taskset -c
+0,1``, took 3006 s on 2026-12-23, of which the specification's runs took 2849 s.
+Summed over the ten corners, the runs of ``stress`` took about 2045 s,
+``cell_stress`` 1582 s, ``bias`` 803 s, ``tone`` 676 s, ``enable`` 416 s and ``sp``
+with its mismatch samples 155 s (the time from each run's first to last file in
+that run's folders). ``cell_stress`` and ``bias`` now print and step at 1 ns in
+place of 0.5 ns, with every state and corner kept. Against the 0.5 ns step
+(``signoff run`` and ``signoff sim`` of the same design point, 2026-12-23), the
+1 ns step read these differences, signed as short less long:
+
+=================  ================  ================  ======================
+Corner             cell_vce mV       bias_ramp ns      bias_order ns
+=================  ================  ================  ======================
+tt                 -1.3              0                 0
+slow_hot           -1.4              0                 -0.5
+fast_cold          -4.1              +1.0              0
+fast_hot           0                 -0.5              -0.5
+fast_hot_low       -2.0              -0.5              +0.5
+fastmos_slowhbt    -0.7              +0.5              +0.5
+slowdev_fastpas    -2.3              +0.5              0
+slowmos_fasthbt    -1.8              0                 0
+slow_cold          0                 -0.5              0
+fastdev_slowpas    -0.7              +0.5              0
+=================  ================  ================  ======================
+
+cell_vcb read the same to 0.1 mV, cell_veb within 0.05 mV, and the DC figures of
+the ``bias`` bench within 0.1 uA and 0.01 mV. The short step reads the highest
+VCE low, so cell_vce holds it to 1.595 V, 5 mV under the locked 1.6 V, and
+bias_ramp, which reads within one step, to 101 ns. A step of 2 ns read cell_vce
+up to 20.6 mV low (slowdev_fastpas) and was not used.
 
 Review of the bias reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

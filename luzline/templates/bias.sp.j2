@@ -13,7 +13,7 @@ let ioff_ua = -(i(vbias) + i(vcells)) * 1e6
 let vb1_off_v = v(vb1)
 let vb2_off_v = v(vb2)
 print ioff_ua vb1_off_v vb2_off_v
-tran 0.5n 4u
+tran 1n 4u
 let en = v(en)
 let vb1 = v(vb1)
 let vb2 = v(vb2)

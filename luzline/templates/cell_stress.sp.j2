@@ -33,7 +33,7 @@ let veb_xb_ql = v(xb.fl) - v(vb2)
 {% endmacro %}
 {{ stress() -}}
 wrdata stress_off.txt {% for cell in range(1, cells + 1) %}vce_xc{{ cell }}_q1 vcb_xc{{ cell }}_q1 veb_xc{{ cell }}_q1 vce_xc{{ cell }}_q2 vcb_xc{{ cell }}_q2 veb_xc{{ cell }}_q2 {% endfor %}vce_xb_qa vcb_xb_qa veb_xb_qa vce_xb_qb vcb_xb_qb veb_xb_qb vce_xb_qr1 vcb_xb_qr1 veb_xb_qr1 vce_xb_ql vcb_xb_ql veb_xb_ql
-tran 0.5n 8u
+tran 1n 8u
 {{ stress() -}}
 wrdata stress_tran.txt {% for cell in range(1, cells + 1) %}vce_xc{{ cell }}_q1 vcb_xc{{ cell }}_q1 veb_xc{{ cell }}_q1 vce_xc{{ cell }}_q2 vcb_xc{{ cell }}_q2 veb_xc{{ cell }}_q2 {% endfor %}vce_xb_qa vcb_xb_qa veb_xb_qa vce_xb_qb vcb_xb_qb veb_xb_qb vce_xb_qr1 vcb_xb_qr1 veb_xb_qr1 vce_xb_ql vcb_xb_ql veb_xb_ql
 .endc
