@@ -486,11 +486,11 @@ Point                  Bounds on the middle node                    Committed de
 =====================  ===========================================  ============================
 first microampere      under 1.6 V for Q1, over VCC less 1.6 V for  the middle node sits under
 (emitter drop about    Q2 (1.025 V at 2.625 V, 0.775 V at           VB2 by 0.17 V at 85 C and
-0 V)                   2.375 V)                                     by 0.475 V at -40 C, and VB1
+0 V)                   2.375 V)                                     by 0.48 V at -40 C, and VB1
                                                                     raises it by a further 0.15 V
                                                                     through Q1's collector-base
                                                                     capacitance as VB1 rises from
-                                                                    0 to 0.5 V (fast_hot)
+                                                                    0 to 0.5 V (fast_hot, (c))
 quiescent point        under 1.6 V plus the emitter drop for Q1,    1.386 V (slow_hot) to 1.579 V
 (emitter drop 0.26 to  over VCC less 1.6 V for Q2                   (fast_hot), so Q1 1.13 to
 0.28 V)                                                             1.30 V and Q2 0.97 to 1.05 V
@@ -498,6 +498,8 @@ quiescent point        under 1.6 V plus the emitter drop for Q1,    1.386 V (slo
                        about 1.55 V at 2.625 V with the 0.52 V      crest VCE of 1.563 V (Q2 of
                        swing of the last output node                ``xb4``)
 =====================  ===========================================  ============================
+
+(c) Read on a probe of attempt 24 below, with VB2 held still.
 
 Before the cells conduct, their middle node is held only by leakage, so it
 follows VB2 and VB1 through the junction capacitances rather than the cells'
@@ -570,7 +572,7 @@ highest VCE of any cell over both edges.
    * - 25
      - target from a copy of the reference current over rppd (1.44 V), tail
        500 uA
-     - Q2 1.84 V at fast_hot 0.9 us after EN falls: the target fades with the
+     - Q2 1.84 V at fast_hot 0.7 us after EN falls: the target fades with the
        reference while the amplifier still draws VB2 down
    * - 26
      - as 25, with the amplifier's tail cut by ENB well before the reference
@@ -586,8 +588,8 @@ highest VCE of any cell over both edges.
        A pair of 1 um cannot carry the tail at ss and 85 C, so VB2 stays at
        1.65 V and the middle node at 0.82 V
    * - 28
-     - as 27 with a pair of 4 um, VB1's source 13 % stronger through a PMOS diode
-       whose source drops as much as VB1's switch
+     - as 27 with a pair of 4 um, and the source of the PMOS diode behind a
+       device that drops as much as VB1's switch
      - gain and compression within 0.1 dB of the committed design at tt and
        slow_hot; Q1 1.669 V at fast_hot at EN rise, at most 1.55 V elsewhere.
        ``signoff run`` of this point missed bias_vb2_on (1.979 V) and
@@ -610,8 +612,8 @@ highest VCE of any cell over both edges.
        1.5 us after it fell gave Q2 1.766 (slow_cold) to 2.048 V (fast_hot),
        because the amplifier still runs when EN rises again and the returned
        charge then pulls VB2 down, and the burst of 20 ns put the replica's Q2
-       at 1.660 to 1.699 V at the corners of 2.625 V and -40 C (the review's
-       decks on copies, 2026-12-23)
+       at 1.660 to 1.699 V at three of the four corners of 2.625 V and -40 C
+       (the review's decks on copies, 2026-12-23)
 
 The review of attempt 28 (*Design review of the dpa block*, section Review of
 the replica cascode) found four more cases that put a device over its limit:
