@@ -517,7 +517,11 @@ cell_vcb read the same to 0.1 mV, cell_veb within 0.05 mV, and the DC figures of
 the ``bias`` bench within 0.1 uA and 0.01 mV. The short step reads the highest
 VCE low, so cell_vce holds it to 1.595 V, 5 mV under the locked 1.6 V, and
 bias_ramp, which reads within one step, to 101 ns. A step of 2 ns read cell_vce
-up to 20.6 mV low (slowdev_fastpas) and was not used.
+up to 20.6 mV low (slowdev_fastpas) and was not used. With the 1 ns step,
+``.ci/run`` pinned the same way took 2078 s (the specification's runs 1964 s),
+on 2026-12-23. Probe simulations ran on the machine's other cores during the
+first of the two runs and none during the second, so part of the difference is
+that load.
 
 Review of the bias reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
