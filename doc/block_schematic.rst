@@ -235,7 +235,8 @@ Results
 ran the four benches on the schematic with the bias reference of *Design review
 of the dpa block* (section Bias reference). The rows of slow_cold and
 fastdev_slowpas, the two crossings that became own corners, come from the
-run with all ten corners later that day, which gave the other rows again. The ``sp`` bench gave the same
+run with all ten corners later that day, which gave the same figures as the
+rows below for every corner and every figure that it records in values.csv. The ``sp`` bench gave the same
 figures as ``.ci/run`` on a clean clone of the previous landing, the same day:
 
 =================  ==========  ==========  ==========  ==========  =======  =============

@@ -88,11 +88,23 @@ def test_refuses_a_device_missing_a_figure(tmp_path):
         measure.stress(tmp_path)
 
 
-def test_refuses_a_missing_state(tmp_path):
+@pytest.mark.parametrize("state", measure.BLOCK_STATES)
+def test_refuses_a_missing_state(tmp_path, state):
     stress_files(tmp_path)
-    (tmp_path / "stress_enable.txt").unlink()
-    with pytest.raises(measure.MeasureError, match="stress_enable.txt"):
+    (tmp_path / f"stress_{state}.txt").unlink()
+    with pytest.raises(measure.MeasureError, match=f"stress_{state}.txt"):
         measure.stress(tmp_path)
+
+
+def test_burst_holds_en_high_for_20_ns_before_the_tone_sweep(default_point):
+    text = (CASES / "tone" / "cubic.spice").read_text()
+    deck = netlist.render(netlist.TEMPLATES / "stress.sp.j2", default_point, own=["dpa"], tone=FREQUENCY, netlists={"dpa": text})
+    lines = deck.splitlines()
+    burst = lines.index(next(line for line in lines if line.startswith("* a burst cut short")))
+    assert lines[burst + 1] == "alter @ven[pulse] = [ 0 1.2 5n 1n 1n 20n 1 ]"
+    assert lines[burst + 2] == "tran 200p 2u"
+    assert lines[burst + 3].startswith("let vce_") and "wrdata stress_burst.txt" in deck
+    assert burst < lines.index(next(line for line in lines if line.startswith("* the tone sweep")))
 
 
 def test_refuses_two_rows_and_an_unparsed_line(tmp_path):

@@ -1,4 +1,4 @@
-stress bench: every npn13G2 and sg13_lv_nmos of the dpa block in the application fixture, with EN high and low, over the enable transient, and at the tone's 1 dB compression drive
+stress bench: every npn13G2 and sg13_lv_nmos of the dpa block in the application fixture, with EN high and low, over the enable transient and a burst of 20 ns, and at the tone's 1 dB compression drive
 {% from "fixture.inc.j2" import tee %}
 {% from "tone.inc.j2" import source, sweep, small, levels, level_stop, level_step, level_window %}
 {% from "enable.inc.j2" import pulse, rise, on, after, stress_step, long_on, long_stop, long_step, burst_on, burst_stop, burst_step %}
