@@ -232,38 +232,31 @@ Results
 -------
 
 ``signoff run signoff/dpa.toml`` on the committed design point on 2026-12-23
-ran the four benches on the schematic with the bias reference of *Design review
-of the dpa block* (section Bias reference). The rows of slow_cold and
-fastdev_slowpas, the two crossings that became own corners, come from the
-run with all ten corners later that day, which gave the same figures as the
-rows below for every corner and every figure that it records in values.csv. The ``sp`` bench gave the same
-figures as ``.ci/run`` on a clean clone of the previous landing, the same day:
+ran the four benches on the schematic at the ten corners, with the bias block of
+*Design review of the dpa block* (section Bias reference), the middle-node hold
+and the clamp of VB2 to VB1 (attempt 31 below):
 
 =================  ==========  ==========  ==========  ==========  =======  =============
 Corner             s21_avg dB  s21_min dB  s11_max dB  s22_max dB  mu_min   gd_ripple ps
 =================  ==========  ==========  ==========  ==========  =======  =============
-tt                 11.59       9.43        -16.38      -10.29      2.549    6.86
-slow_hot           10.61       9.24        -17.44      -10.69      2.552    8.85
-fast_cold          12.53       9.37        -14.70      -9.72       2.237    4.31
-fast_hot           11.79       8.89        -15.32      -9.74       2.282    4.39
-fast_hot_low       11.76       8.88        -15.32      -9.76       2.292    4.39
-fastmos_slowhbt    10.53       8.66        -16.30      -10.50      2.696    7.00
-slowdev_fastpas    10.98       8.32        -14.46      -10.12      2.403    4.46
-slowmos_fasthbt    12.71       10.21       -16.28      -10.09      2.421    6.69
-slow_cold          11.35       9.80        -17.27      -10.78      2.634    8.91
-fastdev_slowpas    12.85       10.91       -17.67      -10.32      2.618    8.97
+tt                 11.54       9.39        -16.41      -10.28      2.545    6.88
+slow_hot           10.65       9.27        -17.46      -10.68      2.547    8.87
+fast_cold          12.45       9.32        -14.73      -9.71       2.234    4.33
+fast_hot           11.71       8.84        -15.36      -9.73       2.278    4.40
+fast_hot_low       11.68       8.82        -15.36      -9.76       2.289    4.41
+fastmos_slowhbt    10.58       8.69        -16.32      -10.50      2.695    7.02
+slowdev_fastpas    10.94       8.29        -14.50      -10.12      2.400    4.48
+slowmos_fasthbt    12.63       10.16       -16.31      -10.09      2.417    6.71
+slow_cold          11.31       9.76        -17.30      -10.78      2.628    8.91
+fastdev_slowpas    12.76       10.85       -17.69      -10.31      2.614    8.98
 limit              7 min       5 min       -10 max     -8 max      1 min    25 max
 =================  ==========  ==========  ==========  ==========  =======  =============
 
-The cells' current now spreads less over the corners, so S21 does too (9.29 to
-14.22 dB of mean S21 with the earlier reference, ``signoff run`` on 2026-12-22).
-Over the 20 mismatch samples at tt, s21_avg ran from 11.18 to 11.84 dB and
-s21_min from 9.12 to 9.63 dB. Every
-binding row of the bench is met on the schematic at every corner and sample, and
-so are the stretch rows s22 and gd_ripple. S21 is lowest at 2 GHz at every
-corner, because \|Y21\| of the cell rises over the band (14.71 mS at 2 GHz and
-19.43 mS at 12 GHz at tt, ``luzline size`` on 2026-12-23). S11 is highest at 2 GHz
-too (the post script's notes in the same run).
+Over the 20 mismatch samples at tt, s21_avg ran from 11.35 to 11.91 dB and
+s21_min from 9.27 to 9.69 dB. Every binding row of the bench is met on the
+schematic at every corner and sample, and so are the stretch rows s22 and
+gd_ripple. S21 is lowest at 2 GHz at every corner, because \|Y21\| of the cell
+rises over the band, and S11 is highest at 2 GHz too (the post script's notes).
 
 The same run gave these figures of the ``tone`` and ``enable`` benches. The
 tone lies at 6 GHz, PAE and the DC power are those at the 1 dB point, and ion
@@ -272,23 +265,18 @@ and ioff are the supply currents of the ``enable`` bench's operating points.
 =================  =======  ==========  =======  ======  ==========  =======  =======
 Corner             Gain dB  OP1dB dBm   PAE %    Pdc mW  settle ns   ion mA   ioff uA
 =================  =======  ==========  =======  ======  ==========  =======  =======
-tt                 11.70    6.22        7.51     51.0    185.0       19.61    1.89
-slow_hot           10.76    5.17        6.89     42.7    201 (a)     17.40    1.69
-fast_cold          12.61    7.07        7.92     59.9    141.8       21.83    2.21
-fast_hot           11.90    7.12        7.63     62.1    152.8       22.60    3.34
-fast_hot_low       11.87    6.92        8.23     54.8    154.3       22.05    2.92
-fastmos_slowhbt    10.66    5.79        7.15     47.2    167.8       19.33    2.20
-slowdev_fastpas    11.04    6.65        7.32     57.0    189.5       20.93    2.18
-slowmos_fasthbt    12.81    6.38        7.58     53.5    201 (b)     19.50    1.64
-slow_cold          11.46    5.44        7.55     41.9    201 (a)     16.98    1.18
-fastdev_slowpas    12.96    5.88        7.34     49.3    175.3       17.98    1.34
+tt                 11.65    6.06        7.13     51.7    58.5        19.79    2.24
+slow_hot           10.81    5.45        6.95     45.1    78.8        18.31    2.00
+fast_cold          12.53    6.70        7.29     59.4    42.3        21.65    2.63
+fast_hot           11.82    6.91        7.20     62.6    48.8        22.69    3.98
+fast_hot_low       11.79    6.71        7.80     55.0    54.5        22.05    3.49
+fastmos_slowhbt    10.71    6.08        7.22     50.1    61.0        20.40    2.63
+slowdev_fastpas    11.00    6.51        6.98     57.8    48.0        21.15    2.57
+slowmos_fasthbt    12.72    5.98        6.97     52.9    55.0        19.29    1.93
+slow_cold          11.41    5.23        7.15     42.3    68.8        17.07    1.38
+fastdev_slowpas    12.87    5.44        6.68     49.0    55.3        17.85    1.59
 limit                       4 min       3 min            100 max     45 max   5 max
 =================  =======  ==========  =======  ======  ==========  =======  =======
-
-(a) The output had not risen 0.5 dB above its level with EN low when EN fell,
-so the script printed the whole time that EN was high (201 ns between its 50 %
-crossings) with its note. (b) The output still left the 0.5 dB band in the last
-10 ns before EN fell, so the figure is that whole time as well.
 
 The ``stress`` bench of the same run gave the highest figures below, each with
 the device and the state where it lies. The last column is the highest VCE of
@@ -298,32 +286,29 @@ post script's functions from the files of the same run.
 =================  =========  ==========================  =========  =========  ============  ==================
 Corner             VCE V      at                          VCB V      VEB V      MOS V         VCE at 1 dB V
 =================  =========  ==========================  =========  =========  ============  ==================
-tt                 1.800      Q1 of ``xa1``, enable       1.254      0.010      0.523         1.452 (Q2, ``xb4``)
-slow_hot           1.751      Q1 of ``xa1``, tail         1.270      0.010      0.562         1.365 (Q2, ``xb4``)
-fast_cold          1.825      Q1 of ``xa1``, enable       1.208      0.010      0.478         1.563 (Q2, ``xb4``)
-fast_hot           1.828      Q1 of ``xb1``, enable       1.349      0.009      0.495         1.544 (Q2, ``xb4``)
-fast_hot_low       1.726      Q1 of ``xa1``, enable       1.265      0.009      0.490         1.462 (Q2, ``xb4``)
-fastmos_slowhbt    1.706      Q1 of ``xb1``, enable       1.218      0.009      0.476         1.438 (Q2, ``xb4``)
-slowdev_fastpas    1.862      Q1 of ``xb1``, enable       1.226      0.009      0.585         1.522 (Q2, ``xb4``)
-slowmos_fasthbt    1.837      Q1 of ``xb1``, enable       1.228      0.010      0.571         1.504 (Q1, ``xb1``)
-slow_cold          1.651      Q1 of ``xb2``, enable       1.063      0.010      0.558         1.389 (Q2, ``xb4``)
-fastdev_slowpas    1.759      Q1 of ``xa2``, enable       1.199      0.010      0.458         1.490 (Q2, ``xb4``)
+tt                 1.496      Q1 of ``xa1``, enable       1.356      0.049      0.539         1.480 (Q2, ``xa4``)
+slow_hot           1.464      Q1 of ``xa1``, enable       1.221      0.010      0.568         1.394 (Q2, ``xa4``)
+fast_cold          1.598      Q2 of ``xa4``, tone         1.517      0.144      0.509         1.598 (Q2, ``xa4``)
+fast_hot           1.579      Q2 of ``xa4``, tone         1.458      0.010      0.515         1.579 (Q2, ``xa4``)
+fast_hot_low       1.472      Q2 of ``xa4``, tone         1.332      0.010      0.500         1.472 (Q2, ``xa4``)
+fastmos_slowhbt    1.469      Q2 of ``xa4``, tone         1.336      0.010      0.488         1.469 (Q2, ``xa4``)
+slowdev_fastpas    1.572      Q1 of ``xa1``, enable       1.436      0.107      0.605         1.552 (Q2, ``xa4``)
+slowmos_fasthbt    1.569      Q1 of ``xa1``, enable       1.428      0.125      0.593         1.512 (Q2, ``xa4``)
+slow_cold          1.443      Q1 of ``xa1``, enable       1.342      0.152      0.572         1.400 (Q2, ``xa4``)
+fastdev_slowpas    1.537      Q2 of ``xa4``, tone         1.535      0.149      0.489         1.537 (Q2, ``xa4``)
 limit              1.6 max                                3.8 max    1.0 max    1.32 max
 =================  =========  ==========================  =========  =========  ============  ==================
 
-op1db, ioff, vcb, veb and mos are met on the schematic at every corner, and so
-are the stretch rows ion and pae. The burst of 20 ns stays under every limit at
-every corner: its highest VCE is 1.432 V (Q2 of ``xa4``, fastdev_slowpas), because
-neither VB1 nor VB2 moves far before EN falls (the files of the ten-corner run). settle and vce miss at every corner. The
-highest VCE lies on Q1 of the first cell of a line as the cells turn on: a probe
-of the bench's deck at slowdev_fastpas (``ngspice``, 2026-12-23) put it 176 ns
-after EN rises, with VB2 already at 2.52 V and VB1 at 0.71 V. The enable state
-and the tail state share that edge, so their figures agree within 3 mV. At the 1
-dB drive of the tone sweep every npn13G2 stays under 1.6 V, 37 mV under it at
-fast_cold. The cells turn on late because ENB falls slowly through the weak
-level shift against ``pull_up_cap``, and VB1 charges the bypasses of the input
-lines and, through the lines, the DC block. The attempts below record the
-search for a faster turn-on that keeps every npn13G2 under 1.6 V.
+Every binding row is met on the schematic at every corner, and so are the
+stretch rows ion and pae. The highest VCE lies either on Q1 of the first cell
+of a line just before the cells conduct, at the corners of slow MOS and
+-40 C, or on Q2 of the last cell at the 1 dB crest, at the fast corners of
+2.625 V. The two trade against each other through the clamp's source-gate drop,
+whose hv PMOS threshold moves with the MOS corner: a wider clamp device lowers
+the first and raises the second (section Attempts at the structure). fast_cold
+leaves 2 mV under the limit in the tone state. The burst of 20 ns stays within
+5 mV of the enable state at every corner, because the reference keeps running
+after EN falls and the cells turn on as in a full pulse.
 
 The schematic's cells carry 2 % (tt) to 4 % (slow_hot) more current than the
 cells extracted with wire resistance, because the bottom emitter resistor was
@@ -353,8 +338,8 @@ Attempt  Design point                           Outcome
          termination, taper 1.5
 =======  =====================================  ===================================
 
-The committed bias reference misses settle and vce on the schematic (section
-Results). The attempts below tried to speed the turn-on and to keep every
+The bias reference before attempt 31 missed settle (141.8 to 201 ns) and vce
+(1.651 to 1.862 V, Q1 at EN rise) on the schematic. The attempts below tried to speed the turn-on and to keep every
 npn13G2 under 1.6 V over the EN edges. Attempts 2 to 11 ran on 2026-12-23 as
 probe decks of the block's schematic in the application fixture (tt and
 slow_hot for the turn-on, the corners named for the stress), with ngspice on
@@ -372,7 +357,7 @@ Q1 and Q2 are the highest VCE of the block's cells over the EN edges.
    :widths: 6 40 54
 
    * - Attempt
-     - Change from the committed bias reference
+     - Change from the bias reference of then
      - Outcome
    * - 2
      - level shift ``nls`` 2 um or 4 um wide at 0.5 um
@@ -413,7 +398,7 @@ Q1 and Q2 are the highest VCE of the block's cells over the EN edges.
        (slowmos_fasthbt), op1db 5.77 to 7.10 dBm, ioff 1.64 to 3.35 uA, s11
        -12.57 dB at worst. But cell_vce missed with 1.640 V (Q2 at EN rise,
        fast_hot) and bias_icells with 22.83 mA (fast_hot), both on the
-       extracted cells and both met by the committed reference, so it was not
+       extracted cells and both met by the reference of then, so it was not
        committed
    * - 13
      - as 12 with the input line bypasses back at 60 um
@@ -478,69 +463,78 @@ Window of the middle node
 
 Q1's VCE is the middle node less Q1's emitter, and Q2's VCE is Q2's collector
 (VCC plus the output swing) less the middle node. The window for the middle
-node was worked out at three points, with the figures of probe decks of the
-block's schematic in the application fixture (ngspice, 2026-12-23, the operating
-points with EN low and EN high and the tone at 6 GHz, committed design point).
+node was worked out at three points. The bounds are fixed by the limits and the
+swing. The design's figures come from operating points of the block's schematic
+at the ten corners with EN low and EN high and from probe decks of the same
+schematic in the application fixture without the tone (EN high from 5 to 205 ns,
+0.1 ns step), ngspice, 2026-12-23, on the design point of attempt 31 below.
 
 =====================  ===========================================  ============================
-Point                  Bounds on the middle node                    Committed design
+Point                  Bounds on the middle node                    Design
 =====================  ===========================================  ============================
-first microampere      under 1.6 V for Q1, over VCC less 1.6 V for  the middle node sits under
-(emitter drop about    Q2 (1.025 V at 2.625 V, 0.775 V at           VB2 by 0.17 V at 85 C and
-0 V)                   2.375 V)                                     by 0.48 V at -40 C, and VB1
-                                                                    raises it by a further 0.15 V
-                                                                    through Q1's collector-base
-                                                                    capacitance as VB1 rises from
-                                                                    0 to 0.5 V (fast_hot, (c))
-quiescent point        under 1.6 V plus the emitter drop for Q1,    1.386 V (slow_hot) to 1.579 V
-(emitter drop 0.26 to  over VCC less 1.6 V for Q2                   (fast_hot), so Q1 1.13 to
-0.28 V)                                                             1.30 V and Q2 0.97 to 1.05 V
-1 dB crest             over VCC plus the swing less 1.6 V for Q2,   1.568 V at fast_cold with a
-                       about 1.55 V at 2.625 V with the 0.52 V      crest VCE of 1.563 V (Q2 of
-                       swing of the last output node                ``xb4``)
+first microampere      under 1.6 V for Q1, over VCC less 1.6 V for  held near VM, 1.053 V
+(emitter drop about    Q2 (1.025 V at 2.625 V, 0.775 V at           (fastmos_slowhbt) to 1.430 V
+0 V)                   2.375 V)                                     (slowdev_fastpas) with EN
+                                                                    low, and at most 1.570 V
+                                                                    as VB2 rises
+                                                                    (slowdev_fastpas, 43.4 ns
+                                                                    after EN rises)
+quiescent point        under 1.6 V plus the emitter drop for Q1,    1.326 V (fastmos_slowhbt) to
+(emitter drop 0.25 to  over VCC less 1.6 V for Q2                   1.552 V (slowmos_fasthbt),
+0.27 V)                                                             so Q1 1.06 to 1.30 V and Q2
+                                                                    1.05 to 1.12 V
+1 dB crest             over VCC plus the swing less 1.6 V for Q2,   see the stress bench's tone
+                       about 1.55 V at 2.625 V with the 0.52 V      state in the results above
+                       swing of the last output node
 =====================  ===========================================  ============================
 
-(c) Read on a probe of attempt 24 below, with VB2 held still.
-
-Before the cells conduct, their middle node is held only by leakage, so it
-follows VB2 and VB1 through the junction capacitances rather than the cells'
-current. A target for Q1's VCE of about 1.3 V over the emitter therefore puts the
-middle node near 1.3 V plus 0.15 V of coupling at the first microampere and near
-1.57 V at the quiescent point at 2.625 V, inside both ends. A fixed middle node
-cannot do so, because the bounds move by the 0.27 V of the emitter drop.
+Before the cells conduct, the middle node is held by the hold resistor to VM
+(*Design review of the dpa block*, section Bias reference). Without it, the node
+is held only by leakage and follows VB2 less a leakage VBE (0.17 V at 85 C, 0.48 V
+at -40 C), and VB1 raises it by a further 0.15 V through Q1's collector-base
+capacitance, so no VB2 fixed apart from the cells' current fits both the first
+microampere and the quiescent point. With the resistor, the middle node lies one
+VBE at a few microamperes under VB2 once VB2 rises past VM, and VB2 follows VB1
+at one source-gate drop, so VB2 rises with the cells' current.
 
 The VB2 net carries the eight cells' split bypasses, 0.387 pF (``base2_top``)
 and 0.097 pF (``base2_bottom``) each, 3.87 pF in all (ngspice AC of the kit's
 cap_cmim at 1 MHz, tt, 2026-12-23), beside the bases of Q2 and the bias block's
 own devices.
 
-The two EN edges of the committed design at its worst corner (slowdev_fastpas),
-from a probe deck of the block's schematic in the application fixture without
-the tone (EN high from 5 to 205 ns, 0.1 ns step, ngspice, 2026-12-23). Supply
-current is that of the whole block.
+The table gives both EN edges at the design's worst corner for VCE
+(slowdev_fastpas), from the probe deck above run to 3 us. The middle node and
+the VCEs are those of ``xa1``, the first cell of line A, and the supply current
+is that of the whole block.
 
 ========  ======  ======  ======  ===========  ===========  ===========  ==============
 Time ns   EN      VB1 V   VB2 V   Middle V     Q1 VCE V     Q2 VCE V     Supply mA
 ========  ======  ======  ======  ===========  ===========  ===========  ==============
-0         low     0.000   1.700   1.213        1.213        1.412        0.00
-150.0     high    0.141   1.737   1.274        1.274        1.351        0.59
-176.2     high    0.714   2.519   1.860        1.860        0.765        0.85
-206.0     high    1.142   2.526   1.586        1.384        0.996        16.45
-300.1     low     1.218   2.504   1.550        1.285        1.063        20.83
-600.0     low     0.806   2.150   1.345        1.343        1.280        0.15
-2990.0    low     0.045   1.808   1.233        1.233        1.392        0.00
+0         low     0.000   1.700   1.430        1.430        1.195        0.00
+30.0      high    0.135   1.495   1.434        1.434        1.191        1.31
+43.4      high    0.766   2.327   1.570        1.570        1.055        1.94
+51.4      high    1.065   2.448   1.526        1.392        0.938        10.63
+100.0     high    1.227   2.486   1.530        1.258        1.085        22.13
+206.0     high    1.212   2.480   1.527        1.266        1.087        21.21
+599.9     low     1.130   2.447   1.512        1.315        1.120        15.81
+795.1     low     0.759   2.082   1.324        1.323        1.301        0.03
+2990.0    low     0.056   1.828   1.429        1.429        1.196        0.00
 ========  ======  ======  ======  ===========  ===========  ===========  ==============
 
-VB2 reaches 2.52 V while the block draws 0.85 mA, and the middle
-node follows it to 1.86 V. After EN falls, the reference keeps the cells on for
-about 200 ns more, and the turn-off itself stays inside the window.
+At 30 ns the reference runs and the clamp has pulled VB2 from its EN-low level
+down towards VB1, while the middle node stays at VM. VB1 and VB2 then rise
+together, Q1's VCE peaks at 1.570 V just before the cells conduct, and the block
+reaches half its current at 51.4 ns. After EN falls, the reference keeps the
+cells on for about 300 ns more. The cells' current then falls over about 250 ns,
+with VB2 held by ``psw``'s bypass and the hold, and Q2's highest VCE on the
+turn-off is 1.301 V.
 
 Attempts at the structure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The attempts below changed the structure of ``dpa_bias`` so that VB2 follows the
-cells' current. Every one removed the VB2 delay, its switch and the clamp, and
-added a replica cascode on VB1 and VB2 whose middle node a five-transistor
+cells' current. Attempts 23 to 30 removed the VB2 delay, its switch and the
+clamp, and added a replica cascode on VB1 and VB2 whose middle node a five-transistor
 amplifier (hv NMOS pair, hv PMOS mirror, tail copied from the reference) holds
 on a target above the replica's emitter, with VB2 as the amplifier's output. A
 fast inverse of EN opened a switch in VB1's source and discharged VB1 through
@@ -591,7 +585,7 @@ highest VCE of any cell over both edges.
    * - 28
      - as 27 with a pair of 4 um, and the source of the PMOS diode behind a
        device that drops as much as VB1's switch
-     - gain and compression within 0.1 dB of the committed design at tt and
+     - gain and compression within 0.1 dB of the design of then at tt and
        slow_hot; Q1 1.669 V at fast_hot at EN rise, at most 1.55 V elsewhere.
        ``signoff run`` of this point missed bias_vb2_on (1.979 V) and
        bias_icells (14.55 mA) at slow_hot on the extracted cells
@@ -616,38 +610,54 @@ highest VCE of any cell over both edges.
        at 1.660 to 1.699 V at three of the four corners of 2.625 V and -40 C
        (the review's decks on copies, 2026-12-23)
 
+   * - 31
+     - no replica and no amplifier: a hold resistor of about 40 kohm from each
+       cell's middle node to VM, VM from a PMOS follower on a tap of the clamp
+       divider, VB2 held within one source-gate drop above VB1 by a PMOS whose
+       gate is VB1, from the rise of the reference supply until ENB has risen
+       after EN fell, ``vb2_delay`` removed, ``nls`` 2 um at 0.5 um,
+       ``pull_up_cap`` 15 um, ``pm1`` and ``qr1`` doubled, ``pm2`` 100 um, and
+       a MIM of 25 um on ``qb``'s collector
+     - built, with the figures in section Results. Before the MIM on ``qb`` and
+       with ``pm2`` at 60 um, a clamp device of 16, 20, 30 and 40 um at 1 um
+       (four fingers, eight for 40 um) gave Q1 1.632, 1.599, 1.535 and 1.533 V
+       at EN rise at slowdev_fastpas and VB2 on 2.171, 2.165, 2.149 and
+       2.135 V at fastmos_slowhbt (operating point of the block's schematic);
+       ``pm2`` at 90 um with 40 um brought VB2 on back to 2.185 V at 1.570 V.
+       On the extracted cells the ``bias`` bench reads VB2 on about 70 mV lower
+       (2.112 V against 2.185 V), so the clamp device is 50 um and ``pm2``
+       100 um, the widest pair that holds bias_vb2_on
+
 The review of attempt 28 (*Design review of the dpa block*, section Review of
 the replica cascode) found four more cases that put a device over its limit:
 EN raised again 0.7 to 5 us after it fell, a VCC ramp of 100 ns or less with EN
 high, the replica's own Q2 at EN rise at 2.625 V, and the target divider lagging
-VCC. The structure therefore stays unbuilt. Its open problems are the charge that
-the amplifier's input draws from the replica's middle node as its tail turns on,
-which the real cells do not see, the amplifier's headroom at ss and 2.375 V with
-hv NMOS inputs at 1.2 to 1.4 V, and a middle node with EN low that is defined
-only by leakage. A buffer on the replica's middle node that carries its own
-standing current, and a VB2 held on its EN-low level until the replica conducts,
-are the next steps.
+VCC. Attempts 23 to 30 shared two problems: the charge that the amplifier's
+input draws from the replica's middle node as its tail turns on, which the real
+cells do not see, and a middle node with EN low that is defined only by leakage.
+Attempt 31 takes the second away in the cells themselves. With the middle node
+held to VM, VB2 may run ahead of the cells' current by some hundred millivolts,
+so a clamp to VB1 is enough where a replica was needed before, and the delay
+before VB1 moves could be cut without putting Q1 over its limit.
 
 Open items
 ----------
 
-The rows of the ``sp`` bench and op1db, ioff, vcb, veb and mos are met on the
-schematic only. The block has no layout yet, so the locked rows themselves stay
-on the pending list. settle and vce miss on the schematic at every corner and
-stay on the pending list with their figures. The attempts show that sizes alone
-do not bring both under their limits together, and the attempts at the structure
-(attempts 23 to 30) brought them close but missed rows that the committed design
-meets. The planted fault of an undersized enable switch
-(tests/faults/slow_enable.patch) is written but not entered as a fault, because
-settle already misses without it, so it cannot show that the row catches it.
+Every binding row is met on the schematic only. The block has no layout yet, so
+the locked rows themselves stay on the pending list, and settle and vce are held
+to the schematic like the other rows. The planted fault of an undersized enable
+switch (tests/faults/slow_enable.patch) is a fault of signoff/dpa.toml that
+settle on the schematic must catch. The margins of vce are small: 2 mV at
+fast_cold in the tone state and 28 mV at slowdev_fastpas at EN rise.
 
 The ``enable`` bench holds EN high for 200 ns, so a turn-on slower than that is
 printed as the whole 200 ns with a note and not measured. The ``stress`` bench
 follows the turn-off with the tone for 1 us and without it to 5 us, while the
-bias block's current ramps down over 180 to 370 ns (bias_ramp), so the slow tail
+bias block's current ramps down over 146 to 369 ns (bias_ramp), so the slow tail
 is covered. It also runs a fall of EN 20 ns after its rise. Falls between 20 and
-200 ns after the rise, and EN raised again soon after it fell, are not run on the
-committed design.
+200 ns after the rise and EN raised again soon after it fell are not benches;
+the review of the changed bias block ran them on copies (*Design review of the
+dpa block*, section Review of the changed bias block).
 
 The line sizing still takes the
 loop capacitance as the 40 fF estimate, while the loop model gives each node

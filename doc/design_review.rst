@@ -2,9 +2,10 @@ Design review of the dpa block
 ==============================
 
 This table carries every finding of the plan's design review (R1 to R8), the
-cases of the second review of the plan (C1 to C4) and the review of the bias
-reference (D1 to D7) and the review of the replica cascode that was tried for
-VB2 (H1 to H7) into the project. Each row gives
+cases of the second review of the plan (C1 to C4), the findings on the wake-up
+(F1 to F3), the review of the bias reference (D1 to D7), the review of the
+replica cascode that was tried for VB2 (H1 to H7) and the review of the changed
+bias block (K1 to K9) into the project. Each row gives
 the failing case in brief, its severity, the fix built or the reason for none, and
 the bench, row or test that covers it. A finding whose cover belongs to a part that
 is not built yet says so.
@@ -13,29 +14,27 @@ The figures below come from ``signoff run signoff/dpa.toml`` on the netlists of
 ``dpa_cell`` and ``dpa_bias`` extracted with wire resistance, at the four locked
 corners and the six own corners ``fast_hot_low``, ``fastmos_slowhbt``,
 ``slowdev_fastpas``, ``slowmos_fasthbt``, ``slow_cold`` and ``fastdev_slowpas``,
-run on 2026-12-23 from the committed design point, with the ``cell_stress`` and
-``bias`` benches still at their 0.5 ns step (section Bench run time gives the
-1 ns step's differences). Each is the worst over those ten.
+run on 2026-12-23 from the committed design point. Each is the worst over those
+ten.
 
 ==========================  ============  ========================================
 Row                         Limit         Worst of the ten corners
 ==========================  ============  ========================================
-cell_vce                    1.595 V max   1.554 V (slowdev_fastpas)
-cell_vcb                    3.8 V max     1.298 V (slow_hot)
-cell_veb                    1.0 V max     0.002 V (slowdev_fastpas)
-bias_mos                    1.32 V max    0.594 V (slowdev_fastpas)
-bias_ioff                   5 uA max      3.34 uA (fast_hot)
-bias_ramp                   101 ns min    181 ns (slowdev_fastpas)
-bias_vb1_off                0.1 V max     0.12 mV (fast_hot)
+cell_vce                    1.595 V max   1.552 V (slowdev_fastpas)
+cell_vcb                    3.8 V max     1.457 V (fastdev_slowpas)
+cell_veb                    1.0 V max     0.158 V (slow_cold)
+bias_mos                    1.32 V max    0.621 V (slowdev_fastpas)
+bias_ioff                   5 uA max      3.98 uA (fast_hot)
+bias_ramp                   101 ns min    146 ns (slowdev_fastpas)
+bias_vb1_off                0.1 V max     0.17 mV (fast_hot)
 bias_vb2_off                1.35 V min    1.374 V (fastmos_slowhbt)
-bias_vb1_on                 0.9 to 1.4 V  1.113 V (slow_hot) to 1.230 V
+bias_vb1_on                 0.9 to 1.4 V  1.132 V (slow_hot) to 1.240 V
                                           (slowdev_fastpas)
-bias_vb2_on                 2.1 to 2.6 V  2.144 V (fastmos_slowhbt) to 2.486 V
-                                          (slowmos_fasthbt)
-bias_icells                 15.5 to 22    15.85 mA (slow_cold) to 21.20 mA
+bias_vb2_on                 2.1 to 2.6 V  2.110 V (fastmos_slowhbt) to 2.422 V
+                                          (slowdev_fastpas)
+bias_icells                 15.5 to 22    16.10 mA (slow_cold) to 21.90 mA
                             mA            (fast_hot)
-bias_order (printed)        0 ns          -34 ns (fastdev_slowpas) to -8 ns
-                                          (slowdev_fastpas)
+bias_order (printed)        0 ns          -4 ns (fast_hot) to -2 ns (fast_cold)
 ==========================  ============  ========================================
 
 Findings of the plan's review
@@ -64,28 +63,30 @@ Findings of the plan's review
    * - R2
      - At the compression drive VCE(Q2) exceeds 1.6 V.
      - serious
-     - VB2 is set by the clamp (``vb2_clamp`` over ``clamp_follower``), so it
-       tracks one VBE below a VCC-derived level. Q1's emitter drops about 0.35 V
-       across ``emitter_top`` and ``emitter_bottom``, bypassed by
+     - With the cells on, VB2 sits one source-gate drop of the clamp ``pt``
+       above VB1, under the VCC-derived level of the clamp ``vb2_clamp`` over
+       ``clamp_follower``. Q1's emitter drops 0.25 to 0.27 V across
+       ``emitter_top`` and ``emitter_bottom``, bypassed by
        ``emitter_bypass``.
      - The block's ``stress`` bench, which takes the highest VCE of every
        npn13G2 over the tone sweep up to the 1 dB drive that the ``tone`` bench
-       finds, on the schematic at the four corners and the four own corners
-       (row vce). The tone state stays under the row at every corner; the row
-       itself misses at the enable state (see R3).
+       finds, on the schematic at the four corners and the six own corners
+       (row vce). The tone state gives 1.598 V at fast_cold, 2 mV under the
+       row (*The dpa block on the schematic*, section Results).
    * - R3
      - Enable edges overstress Q2: VB2 rising after VB1, and an abrupt
        turn-off kicking the choke.
      - serious
-     - Revised by C1 below. VB2 rises and falls with the cell current. The
-       reference current ramps down through ``pull_up_cap`` on ENB.
+     - Revised by C1 and F1 below. VB2 follows VB1 on the rising edge, and the
+       middle-node hold keeps Q1 and Q2 inside their window while the cells
+       carry microamperes. The reference current ramps down through
+       ``pull_up_cap`` on ENB.
      - ``cell_stress`` takes its maxima over both EN edges with the fixture's
        bias tee. bias_ramp holds the turn-off ramp. bias_order is printed only.
-       The block's ``stress`` bench takes both edges and a burst of 20 ns in
-       the application fixture, with the input lines and the DC block, at the
-       four corners and the six own corners (row vce). There Q1 misses at EN
-       rise: see *The dpa block on the schematic*, sections Results, Attempts
-       and Attempts at the structure.
+       The block's ``stress`` bench takes both edges, the slow tail and a burst
+       of 20 ns in the application fixture, with the input lines and the DC
+       block, at the four corners and the six own corners (row vce, met with
+       at most 1.572 V on the edges, at slowdev_fastpas).
    * - R4
      - A series base capacitor and the internal emitter resistance make the
        gain budget about 6 dB optimistic.
@@ -212,6 +213,51 @@ Cases of the second review
        an error where one is missing or they disagree.
      - tests/test_spec.py, with the second specification and broken copies.
 
+Findings on the wake-up
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A fixed middle-node target cannot serve both the first microampere and
+       the 1 dB crest.
+     - serious
+     - No target is set. With EN low and at the first microampere the middle
+       node is held near VM (1.05 to 1.43 V), and with the cells on it lies
+       one VBE under VB2, which follows VB1, so Q1's VCE follows the emitter
+       drop (1.06 to 1.30 V at the quiescent point). The window is worked out
+       in *The dpa block on the schematic*, section Window of the middle node.
+     - The block's ``stress`` bench at the ten corners: the enable state gives
+       at most 1.572 V (slowdev_fastpas) and the tone state at most 1.598 V
+       (fast_cold), the run of section Results there.
+   * - F2
+     - VB2 cannot follow the cells' current down to zero.
+     - serious
+     - VB2 need not follow it to zero. Below a few microamperes a cell's
+       middle node is held by its hold resistor to VM, so VB2 may stay above
+       the cells' need. On the turn-off, ``psw`` and its bypass let VB2 fall
+       with the cells' base currents, and the reference's ramp lets the block's
+       supply current fall from 10 % to 1 % in 47 ns and from 1 % to 0.1 % in
+       74 ns at slowdev_fastpas (88 and 131 ns at fast_hot), from the probe of
+       the EN-edge table there. The VB2 net carries 3.87 pF.
+     - The tail state of the block's ``stress`` bench and ``cell_stress`` at the
+       ten corners; Q2's highest VCE on the turn-off is 1.301 V at
+       slowdev_fastpas.
+   * - F3
+     - Pre-biasing VB1 with EN low breaks the VB2 hold.
+     - serious
+     - VB1 stays at ground with EN low (``vb1_pull_down``), and no cell
+       carries a standing current with EN low.
+     - bias_vb1_off (0.17 mV at worst) and bias_ioff on the extracted cells,
+       and the DC point with EN low of the block's ``stress`` bench.
+
 Bias reference
 --------------
 
@@ -230,8 +276,9 @@ The start-up compares a copy of the core current (``p4``) with the weak sink
 core runs, ``p4`` lifts ``st`` to ``vr`` and ``pst`` is off. The VBE copy has no
 zero state, because the trickle ``p6`` always feeds the gate of ``ma``. The
 clamp ``mk`` holds the collector of ``qb`` one gate drop above the VBE node while
-the core has not started. The weak level shift ``nls`` lets ``vr`` rise over some
-nanoseconds, so that the core conducts before its collectors see the supply.
+the core has not started, and ``core_collector_cap`` (below) holds it while
+``vr`` rises. The level shift ``nls`` pulls ENB down within a few nanoseconds
+against ``pull_up`` and ``pull_up_cap``.
 
 The mirror output reaches the PMOS diode ``pd`` through the hv cascode ``nc1``,
 whose gate sits on the hv diode ``nd`` above the mirror's reference side, so
@@ -241,20 +288,54 @@ cells' emitter resistors and, like them, is rppd. The cell's top emitter resisto
 was rsil, whose tc1 of 3100 ppm/K in the kit's model moves its 18 ohm by about
 20 % either way between 27 C and the ends of the temperature range. The
 replica's base resistor ``vb1_base`` raises VB1 by the replica's base current, as
-the cells' base currents lower their own drive. ``pm2`` takes its gate through
-``vb2_delay`` and ``vb2_delay_cap``, about 27 kohm against 0.34 pF of MIM (15 x
-15 um) and about 0.3 pF of gate, so 17 ns by hand. ``pm2`` draws its supply
-through a switch of its own, ``psw``, whose gate is ENB like that of ``pref``,
-with ``vb2_switch_bypass`` (rppd, about 5.2 kohm) across it. When EN falls, ENB
-opens both switches together. VB2 then loses most of its source as the
-reference loses its supply, and the cells' base currents pull VB2 down while the
-cells' current falls. The bypass still lets through up to about 60 uA by hand (0.3 V across 5.2
-kohm at 2.625 V), so
-VB2 does not fall ahead of the cells' current at the hot corners. Without the
-switch, ``pm2`` held VB2 within 20 mV of its on level until the cells' current
-had fallen from 18.5 to 3.3 mA, and Q1 then took VB2 less a small VBE. This is
-finding D1, seen on the ``bias`` bench at slowmos_fasthbt (``signoff sim`` of
-2026-12-23).
+the cells' base currents lower their own drive. ``pm1`` and ``qr1`` were doubled
+(``qr1`` of two emitters, its base and emitter resistors of twice the width), so
+that VB1 charges its bypasses in half the time at the same level, and ``pm1``
+was then trimmed to 88 um to keep bias_icells inside its window on the extracted
+cells. ``pm2`` shares the gate of ``pm1`` and draws its supply through a switch of
+its own, ``psw``, whose gate is ENB like that of ``pref``, with
+``vb2_switch_bypass`` (rppd, about 5.2 kohm) across it. When EN falls, ENB opens
+both switches together, so VB2 loses most of its source as the reference loses
+its supply, and the cells' base currents pull VB2 down while the cells' current
+falls. The bypass still lets through up to about 60 uA by hand (0.3 V across 5.2
+kohm at 2.625 V), so VB2 does not fall ahead of the cells' current at the hot
+corners.
+
+Three parts hold the cells' middle node inside its window on both EN edges
+(*The dpa block on the schematic*, section Window of the middle node):
+
+- Each cell holds its middle node to the net VM through ``mid_hold``, about
+  40 kohm of rhigh. While Q1 carries less than a few microamperes, the middle
+  node sits near VM instead of floating up to VB2 less a leakage VBE, and as VB2
+  rises Q2 carries the resistor's current, so the middle node stays one VBE at
+  some microamperes under VB2. With the cells on, the resistor carries at most
+  3.2 uA (fast_hot), against about 2.7 mA through the cell.
+- VM comes from the hv PMOS follower ``pv`` on the tap ``vmg`` of the clamp
+  divider (0.3 of VCC), which sinks what the eight resistors carry, and from
+  ``mid_pull_up`` (22 segments of rhigh, about 3 Mohm from VCC), which sets VM
+  with EN low at 1.05 V (fastmos_slowhbt) to 1.43 V (slowdev_fastpas). The tap's
+  bypass is split between VCC and VSS in the divider's ratio, and VM's bypass
+  goes to VCC, so that both follow a VCC ramp. vref's own bypass goes to VCC
+  only, which lifts the tap on a fast ramp (finding K1).
+- VB2 follows VB1: the hv PMOS ``pt``, its gate on VB1 and its source on VB2
+  through the switch ``pts``, sinks VB2 to one source-gate drop above VB1
+  (1.05 to 1.30 V with the cells on, operating points of the block's schematic at the ten corners, 2026-12-23). ``nt`` enables it once the reference supply
+  ``vr`` is up, and ``pts`` releases it when ENB has risen after EN fell, so the
+  clamp still holds VB2 when EN falls before the cells have turned on. The
+  earlier delay of ``pm2``'s gate (``vb2_delay`` and ``vb2_delay_cap``) is gone.
+
+``core_collector_cap``, 25 x 25 um of MIM from the collector of ``qb`` to VSS,
+holds that collector down while ``vr`` rises faster than the core starts. Without
+it, ``qb`` reached 1.75 V at slowdev_fastpas as ``vr`` rose (a probe deck of the
+block's schematic, 2026-12-23), because the level shift ``nls`` is now 2 um wide at
+0.5 um and ``pull_up_cap`` 15 x 15 um, which let ``vr`` rise in about 5 ns.
+
+The attempts below came before these parts, when ``pm2`` took its gate through
+``vb2_delay`` and ``vb2_delay_cap`` (about 27 kohm against 0.34 pF of MIM and
+about 0.3 pF of gate, 17 ns by hand). Without the switch, ``pm2`` held VB2 within
+20 mV of its on level until the cells' current had fallen from 18.5 to 3.3 mA,
+and Q1 then took VB2 less a small VBE. This is finding D1, seen on the ``bias``
+bench at slowmos_fasthbt (``signoff sim`` of 2026-12-23).
 
 The attempts below were run with ``signoff sim signoff/dpa.toml bias
 cell_stress --corner NAME`` (or build/crossings.toml for fastdev_slowpas) on
@@ -675,39 +756,133 @@ the reverse VCB and VEB (1.768 and 0.225 V at most) and in the off current (1.18
 to 2.90 uA at the EN-low operating points). It did not run mismatch, an AC
 analysis of the amplifier's loop, or the settling at the fast corners.
 
+Review of the changed bias block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A separate review, given only the requirements and the change, worked the
+committed bias block: start-up with EN
+high, VCC ramps of 10 ns, 100 ns and 1 us with EN high and low, both EN edges,
+a burst of 20 ns, EN raised again 0.1 to 3 us after it fell or after the burst,
+the tone up to the 1 dB drive and the settling of the gain. It used ngspice on
+copies of the block's schematic netlists in the application fixture, at the
+seven crossings of the locked and own corners that it was given and eleven more
+at 2.625 V (ss or fs MOS at -40 C, ff or sf MOS at 85 C) and 2.375 V (ff MOS at
+85 C), on 2026-12-23. Settling (at most 79 ns), the bias block's ramp (at least
+128 ns), reverse VCB and VEB, the sg13_lv_nmos and the bias block's own npn13G2
+(at most 0.94 V) held everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+   * - K1
+     - A VCC ramp of 100 ns with EN high put Q1 of ``xa1`` at 1.611 V
+       (slowmos_fasthbt) and 1.630 V (ss, wcs, wcs, wcs, 2.625 V, -40 C), because
+       ``clamp_cap`` lifted vref and through it the tap of VM, so VM and the
+       middle node reached 1.6 V while Q1 was still off.
+     - serious
+     - Open. A MIM of 20 x 20 um from vref to VSS, which splits vref's bypass in
+       the divider's ratio, brought the review's deck to 1.575, 1.565 and
+       1.568 V at the three worst crossings, and to 1.484 to 1.495 V with EN
+       low (2026-12-23). With it, ``signoff run`` of the same day stopped with
+       the ``cell_stress`` bench's operating point at slow_cold not converging
+       on the extracted cells (ngspice gave up on gmin and source stepping, at
+       ``qr1``), so it was not kept. Not a bench: ``cell_stress`` ramps VCC over
+       1 us with EN low only.
+   * - K2
+     - EN raised again 1 us after a burst of 20 ns, at ff, wcs, wcs, wcs,
+       2.625 V, 85 C: Q2 of ``xa4`` 1.638 V 13 ns after the rise (VB1 0.640 V,
+       VB2 1.621 V, VM 1.002 V, middle node 0.987 V), and 1.589 V when EN is
+       raised 1 us after a full pulse. VB1 still sits at 0.62 V, Q1 conducts
+       first and pulls the middle node under VM, which only ``mid_pull_up``
+       sources, while the clamp pulls VB2 down to VB1 plus its drop.
+     - serious
+     - Open. That crossing is not a corner and re-raising EN is not a bench.
+       VB1 decays slowly after the reference stops (K6); a pull-up of ``pg``
+       once ``vr`` has fallen, or a VM source that can also source current,
+       are the next steps.
+   * - K3
+     - VB2 with EN low at ff, bcs, wcs, wcs, 2.375 V, 85 C is 1.3498 V against
+       the 1.35 V of bias_vb2_off.
+     - moderate
+     - Open, outside the corners. The level is set by ``vb2_clamp`` over
+       ``clamp_follower`` with EN low, as before the change.
+   * - K4
+     - At the 1 dB drive, Q2 of ``xa4`` takes 1.597 V at fast_cold and 1.578 V
+       at fast_hot. With EN high the clamp path carries 110 to 330 uA, 54 to
+       60 % of ``pm2``'s current, which holds VB2 40 to 120 mV below what
+       ``pm2`` alone would give; with the path held off the worst at that drive
+       is 1.51 to 1.53 V on Q1.
+     - moderate
+     - Open. The same drop sets Q1 at EN rise, so the clamp stays on with EN
+       high (*The dpa block on the schematic*, attempt 31).
+   * - K5
+     - VM with EN low is 0.3 of VCC plus one source-gate drop of ``pv`` in weak
+       inversion (1.04 to 1.43 V), and ``pv`` only sinks. On the turn-off at
+       ff, wcs, 2.625 V, 85 C, Q2 reaches 1.569 V 1.17 us after EN falls as the
+       middle node follows VM down; EN rising at ss, bcs, bcs, bcs, 2.625 V,
+       -40 C puts Q1 at 1.572 V while VM rises with ``pv``'s current.
+     - moderate
+     - Open; the level of VM rests on one hv PMOS threshold.
+   * - K6
+     - After EN falls, VB1 stays at or above 0.1 V for 2.8 to 3.5 us because
+       ``pg`` is held only by ``pd``'s weak-inversion current, VB2 stays above
+       1.85 V for up to 3.5 us at 2.625 V and -40 C, and the supply current
+       stays above 5 uA for up to 1.55 us.
+     - moderate
+     - Open. The rows read the settled DC points, and the ``stress`` bench's
+       tail state runs 5 us.
+   * - K7
+     - A VCC ramp of 10 ns gave 1.669 V (Q2, ff, wcs, bcs, bcs, 2.625 V, 85 C)
+       and 1.639 V (Q1, ss, bcs, wcs, wcs, 2.625 V, -40 C).
+     - minor
+     - Open; faster than any ramp that the requirements name.
+   * - K8
+     - With EN low the clamp's inner nodes ``vt1`` and ``vt2`` float (0.04 to
+       0.95 V by history), and ``vt1``'s charge is shared onto VB2 when ``pts``
+       closes.
+     - minor
+     - Open.
+   * - K9
+     - The cells' current with EN high is 15.84 mA at ss, wcs, 2.375 V, -40 C
+       on the schematic, 0.34 mA above bias_icells' floor, and the supply
+       current with EN low 3.98 uA at fast_hot.
+     - minor
+     - Held by bias_icells and ioff at the ten corners.
+
 Known weaknesses
 ----------------
 
-The block misses settle and vce on the schematic at every corner (*The dpa block
-on the schematic*, sections Results and Attempts). The replica cascode that was
-tried for VB2 (section Attempts at the structure there, and H1 to H7 above) is
-not built. The cells turn on 142 to more
-than 200 ns after EN rises, and while they turn on, Q1 of the first cells takes
-up to 1.862 V (slowdev_fastpas), because VB2 is already up while VB1 still
-charges the input lines' bypasses and the DC block. The ``cell_stress`` fixture
-has no DC block on the input lines, so VB1 there carries about half the
-capacitance that it carries in the block (about 11 pF of bypass against about
-20 pF with the 9.6 pF DC block, by hand), and there the same reference keeps
-every npn13G2 under 1.6 V.
-The attempt that met both block rows (attempt 12 there) missed cell_vce in that
-fixture with 1.640 V (Q2 at EN rise, fast_hot), so neither fixture alone shows
-the turn-on to be safe.
+Every binding row is met on the schematic, but vce with small margins. The
+tone state leaves 2 mV at fast_cold (Q2 of the last cell at the 1 dB crest) and
+the enable state 28 mV at slowdev_fastpas (Q1 of the first cell just before the
+cells conduct). Both ends are set by the source-gate drop of the clamp ``pt``,
+an hv PMOS whose threshold moves with the MOS corner, so a wider clamp device
+moves margin from one end to the other (*The dpa block on the schematic*,
+attempt 31). settle keeps 21 ns at slow_hot. EN raised again about 1 us after it fell can
+still put Q2 over 1.6 V at a crossing outside the corners (K2), and the level of
+VM with EN low rests on one hv PMOS threshold (K5). The ``cell_stress`` fixture has no
+DC block on the input lines, so VB1 there carries about half the capacitance
+that it carries in the block, and ``cell_stress`` alone does not show the
+block's turn-on to be safe.
 
-In the extracted ``dpa_bias`` of that attempt, the sources of the 24 fingers of
+In the extracted ``dpa_bias`` of attempt 22, the sources of the 24 fingers of
 the VB1 source ``pm1`` sat 42 to 46 mV under the source of the diode ``pd``
 (an ngspice operating point at tt of that extraction with the schematic's cells,
-2026-12-23), because the device generator joins the source strips of a MOS with one Metal1
-bar and takes it up one column. The committed reference has 12 fingers there
-and carries about half the current, and its extracted cells' current stays
-within the window, but the same wiring limits any wider source.
+2026-12-23), because the device generator joins the source strips of a MOS with
+one Metal1 bar and takes it up one column. ``pm1`` now has 22 fingers of 4 um and
+was sized on the extracted cells, whose current lies within the window
+(bias_icells, 16.10 to 21.90 mA), but the same wiring limits any wider source.
 
 On the extracted cells in the ``cell_stress`` fixture, the highest VCE keeps
-46 mV under 1.6 V (Q1 at EN rise, slowdev_fastpas). The
-rising edge of VB2 is set by the delay MIM and the falling one by the switch of
-VB2's source with its bypass, and both were tuned on eight corners and two
-crossings (section Bias reference). A crossing outside these may come closer.
-VB2 with EN low keeps only 24 mV above its floor at ``fastmos_slowhbt`` (D6), and
-VB2 on keeps 44 mV above its floor there, 37 mV less than before the switch.
+48 mV under 1.6 V (slowdev_fastpas). The edges were tuned on the ten corners
+(section Bias reference), and a crossing outside these may come closer. VB2
+with EN low keeps only 24 mV above its floor at ``fastmos_slowhbt`` (D6), and VB2
+on keeps 10 mV above its floor there.
 
 The cells' current follows the rppd corner as 1/R, so it cannot stay within 15 %
 of tt where the rppd corner and temperature add: fast_hot is 15.9 % above tt.
@@ -725,7 +900,7 @@ Mismatch is not simulated on the cell rows. The locked mismatch rows apply to th
 block.
 
 The turn-on order stays negative (bias_order, printed): VB2 comes within 50 mV
-of its on level 8 to 31.5 ns after the cells reach 10 % of their current, while
+of its on level 2 to 4 ns after the cells reach 10 % of their current, while
 ``cell_stress`` holds every npn13G2 under 1.6 V over that edge. (The text of the
 last landing had this edge the wrong way round: the row's figure is the time of
 the cells' 10 % less the time of VB2's arrival.)

@@ -11,7 +11,7 @@ LADDER = "dpa_lines"
 LADDER_TEMPLATE = netlist.TEMPLATES / "dpa_lines.cir.j2"
 AC_TEMPLATE = netlist.TEMPLATES / "ladder_ac.cir.j2"
 CELL = "dpa_cell"
-GROUNDS = ("VB1", "VB2", "VCC", "VSS", "0")
+GROUNDS = ("VB1", "VB2", "VM", "VCC", "VSS", "0")
 OUTPUT_PORT = "RFOUT"
 
 # the far-end loads are raised this many times for the second excitation of the AC proof

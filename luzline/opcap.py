@@ -10,7 +10,7 @@ from luzline.linear import Network
 TEMPLATE = netlist.TEMPLATES / "opcap.cir.j2"
 CELL = "dpa_cell"
 PORTS = ("IN", "OUT")
-GROUNDS = ("VB1", "VB2", "VCC", "VSS", "0")
+GROUNDS = ("VB1", "VB2", "VM", "VCC", "VSS", "0")
 
 NPN_POINT = ("gm", "go", "gpi", "gmu", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp")
 NPN_MODEL = ("rbx", "re", "rcx", "rci", "rbp", "rs", "cbeo", "cbco", "tnom", "xrbx", "xre", "xrcx", "xrci", "xrbp", "xrs")

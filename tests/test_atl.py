@@ -7,17 +7,17 @@ import pytest
 from luzline import atl, design, kit, netlist
 
 BAND = np.arange(2e9, 12.025e9, 50e6)
-PORTS = ("IN", "OUT", "VB1", "VB2", "VCC", "VSS")
+PORTS = ("IN", "OUT", "VB1", "VB2", "VM", "VCC", "VSS")
 CIN, COUT = 13.5e-15, 5.4e-15
 SHUNTS = {"ports": PORTS, "shunts": {"IN": CIN, "OUT": COUT}}
 
-SMALL = """.subckt dpa_lines RFIN RFOUT VB1 VB2 VCC VSS
+SMALL = """.subckt dpa_lines RFIN RFOUT VB1 VB2 VM VCC VSS
 la RFIN a1 100p
 rta a1 VB1 100
 rbt bt VCC {back}
 lb bt o1 1p
 lo o1 RFOUT 1p
-xa1 a1 o1 VB1 VB2 VCC VSS dpa_cell
+xa1 a1 o1 VB1 VB2 VM VCC VSS dpa_cell
 .ends dpa_lines
 """
 
@@ -170,8 +170,8 @@ def test_norton_needs_a_split():
         ("lo o1 RFOUT 1p", "lo o1 RFOUT 0", "has the value 0"),
         ("lo o1 RFOUT 1p", "lo o1 RFOUT one", "not a SPICE number"),
         ("xa1 a1 o1", "m1 a1 o1 VSS VSS sg13_lv_nmos\nxa1 a1 o1", "no linear model for m1"),
-        ("xa1 a1 o1 VB1 VB2 VCC VSS dpa_cell", "xa1 a1 o1 VB1 VCC VSS dpa_cell", "has 5 nodes"),
-        ("xa1 a1 o1 VB1 VB2 VCC VSS dpa_cell", "", "holds no dpa_cell"),
+        ("xa1 a1 o1 VB1 VB2 VM VCC VSS dpa_cell", "xa1 a1 o1 VB1 VM VCC VSS dpa_cell", "has 6 nodes"),
+        ("xa1 a1 o1 VB1 VB2 VM VCC VSS dpa_cell", "", "holds no dpa_cell"),
         (".subckt dpa_lines", ".subckt other_lines", "no subcircuit dpa_lines"),
     ],
 )
@@ -326,7 +326,7 @@ def test_rendered_ladder(default_point):
     text = atl.render(default_point, atl.size(default_point, CIN, COUT, 12e9))
     ports, elements = netlist.subcircuit(text, atl.LADDER)
 
-    assert ports == ("RFIN", "RFOUT", "VB1", "VB2", "VCC", "VSS")
+    assert ports == ("RFIN", "RFOUT", "VB1", "VB2", "VM", "VCC", "VSS")
     cells = [element for element in elements if element.model == "dpa_cell"]
     assert len(cells) == 8
     assert [cell.nodes[:2] for cell in cells[:2]] == [("a1", "o1"), ("b1", "o1")]

@@ -133,6 +133,7 @@ def test_design_point_cells(tmp_path):
     cell = cells["dpa_cell"].read_text().splitlines()
     assert "xq1 mid IN e1 VSS npn13G2 Nx=2" in cell
     assert "xrb1 VB1 IN VSS rppd w=500n l=4u" in cell
+    assert "xrm mid VM VSS rhigh w=500n l=15u" in cell
 
     bias = cells["dpa_bias"].read_text()
     top = [line for line in bias.splitlines() if line.startswith("xrht")]
@@ -141,6 +142,17 @@ def test_design_point_cells(tmp_path):
     assert top[0].startswith("xrht1 VCC rht_1 ") and top[-1].startswith("xrht5 rht_4 VB2 ")
     assert bottom[-1].startswith("xrhb8 rhb_7 VSS ")
     assert all(" m=" not in line.lower() for line in bias.splitlines() + cell)
+
+    # VB2 is clamped to VB1 through the ENB switch once vr is up, and VM is a follower on the divider tap
+    lines = bias.splitlines()
+    assert ".subckt dpa_bias EN VB1 VB2 VM VCC VSS" in lines
+    assert "xpts vt1 enb VB2 VB2 sg13_hv_pmos w=80u l=450n ng=8" in lines
+    assert "xpt vt2 VB1 vt1 vt1 sg13_hv_pmos w=50u l=1u ng=10" in lines
+    assert "xnt vt2 vr VSS VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
+    assert "xpv VSS vmg VM VM sg13_hv_pmos w=40u l=450n ng=4" in lines
+    assert "xpm2 VB2 pg vs2 VCC sg13_hv_pmos w=100u l=1u ng=10" in lines
+    pull_up = [line for line in lines if line.startswith("xrvm")]
+    assert len(pull_up) == 22 and pull_up[0].startswith("xrvm1 VCC ") and pull_up[-1].startswith("xrvm22 rvm_21 VM ")
 
 
 def test_design_point_benches_hold_every_cell(tmp_path):
@@ -181,14 +193,14 @@ def test_block_lines_and_cells(tmp_path, default_point):
     (_, path), = netlist.build_blocks(default_point, ["dpa_cell", "dpa_bias", "inductor2"], tmp_path)
     lines = path.read_text().splitlines()
     assert "xcin RFIN rfj cap_cmim w=80u l=80u" in lines
-    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=125.88u nr_r=1" in lines
-    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=125.88u nr_r=1" in lines
-    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=222.53u nr_r=1" in lines
+    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=125.91u nr_r=1" in lines
+    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=125.91u nr_r=1" in lines
+    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=222.58u nr_r=1" in lines
     assert "xrta ta VB1 VSS rppd w=4u l=1.275u" in lines
     assert "xrbt bt VCC VSS rppd w=10u l=2.62u" in lines
-    assert "xlo0 bt o1 VSS inductor2 w=10u s=5u d=81.44u nr_r=1" in lines
-    assert "xlo4 o4 RFOUT VSS inductor2 w=10u s=5u d=41.16u nr_r=1" in lines
-    assert "xb4 b4 o4 VB1 VB2 VCC VSS dpa_cell" in lines
+    assert "xlo0 bt o1 VSS inductor2 w=10u s=5u d=81.4u nr_r=1" in lines
+    assert "xlo4 o4 RFOUT VSS inductor2 w=10u s=5u d=41.14u nr_r=1" in lines
+    assert "xb4 b4 o4 VB1 VB2 VM VCC VSS dpa_cell" in lines
 
 
 def test_block_refuses_an_odd_cell_count(tmp_path):

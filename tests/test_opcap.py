@@ -6,7 +6,7 @@ import pytest
 from luzline import atl, kit, netlist, ngspice, opcap
 from luzline.linear import LinearError, Network
 
-CELL = """.subckt dpa_cell IN OUT VB1 VB2 VCC VSS
+CELL = """.subckt dpa_cell IN OUT VB1 VB2 VM VCC VSS
 xq1 mid IN e1 VSS npn13G2 Nx=2
 xre e1 VSS VSS rppd w=1u l=1u
 xq2 OUT VB2 mid VSS npn13G2 Nx=2
@@ -73,7 +73,8 @@ def test_devices_of_the_cell():
     [
         ("xre e1 VSS VSS rppd", "xre e1 VSS VSS rfancy", "no small-signal model for xre"),
         ("xre e1 VSS VSS rppd", "xre e1 VSS rppd", "xre has 2 nodes"),
-        ("IN OUT VB1 VB2 VCC VSS", "IN OUT VB1 VCC VSS", "no port VB2"),
+        ("IN OUT VB1 VB2 VM VCC VSS", "IN OUT VB1 VM VCC VSS", "no port VB2"),
+        ("IN OUT VB1 VB2 VM VCC VSS", "IN OUT VB1 VB2 VCC VSS", "no port VM"),
         (".subckt dpa_cell", ".subckt other_cell", "no subcircuit dpa_cell"),
     ],
 )
@@ -166,5 +167,5 @@ def test_rendered_deck_names_every_device(default_point, default_cells):
 
     for device in found:
         assert f"let {device.name}_" in deck
-    assert "xdut tin tout cvb1 cvb2 vcc 0 dpa_cell" in deck
+    assert "xdut tin tout cvb1 cvb2 cvm vcc 0 dpa_cell" in deck
     netlist.check_multipliers(deck, {"dpa_cell", "dpa_bias"}, "opcap")

@@ -17,7 +17,7 @@ x{{ name }} {{ first }} {{ second }} VSS inductor2 w={{ d.loops.width | spice }}
 x{{ name }} {{ first }} {{ second }} cap_cmim w={{ part.width | spice }} l={{ part.length | spice }}
 {% endmacro %}
 .subckt dpa RFIN RFOUT VCC EN VSS
-xbias EN VB1 VB2 VCC VSS dpa_bias
+xbias EN VB1 VB2 VM VCC VSS dpa_bias
 
 * dc block, behind which both input lines start
 {{ cap("cin", "RFIN", "rfj", d.lines.dc_block) -}}
@@ -40,7 +40,7 @@ xrbt bt VCC VSS rppd w={{ d.lines.output.termination.width | spice }} l={{ sized
 
 * gain cells A(k) and B(k) on output node k
 {% for node in range(1, count + 1) %}
-xa{{ node }} a{{ node }} o{{ node }} VB1 VB2 VCC VSS dpa_cell
-xb{{ node }} b{{ node }} o{{ node }} VB1 VB2 VCC VSS dpa_cell
+xa{{ node }} a{{ node }} o{{ node }} VB1 VB2 VM VCC VSS dpa_cell
+xb{{ node }} b{{ node }} o{{ node }} VB1 VB2 VM VCC VSS dpa_cell
 {% endfor %}
 .ends dpa

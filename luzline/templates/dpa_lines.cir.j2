@@ -1,5 +1,5 @@
 {% set o = lines.output %}
-.subckt dpa_lines RFIN RFOUT VB1 VB2 VCC VSS
+.subckt dpa_lines RFIN RFOUT VB1 VB2 VM VCC VSS
 {% for line in lines.inputs %}
 * input line {{ line.label[-1] }}, terminated to {{ line.rail }}
 {% for net in line.nets[1:] %}
@@ -26,7 +26,7 @@ c{{ o.end | lower }} {{ o.end }} VSS {{ (o.loop / 2) | spice }}
 * gain cells, A(k) and B(k) on output node k
 {% for index in range(o.nodes | length) %}
 {% for line in lines.inputs %}
-x{{ line.prefix }}{{ index + 1 }} {{ line.nodes[index].net }} {{ o.nodes[index].net }} VB1 VB2 VCC VSS dpa_cell
+x{{ line.prefix }}{{ index + 1 }} {{ line.nodes[index].net }} {{ o.nodes[index].net }} VB1 VB2 VM VCC VSS dpa_cell
 {% endfor %}
 {% endfor %}
 .ends dpa_lines

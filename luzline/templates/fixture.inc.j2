@@ -1,9 +1,9 @@
 {% macro input(d, cell) %}in{{ "a" if cell <= (d.block.cells | whole) // 2 else "b" }}{% endmacro %}
 {% macro fixture(d, supply, lines=False) %}
 {% set f = d.fixture %}
-xb en vb1 vb2 {{ supply }} 0 dpa_bias
+xb en vb1 vb2 vm {{ supply }} 0 dpa_bias
 {% for cell in range(1, (d.block.cells | whole) + 1) %}
-xc{{ cell }} {{ input(d, cell) if lines else "in" ~ cell }} out vb1 vb2 vcc 0 dpa_cell
+xc{{ cell }} {{ input(d, cell) if lines else "in" ~ cell }} out vb1 vb2 vm vcc 0 dpa_cell
 {% endfor %}
 {% if lines %}
 * DC path of the two input lines, whose loops join each line's bases: termination and bypass to VB1
@@ -20,6 +20,7 @@ rload load 0 {{ f.load | spice }}
 * ideal copies of the bias rails, so that what hangs on them does not load the bias block
 ecopy1 cvb1 0 vb1 0 1
 ecopy2 cvb2 0 vb2 0 1
+ecopy3 cvm 0 vm 0 1
 {% endmacro %}
 {% macro tee(d, supply, output, load) %}
 {% set f = d.fixture %}

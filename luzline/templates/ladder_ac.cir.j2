@@ -5,7 +5,7 @@ vcc vcc 0 DC {vdd}
 ven en 0 DC {{ f.en_high | spice }}
 {{ fixture(d, "vcc") -}}
 {{ copies() -}}
-xl rfin rfout cvb1 cvb2 vcc 0 dpa_lines
+xl rfin rfout cvb1 cvb2 cvm vcc 0 dpa_lines
 * ports of the fixture's impedance behind ideal DC blocks, RFOUT fed by the fixture's choke
 cinblock rfin inport 1
 rin inport indrive {{ f.load | spice }}

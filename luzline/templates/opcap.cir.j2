@@ -9,7 +9,7 @@ ven en 0 DC {{ f.en_high | spice }}
 vout tout 0 DC {vdd} AC 0
 vin tdrive 0 DC 0 AC 0
 cdrive tdrive tin 1
-xdut tin tout cvb1 cvb2 vcc 0 dpa_cell
+xdut tin tout cvb1 cvb2 cvm vcc 0 dpa_cell
 .control
 op
 {% for device in devices %}
