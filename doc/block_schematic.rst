@@ -231,8 +231,9 @@ at the 1 dB drive, worked out by hand.
 Results
 -------
 
-``signoff run signoff/dpa.toml`` on the committed design point on 2026-12-23
-ran the four benches on the schematic at the ten corners, with the bias block of
+``signoff run signoff/dpa.toml`` in ``.ci/run`` on a clean clone of the
+committed design point (2026-12-23, pinned to two cores) ran the four benches on
+the schematic at the ten corners, with the bias block of
 *Design review of the dpa block* (section Bias reference), the middle-node hold
 and the clamp of VB2 to VB1 (attempt 31 below):
 
@@ -243,8 +244,8 @@ tt                 11.54       9.39        -16.41      -10.28      2.545    6.88
 slow_hot           10.65       9.27        -17.46      -10.68      2.547    8.87
 fast_cold          12.45       9.32        -14.73      -9.71       2.234    4.33
 fast_hot           11.71       8.84        -15.36      -9.73       2.278    4.40
-fast_hot_low       11.68       8.82        -15.36      -9.76       2.289    4.41
-fastmos_slowhbt    10.58       8.69        -16.32      -10.50      2.695    7.02
+fast_hot_low       11.68       8.82        -15.36      -9.76       2.290    4.41
+fastmos_slowhbt    10.57       8.69        -16.32      -10.50      2.696    7.02
 slowdev_fastpas    10.94       8.29        -14.50      -10.12      2.400    4.48
 slowmos_fasthbt    12.63       10.16       -16.31      -10.09      2.417    6.71
 slow_cold          11.31       9.76        -17.30      -10.78      2.628    8.91
@@ -267,7 +268,7 @@ Corner             Gain dB  OP1dB dBm   PAE %    Pdc mW  settle ns   ion mA   io
 =================  =======  ==========  =======  ======  ==========  =======  =======
 tt                 11.65    6.06        7.13     51.7    58.5        19.79    2.24
 slow_hot           10.81    5.45        6.95     45.1    78.8        18.31    2.00
-fast_cold          12.53    6.70        7.29     59.4    42.3        21.65    2.63
+fast_cold          12.53    6.69        7.29     59.4    42.3        21.65    2.63
 fast_hot           11.82    6.91        7.20     62.6    48.8        22.69    3.98
 fast_hot_low       11.79    6.71        7.80     55.0    54.5        22.05    3.49
 fastmos_slowhbt    10.71    6.08        7.22     50.1    61.0        20.40    2.63

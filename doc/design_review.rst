@@ -602,7 +602,13 @@ up to 20.6 mV low (slowdev_fastpas) and was not used. With the 1 ns step,
 ``.ci/run`` pinned the same way took 2078 s (the specification's runs 1964 s),
 on 2026-12-23. Probe simulations ran on the machine's other cores during the
 first of the two runs and none during the second, so part of the difference is
-that load.
+that load. With the middle-node hold, the clamp of VB2 to VB1 and the fault
+``slow_enable``, ``.ci/run`` pinned the same way took 4016 s, over the 60 minutes
+that CI may take, with the specification's runs at 3416 s. Summed over the ten
+corners, ``stress`` took about 2115 s, ``cell_stress`` 1960 s, ``bias`` 1293 s,
+``tone`` 795 s, ``enable`` 457 s and ``sp`` 104 s. ``cell_stress`` and ``bias``
+grew by 378 and 490 s because the extracted ``dpa_bias`` now holds the hold's
+follower, the pull-up chain of 22 segments and the clamp.
 
 Review of the bias reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

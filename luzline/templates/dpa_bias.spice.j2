@@ -13,8 +13,6 @@ x{{ name }} {{ first }} {{ second }} VSS {{ model }} w={{ part.width | spice }} 
 {% endmacro %}
 .subckt dpa_bias EN VB1 VB2 VM VCC VSS
 * enable level shift and reference switch
-* the weak level shift lets the reference supply rise over some nanoseconds, so that the
-* core conducts before its collectors see the whole supply
 {{ mos("nls", "enb", "EN", "VSS", "VSS", "sg13_hv_nmos", b.level_shift) -}}
 {{ chain("rpu", "VCC", "enb", b.pull_up) -}}
 * pull_up_cap holds ENB at VCC during a VCC ramp and slows its rise, so the reference ramps down
