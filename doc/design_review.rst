@@ -230,7 +230,7 @@ Findings on the wake-up
        the 1 dB crest.
      - serious
      - No target is set. With EN low and at the first microampere the middle
-       node is held near VM (1.05 to 1.43 V), and with the cells on it lies
+       node is held near VM (1.05 to 1.43 V, section Bias reference), and with the cells on it lies
        one VBE under VB2, which follows VB1, so Q1's VCE follows the emitter
        drop (1.06 to 1.30 V at the quiescent point). The window is worked out
        in *The dpa block on the schematic*, section Window of the middle node.
@@ -309,11 +309,14 @@ Three parts hold the cells' middle node inside its window on both EN edges
   node sits near VM instead of floating up to VB2 less a leakage VBE, and as VB2
   rises Q2 carries the resistor's current, so the middle node stays one VBE at
   some microamperes under VB2. With the cells on, the resistor carries at most
-  3.2 uA (fast_hot), against about 2.7 mA through the cell.
+  3.2 uA (fast_hot, the operating points of the next bullet), against about
+  2.7 mA through the cell.
 - VM comes from the hv PMOS follower ``pv`` on the tap ``vmg`` of the clamp
   divider (0.3 of VCC), which sinks what the eight resistors carry, and from
   ``mid_pull_up`` (22 segments of rhigh, about 3 Mohm from VCC), which sets VM
-  with EN low at 1.05 V (fastmos_slowhbt) to 1.43 V (slowdev_fastpas). The tap's
+  with EN low at 1.05 V (fastmos_slowhbt) to 1.43 V (slowdev_fastpas), from
+  operating points of the block's schematic at the ten corners (ngspice,
+  2026-12-23), the run that also gives the figures of the next bullet. The tap's
   bypass is split between VCC and VSS in the divider's ratio, and VM's bypass
   goes to VCC, so that both follow a VCC ramp. vref's own bypass goes to VCC
   only, which lifts the tap on a fast ramp (finding K1).
