@@ -168,7 +168,8 @@ The ``enable`` bench drives the block in the fixture with a -30 dBm tone at
 6 GHz. Two operating points come first: EN at 1.2 V gives ion_ma, the supply
 current of VCC, and EN at 0 V gives ioff_ua, the supply current at the settled
 DC point with EN low. Then EN rises at 5 ns with the fixture's 1 ns edge, stays
-high for 200 ns and falls, in a transient to 225 ns with a 5 ps step.
+high for 200 ns and falls, in a transient to 225 ns with a 10 ps step (about 17
+points a period of the tone).
 
 ``python3 -m luzline.measure enable`` finds the EN edges at 50 % of the highest
 EN level and takes the envelope of the load voltage as the amplitude of the tone
@@ -189,6 +190,17 @@ never turns on, missing files and columns, a run that stops before EN falls and
 a garbled line. The deck itself runs on tests/cases/enable/rc_gain.spice, whose
 gain follows EN through a 10 ns RC.
 
+The 10 ps step halves the bench's run time against the 5 ps step that it had
+before. On copies of the decks of the clean-clone run of commit d7c76b2 at the ten
+corners, run with both steps in ngspice on 2026-12-24, settle_ns read the same
+at every corner, and out_on_mv read 2.0 to 2.2 % lower with 10 ps. The linear
+interpolation between the simulator's points, from which the envelope takes its
+32 points a period, accounts by hand for 0.9 % of that (a sine read through
+linear interpolation keeps sinc² of the step times the tone frequency of its
+amplitude: 0.988 at 10 ps and 0.997 at 5 ps); the rest was not traced. settle_ns
+is taken against the final level of the same run, so a fraction that stays the
+same over the run leaves it as it is, as the ten corners show.
+
 Stress bench
 ------------
 
@@ -201,9 +213,9 @@ terminals. It takes the highest value of each over these states, in the fixture:
 
 - the DC point with EN high and the DC point with EN low;
 - the enable transient of the enable bench with its -30 dBm tone, through both
-  edges and on for 1 us after EN falls, with a 10 ps step (16 points a period of
-  the tone), because the reference ramps down over some hundred ns after EN
-  falls;
+  edges and on for 1.5 us after EN falls, with a 20 ps step (about 8 points a
+  period of the tone), because the reference holds the cells on for up to 1.2 us
+  after EN falls;
 - the same edges without the tone, EN high for 1.5 us of a 5 us run with a
   0.5 ns step, over the slow tail after EN falls;
 - a burst cut short, EN high for 20 ns of a 2 us run with a 0.2 ns step and no
@@ -217,6 +229,20 @@ that drive as the highest over the levels below it and the value interpolated
 between the two levels that bracket it. It prints vce_max_v, vcb_max_v,
 veb_max_v and mos_vmax_v, each the highest over every device and state, with a
 note naming the device and the state.
+
+Until 2026-12-24 the enable state ran for 1 us after EN fell with a 10 ps step.
+A probe of that transient at the ten corners, on copies of the decks of the
+clean-clone run of commit d7c76b2 with the supply current read at set times
+(ngspice, 2026-12-24), found the cells still drawing 3.76 mA 1 us after EN fell
+at fastdev_slowpas, 22 uA 1.2 us after and 1.4 uA 1.5 us after; at the other
+nine corners they drew under 11 uA 1 us after. The state now follows the turn-off
+for 1.5 us. At tt and fast_hot, steps of 7, 10, 15 and 20 ps over the 1 us run
+read the state's highest VCE, VCB, VEB and MOS voltage within 0.2 mV of each
+other, and the run took 180, 135 to 139, 98 and 77 to 80 s. With 20 ps over 1.5 us,
+``signoff run`` on 2026-12-24 read the state's four figures within 0.2 mV of
+the clean-clone run of d7c76b2 at each of the ten corners, because the tone of
+-30 dBm swings the output by about 35 mV and the peaks lie at the EN edges and
+in the turn-off.
 
 tests/test_block_stress.py checks that the highest device and state are picked
 with unequal values in both orders and in each of the five states, that the tone state is

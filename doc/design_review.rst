@@ -55,8 +55,8 @@ Findings of the plan's review
      - serious
      - VB2 rests on the hold divider (740 um of rhigh in 13 segments, about
        2.0 Mohm) and VB1 falls to VSS through ``vb1_pull_down``.
-     - The DC point with EN low in ``cell_stress`` (rows cell_vce, cell_vcb,
-       cell_veb) and the rows bias_vb1_off, bias_vb2_off and bias_ioff on the
+     - The DC point with EN low in the ``bias`` bench (rows cell_vce, cell_vcb,
+       cell_veb) and its rows bias_vb1_off, bias_vb2_off and bias_ioff on the
        extracted cells, and the DC point with EN low of the block's ``stress``
        bench (rows vce, vcb and veb on the schematic) at the four corners and
        the four own corners.
@@ -81,8 +81,8 @@ Findings of the plan's review
        middle-node hold keeps Q1 and Q2 inside their window while the cells
        carry microamperes. The reference current ramps down through
        ``pull_up_cap`` on ENB.
-     - ``cell_stress`` takes its maxima over both EN edges with the fixture's
-       bias tee. bias_ramp holds the turn-off ramp. bias_order is printed only.
+     - The ``bias`` bench takes the cells' maxima over both EN edges with the
+       fixture's bias tee. bias_ramp holds the turn-off ramp. bias_order is printed only.
        The block's ``stress`` bench takes both edges, the slow tail and a burst
        of 20 ns in the application fixture, with the input lines and the DC
        block, at the four corners and the six own corners (row vce, met with
@@ -185,7 +185,7 @@ Cases of the second review
        1.95 V. With ``vb1_bypass`` at 40 um, VB2 leaves its off level with
        the reference current and reaches its on level with the cell current,
        and the clamp lowers it with the cell current on turn-off.
-     - ``cell_stress`` over both EN edges.
+     - The ``bias`` bench's cell rows over both EN edges.
    * - C2
      - Raising VCC with EN low leaves Q2's base behind the supply, so Q2
        stands nearly all of VCC.
@@ -196,7 +196,7 @@ Cases of the second review
        fast_cold (``signoff sim``, extracted, 2026-12-22). At 8 um the highest VCE from the
        start of the ramp until EN rises is 1.47 V at fast_cold (``signoff sim``,
        extracted, 2026-12-22).
-     - ``cell_stress``, which ramps VCC from 0 within 1 us with EN low.
+     - The ``bias`` bench, which ramps VCC from 0 within 1 us with EN low.
    * - C3
      - A specification without stress rows lets the optimiser size the cell
        past breakdown.
@@ -247,8 +247,8 @@ Findings on the wake-up
        supply current fall from 10 % to 1 % in 47 ns and from 1 % to 0.1 % in
        74 ns at slowdev_fastpas (88 and 131 ns at fast_hot), from the probe of
        the EN-edge table there. The VB2 net carries 3.87 pF.
-     - The tail state of the block's ``stress`` bench and ``cell_stress`` at the
-       ten corners; Q2's highest VCE on the turn-off is 1.301 V at
+     - The tail state of the block's ``stress`` bench and the ``bias`` bench at
+       the ten corners; Q2's highest VCE on the turn-off is 1.301 V at
        slowdev_fastpas.
    * - F3
      - Pre-biasing VB1 with EN low breaks the VB2 hold.
@@ -577,7 +577,7 @@ on a clean clone beside a copy of shared/, pinned to two cores with ``taskset -c
 Summed over the ten corners, the runs of ``stress`` took about 2045 s,
 ``cell_stress`` 1582 s, ``bias`` 803 s, ``tone`` 676 s, ``enable`` 416 s and ``sp``
 with its mismatch samples 155 s (the time from each run's first to last file in
-that run's folders). ``cell_stress`` and ``bias`` now print and step at 1 ns in
+that run's folders). ``cell_stress`` and ``bias`` were then made to print and step at 1 ns in
 place of 0.5 ns, with every state and corner kept. Against the 0.5 ns step
 (``signoff run`` and ``signoff sim`` of the same design point, 2026-12-23), the
 1 ns step read these differences, signed as short less long:
@@ -610,8 +610,41 @@ that load. With the middle-node hold, the clamp of VB2 to VB1 and the fault
 that CI may take, with the specification's runs at 3416 s. Summed over the ten
 corners, ``stress`` took about 2115 s, ``cell_stress`` 1960 s, ``bias`` 1293 s,
 ``tone`` 795 s, ``enable`` 457 s and ``sp`` 104 s. ``cell_stress`` and ``bias``
-grew by 378 and 490 s because the extracted ``dpa_bias`` now holds the hold's
+grew by 378 and 490 s because the extracted ``dpa_bias`` then came to hold the hold's
 follower, the pull-up chain of 22 segments and the clamp.
+
+``cell_stress`` and ``bias`` ran the same extracted netlists in the same
+fixture, and ngspice spent most of each run factoring their matrix of 2520
+equations with its default solver: 202 of 256 s for 8 us at tt (``rusage all``
+on a copy of the deck, 2026-12-24). Since 2026-12-24 one ``bias`` deck takes
+the states of both. It takes the DC point with EN low, then one run of 8 us with
+a 1 ns step that ramps VCC from 0 over 1 us, raises EN at 3 us and lowers it
+1.5 us later, and its post script prints the bias figures and the cells'
+highest VCE, VCB and VEB. The rows cell_vce, cell_vcb and cell_veb now read
+their figures from the ``bias`` bench. The deck sets ngspice's KLU solver, which
+ran the same run at tt in 28.5 s. On copies of the deck at the ten corners, run
+with both solvers on 2026-12-24, every figure read the same to its printed
+digits, and vb1_off_v within 11 nV. Against the two benches of the clean-clone
+run of commit d7c76b2, the merged deck read the cell rows the same at every
+corner, because their transient is the same. Signed as merged less separate,
+vb1_on_v read within -0.1 mV, vb2_on_v within +0.7 mV, icells_ma and ion_ma
+within 1 uA, ramp_ns and order_ns within 1 ns, and mos_vmax_v +9.1 mV at
+fastdev_slowpas, where the VCC ramp now counts, and within 0.3 mV at the other
+corners. KLU is set in this deck only. On a stand-in of the extracted block, the
+enable bench's operating point with EN low gave -676 uA at tt under KLU (a probe
+on commit 5240259), so the block's benches keep the default solver.
+
+The ``enable`` bench now steps at 10 ps in place of 5 ps. The enable state of
+``stress`` steps at 20 ps in place of 10 ps and follows the turn-off for 1.5 us
+in place of 1 us, because at fastdev_slowpas the cells still drew 3.76 mA 1 us
+after EN fell. *The dpa block on the schematic* (sections Enable bench and
+Stress bench) holds both comparisons. ``signoff run`` on 8 cores on 2026-12-24
+took 546 s for the specification's runs, and summed over the ten corners
+``stress`` took about 1988 s, ``tone`` 931 s, ``enable`` 422 s, ``bias`` 294 s
+and ``sp`` 69 s. Eight runs shared the cores there, so each run took longer
+than alone. The stress bench still runs its own enable transient and tone
+sweep, and does not share one deck with ``enable`` and ``tone``: the locked rows
+name the three benches, and ``signoff`` runs each in a run folder of its own.
 
 Review of the bias reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -650,8 +683,8 @@ strongest crossings by hand and with ngspice on copies of the schematic netlists
      - ``nls`` was weakened so ``vr`` rises more slowly. No cascode was built:
        on the project's ``cell_stress`` bench ``qb`` reaches at most 1.214 V
        (slowdev_fastpas) at the eight corners.
-     - ``cell_stress`` lists ``qb`` among its devices, at the four corners and
-       four kept crossings.
+     - The ``bias`` bench lists ``qb`` among its devices, at the four corners
+       and the six own corners.
    * - D3
      - The cells' current spread beyond 15 % at crossings of hbt and res
        corners (14.91 to 21.17 mA against 17.80 mA at tt).
@@ -800,8 +833,8 @@ at 2.625 V (ss or fs MOS at -40 C, ff or sf MOS at 85 C) and 2.375 V (ff MOS at
        low (2026-12-23). With it, ``signoff run`` of the same day stopped with
        the ``cell_stress`` bench's operating point at slow_cold not converging
        on the extracted cells (ngspice gave up on gmin and source stepping, at
-       ``qr1``), so it was not kept. Not a bench: ``cell_stress`` ramps VCC over
-       1 us with EN low only.
+       ``qr1``), so it was not kept. Not a bench: the ``bias`` bench ramps VCC
+       over 1 us with EN low only.
    * - K2
      - EN raised again 1 us after a burst of 20 ns, at ff, wcs, wcs, wcs,
        2.625 V, 85 C: Q2 of ``xa4`` 1.638 V 13 ns after the rise (VB1 0.640 V,
@@ -874,9 +907,9 @@ an hv PMOS whose threshold moves with the MOS corner, so a wider clamp device
 moves margin from one end to the other (*The dpa block on the schematic*,
 attempt 31). settle keeps 21 ns at slow_hot. EN raised again about 1 us after it fell can
 still put Q2 over 1.6 V at a crossing outside the corners (K2), and the level of
-VM with EN low rests on one hv PMOS threshold (K5). The ``cell_stress`` fixture has no
+VM with EN low rests on one hv PMOS threshold (K5). The ``bias`` bench's fixture has no
 DC block on the input lines, so VB1 there carries about half the capacitance
-that it carries in the block, and ``cell_stress`` alone does not show the
+that it carries in the block, and the ``bias`` bench alone does not show the
 block's turn-on to be safe.
 
 In the extracted ``dpa_bias`` of attempt 22, the sources of the 24 fingers of
@@ -887,7 +920,7 @@ one Metal1 bar and takes it up one column. ``pm1`` now has 22 fingers of 4 um an
 was sized on the extracted cells, whose current lies within the window
 (bias_icells, 16.10 to 21.90 mA), but the same wiring limits any wider source.
 
-On the extracted cells in the ``cell_stress`` fixture, the highest VCE keeps
+On the extracted cells in the ``bias`` bench's fixture, the highest VCE keeps
 48 mV under 1.6 V (slowdev_fastpas). The edges were tuned on the ten corners
 (section Bias reference), and a crossing outside these may come closer. VB2
 with EN low keeps only 24 mV above its floor at ``fastmos_slowhbt`` (D6), and VB2
@@ -910,6 +943,6 @@ block.
 
 The turn-on order stays negative (bias_order, printed): VB2 comes within 50 mV
 of its on level 2 to 4 ns after the cells reach 10 % of their current, while
-``cell_stress`` holds every npn13G2 under 1.6 V over that edge. (The text of the
+the ``bias`` bench holds every npn13G2 under 1.6 V over that edge. (The text of the
 last landing had this edge the wrong way round: the row's figure is the time of
 the cells' 10 % less the time of VB2's arrival.)

@@ -11,6 +11,7 @@ import numpy as np
 STRESS_FILES = ("stress_off.txt", "stress_tran.txt")
 STRESS_KINDS = ("vce", "vcb", "veb")
 BIAS_FILE = "bias_tran.txt"
+BIAS_OFF_FILE = "bias_off.txt"
 
 
 class MeasureError(Exception):
@@ -76,6 +77,7 @@ def worst(tables, kind):
 
 
 def cell_stress(folder):
+    """The highest VCE, reverse VCB and VEB of any npn13G2 at the DC point with EN low and over the run."""
     tables = [read_table(Path(folder) / name) for name in STRESS_FILES]
     devices = {name[4:] for table in tables for name in table if name[:4] in {k + "_" for k in STRESS_KINDS}}
     for kind in STRESS_KINDS:
@@ -135,11 +137,19 @@ RELEASE = 0.1
 
 
 def bias(folder):
+    """VB1 and VB2 on and off, their order, the ramp-down of the bias current, the currents, and
+    the highest voltage across the level shift's mirror at the DC point with EN low and over the run."""
     table = read_table(Path(folder) / BIAS_FILE)
     needed = ("time", "en", "vb1", "vb2", "ng", "nm", "icells", "ibias")
     for name in needed:
         if name not in table:
             raise MeasureError(f"{BIAS_FILE}: no column {name}")
+    off = read_table(Path(folder) / BIAS_OFF_FILE)
+    for name in ("ng", "nm"):
+        if name not in off:
+            raise MeasureError(f"{BIAS_OFF_FILE}: no column {name}")
+    if len(off["ng"]) != 1:
+        raise MeasureError(f"{BIAS_OFF_FILE}: one row of the DC point expected")
     times = table["time"]
     high = max(table["en"])
     rise, fall = edges(times, table["en"], high / 2)
@@ -173,9 +183,15 @@ def bias(folder):
         raise MeasureError("the bias current does not ramp down to 10 % within the run")
     figures["ramp_ns"] = (lower - upper) * 1e9
 
-    ng, nm = table["ng"], table["nm"]
+    ng, nm = off["ng"] + table["ng"], off["nm"] + table["nm"]
     figures["mos_vmax_v"] = max(max(abs(a), abs(b), abs(a - b)) for a, b in zip(ng, nm))
     return figures
+
+
+def bias_bench(folder):
+    """The bias bench's figures: those of the bias block and the cells' highest VCE, VCB and VEB,
+    from one run."""
+    return {**bias(folder), **cell_stress(folder)}
 
 
 SP_FILE = "sp.txt"
@@ -556,7 +572,7 @@ def show(figures):
     return "\n".join(lines)
 
 
-MEASURES = {"cell_stress": cell_stress, "bias": bias, "sp": sp, "tone": tone, "enable": enable, "stress": stress}
+MEASURES = {"bias": bias_bench, "sp": sp, "tone": tone, "enable": enable, "stress": stress}
 
 
 def main(argv=None):

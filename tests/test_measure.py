@@ -109,8 +109,14 @@ def bias_rows(vb2_late=0.0, fall_time=200e-9, mirror=(0.5, 0.3)):
 BIAS_NAMES = ["time", "en", "vb1", "vb2", "ng", "nm", "icells", "ibias"]
 
 
+def bias_files(folder, rows, off=(0.1, 0.05), names=BIAS_NAMES):
+    """bias_tran.txt with ROWS and bias_off.txt with the mirror's two nodes OFF at the DC point."""
+    write(folder / "bias_off.txt", ["vcc", "ng", "nm"], [[2.5, *off]])
+    write(folder / "bias_tran.txt", names, rows)
+
+
 def test_bias_figures_by_hand(tmp_path):
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows())
+    bias_files(tmp_path, bias_rows())
     figures = measure.bias(tmp_path)
     assert figures["vb1_on_v"] == pytest.approx(1.17)
     assert figures["vb2_on_v"] == pytest.approx(2.4)
@@ -121,24 +127,61 @@ def test_bias_figures_by_hand(tmp_path):
 
 
 def test_bias_order_is_signed(tmp_path):
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows(vb2_late=8e-9))
+    bias_files(tmp_path, bias_rows(vb2_late=8e-9))
     assert measure.bias(tmp_path)["order_ns"] == pytest.approx(-3)
 
 
 def test_bias_ramp_just_under_100_ns(tmp_path):
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows(fall_time=124e-9))
+    bias_files(tmp_path, bias_rows(fall_time=124e-9))
     assert measure.bias(tmp_path)["ramp_ns"] < 100
 
 
 @pytest.mark.parametrize("mirror, worst", [((1.33, 0.2), 1.33), ((0.2, 1.33), 1.33), ((1.0, -0.4), 1.4), ((-0.4, 1.0), 1.4)])
 def test_bias_mirror_voltage_in_both_orders(tmp_path, mirror, worst):
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows(mirror=mirror))
+    bias_files(tmp_path, bias_rows(mirror=mirror))
     assert measure.bias(tmp_path)["mos_vmax_v"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("off, worst", [((1.33, 0.2), 1.33), ((0.2, 1.33), 1.33), ((0.3, -1.1), 1.4), ((-1.1, 0.3), 1.4)])
+def test_bias_mirror_voltage_at_the_off_point_in_both_orders(tmp_path, off, worst):
+    bias_files(tmp_path, bias_rows(), off=off)
+    assert measure.bias(tmp_path)["mos_vmax_v"] == pytest.approx(worst)
+
+
+def test_bias_mirror_voltage_just_past_the_limit_at_the_off_point(tmp_path):
+    bias_files(tmp_path, bias_rows(), off=(1.321, 0.0))
+    assert measure.bias(tmp_path)["mos_vmax_v"] == pytest.approx(1.321)
+
+
+@pytest.mark.parametrize("text", [None, "vcc ng\n2.5 0.1\n", "vcc ng nm\n2.5 0.1 0.05\n2.5 0.1 0.05\n", "vcc ng nm\n2.5 x 0.05\n"])
+def test_bias_refuses_a_missing_or_garbled_off_point(tmp_path, text):
+    bias_files(tmp_path, bias_rows())
+    if text is None:
+        (tmp_path / "bias_off.txt").unlink()
+    else:
+        (tmp_path / "bias_off.txt").write_text(text)
+    with pytest.raises(measure.MeasureError, match="bias_off.txt"):
+        measure.bias(tmp_path)
+
+
+def test_bias_bench_takes_both_halves_from_one_folder(tmp_path):
+    bias_files(tmp_path, bias_rows())
+    stress_files(tmp_path, [1.0, 0.1, 0.1, 1.2, 0.1, 0.1], [[1.0, 0.1, 0.1, 1.59, 0.1, 0.1]])
+    figures = measure.bias_bench(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.59)
+    assert figures["* vce worst"] == "b"
+    assert figures["vb2_on_v"] == pytest.approx(2.4)
+
+
+def test_bias_bench_refuses_a_missing_stress_file(tmp_path):
+    bias_files(tmp_path, bias_rows())
+    with pytest.raises(measure.MeasureError, match="stress_off.txt"):
+        measure.bias_bench(tmp_path)
 
 
 def test_bias_refuses_a_missing_column(tmp_path):
     rows = [row[:-1] for row in bias_rows()]
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES[:-1], rows)
+    bias_files(tmp_path, rows, names=BIAS_NAMES[:-1])
     with pytest.raises(measure.MeasureError, match="ibias"):
         measure.bias(tmp_path)
 
@@ -149,7 +192,7 @@ def test_bias_refuses_an_enable_that_does_not_rise_and_fall(tmp_path, high_from)
     rows = bias_rows()
     for row in rows:
         row[1] = 1.2 if row[0] >= high_from else 0.0
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
+    bias_files(tmp_path, rows)
     with pytest.raises(measure.MeasureError, match="EN must rise once and then fall once"):
         measure.bias(tmp_path)
 
@@ -159,7 +202,7 @@ def test_bias_refuses_a_current_that_never_ramps_down(tmp_path):
     for row in rows:
         if row[0] >= 110e-9:
             row[7] = 1e-3
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
+    bias_files(tmp_path, rows)
     with pytest.raises(measure.MeasureError):
         measure.bias(tmp_path)
 
@@ -172,10 +215,13 @@ def test_main_fails_without_a_folder(monkeypatch, capsys):
 
 def test_main_prints_figures(tmp_path, capsys):
     stress_files(tmp_path, [1.0, 0.1, 0.1, 1.2, 0.1, 0.1], [[1.0, 0.1, 0.1, 1.0, 0.1, 0.1]])
-    assert measure.main(["cell_stress", str(tmp_path)]) == 0
+    bias_files(tmp_path, bias_rows())
+    assert measure.main(["bias", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert "vce_max_v = 1.2" in out
     assert "* vce worst: b" in out
+    assert "vb1_on_v = 1.17" in out
+    assert measure.main(["cell_stress", str(tmp_path)]) == 2
 
 
 def window():
@@ -188,7 +234,7 @@ def window():
 
 def test_bias_cell_current_by_hand(tmp_path):
     # 20 mA of cells from 20 ns, read 10 ns before EN falls at 110 ns
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows())
+    bias_files(tmp_path, bias_rows())
     assert measure.bias(tmp_path)["icells_ma"] == pytest.approx(20.0, rel=1e-9)
 
 
@@ -199,7 +245,7 @@ def test_bias_cell_current_just_past_the_window(tmp_path, end, step):
     for row in rows:
         if row[6]:
             row[6] = (bound + step) * 1e-3
-    write(tmp_path / "bias_tran.txt", BIAS_NAMES, rows)
+    bias_files(tmp_path, rows)
     current = measure.bias(tmp_path)["icells_ma"]
     low, high = window()
     assert current == pytest.approx(bound + step, rel=1e-9)

@@ -36,7 +36,7 @@ The `sp` bench runs the block's schematic in the application fixture from 0.1 to
 
 Three more benches run the block's schematic in the same fixture at the specification's tone frequency. `tone` steps the available power of a 50 ohm source until past 1 dB compression, and `python3 -m luzline.measure tone` prints the output 1 dB compression point and the PAE there. `enable` raises EN with a small tone and lowers it again, prints the supply current with EN high and with EN low, and `python3 -m luzline.measure enable` prints the time from EN at 50 % until the output stays within 0.5 dB of its final level. `stress` takes every npn13G2 and sg13_lv_nmos of the block through the DC points with EN high and low, the enable transient with its tone, a longer one without it, a burst of 20 ns, and the tone sweep, and `python3 -m luzline.measure stress` prints the highest VCE, reverse VCB and VEB of any npn13G2 and the highest voltage across any sg13_lv_nmos, the tone sweep counted up to its 1 dB drive. `signoff` holds the locked rows op1db, settle, ioff, vce, vcb, veb and mos to them on the schematic. The reference *The dpa block on the schematic* (doc/) describes the four benches, their checks and results.
 
-Two more benches run on the cells extracted with wire resistance at the four corners and the six crossings that signoff/dpa.toml adds, with the cells and the bias block in the application fixture (100 nH to VCC, 100 pF to 50 ohm). The fixture of these two benches also holds the DC path of the input lines, whose loops join each line's bases to its termination and bypass on VB1. `cell_stress` ramps VCC with EN low and then toggles EN, and prints the highest VCE, VCB and VEB of every npn13G2. `bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage, the off and on currents and the cells' current with EN high, which the project's row bias_icells holds to 15.5 to 22 mA. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run.
+One more bench, `bias`, runs on the cells and the bias block extracted with wire resistance at the four corners and the six crossings that signoff/dpa.toml adds, in the application fixture (100 nH to VCC, 100 pF to 50 ohm). Its fixture also holds the DC path of the input lines, whose loops join each line's bases to its termination and bypass on VB1. It takes the DC point with EN low, then ramps VCC with EN low, raises EN and lowers it again in one run. `python3 -m luzline.measure bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage, the off and on currents, the cells' current with EN high, which the project's row bias_icells holds to 15.5 to 22 mA, and the highest VCE, VCB and VEB of every npn13G2, which the rows cell_vce, cell_vcb and cell_veb hold. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run.
 
 ## Sign-off
 
