@@ -240,9 +240,11 @@ for 1.5 us. At tt and fast_hot, steps of 7, 10, 15 and 20 ps over the 1 us run
 read the state's highest VCE, VCB, VEB and MOS voltage within 0.2 mV of each
 other, and the run took 180, 135 to 139, 98 and 77 to 80 s. With 20 ps over 1.5 us,
 ``signoff run`` on 2026-12-24 read the state's four figures within 0.2 mV of
-the clean-clone run of d7c76b2 at each of the ten corners, because the tone of
--30 dBm swings the output by about 35 mV and the peaks lie at the EN edges and
-in the turn-off.
+the clean-clone run of d7c76b2 at each of the ten corners. The tone of -30 dBm
+swings the load by 33 to 44 mV (out_on_mv of the ``enable`` bench in the clean-clone
+run of 58eaa03). Sampled at 8 points a period, a sine's crest reads at least
+cos(pi/8), 92 % of its height, so the step can miss at most about 3 mV of that
+swing, and the state's peaks lie at the EN edges and in the turn-off.
 
 tests/test_block_stress.py checks that the highest device and state are picked
 with unequal values in both orders and in each of the five states, that the tone state is
@@ -257,8 +259,8 @@ at the 1 dB drive, worked out by hand.
 Results
 -------
 
-``signoff run signoff/dpa.toml`` in ``.ci/run`` on a clean clone of the
-committed design point (2026-12-23, pinned to two cores) ran the four benches on
+``signoff run signoff/dpa.toml`` in ``.ci/run`` on a clean clone of commit
+58eaa03 (2026-12-24, pinned to two cores) ran the four benches on
 the schematic at the ten corners, with the bias block of
 *Design review of the dpa block* (section Bias reference), the middle-node hold
 and the clamp of VB2 to VB1 (attempt 31 below):
@@ -313,14 +315,14 @@ post script's functions from the files of the same run.
 =================  =========  ==========================  =========  =========  ============  ==================
 Corner             VCE V      at                          VCB V      VEB V      MOS V         VCE at 1 dB V
 =================  =========  ==========================  =========  =========  ============  ==================
-tt                 1.496      Q1 of ``xa1``, enable       1.356      0.049      0.539         1.480 (Q2, ``xa4``)
+tt                 1.496      Q1 of ``xa1``, enable       1.357      0.049      0.539         1.480 (Q2, ``xa4``)
 slow_hot           1.464      Q1 of ``xa1``, enable       1.221      0.010      0.568         1.394 (Q2, ``xa4``)
 fast_cold          1.598      Q2 of ``xa4``, tone         1.517      0.144      0.509         1.598 (Q2, ``xa4``)
 fast_hot           1.579      Q2 of ``xa4``, tone         1.458      0.010      0.515         1.579 (Q2, ``xa4``)
 fast_hot_low       1.472      Q2 of ``xa4``, tone         1.332      0.010      0.500         1.472 (Q2, ``xa4``)
 fastmos_slowhbt    1.469      Q2 of ``xa4``, tone         1.336      0.010      0.488         1.469 (Q2, ``xa4``)
 slowdev_fastpas    1.572      Q1 of ``xa1``, enable       1.436      0.107      0.605         1.552 (Q2, ``xa4``)
-slowmos_fasthbt    1.569      Q1 of ``xa1``, enable       1.428      0.125      0.593         1.512 (Q2, ``xa4``)
+slowmos_fasthbt    1.568      Q1 of ``xa1``, enable       1.428      0.125      0.593         1.512 (Q2, ``xa4``)
 slow_cold          1.443      Q1 of ``xa1``, enable       1.342      0.152      0.572         1.400 (Q2, ``xa4``)
 fastdev_slowpas    1.537      Q2 of ``xa4``, tone         1.535      0.149      0.489         1.537 (Q2, ``xa4``)
 limit              1.6 max                                3.8 max    1.0 max    1.32 max
@@ -679,9 +681,9 @@ fast_cold in the tone state and 28 mV at slowdev_fastpas at EN rise.
 
 The ``enable`` bench holds EN high for 200 ns, so a turn-on slower than that is
 printed as the whole 200 ns with a note and not measured. The ``stress`` bench
-follows the turn-off with the tone for 1 us and without it to 5 us, while the
-bias block's current ramps down over 146 to 369 ns (bias_ramp), so the slow tail
-is covered. It also runs a fall of EN 20 ns after its rise. Falls between 20 and
+follows the turn-off with the tone for 1.5 us, by which the cells have stopped at
+every corner, and without it to 5 us, while the bias block's current ramps down
+over 146 to 369 ns (bias_ramp), so the slow tail is covered. It also runs a fall of EN 20 ns after its rise. Falls between 20 and
 200 ns after the rise and EN raised again soon after it fell are not benches;
 the review of the changed bias block ran them on copies (*Design review of the
 dpa block*, section Review of the changed bias block).

@@ -622,11 +622,12 @@ a 1 ns step that ramps VCC from 0 over 1 us, raises EN at 3 us and lowers it
 1.5 us later, and its post script prints the bias figures and the cells'
 highest VCE, VCB and VEB. The rows cell_vce, cell_vcb and cell_veb now read
 their figures from the ``bias`` bench. The deck sets ngspice's KLU solver, which
-ran the same run at tt in 28.5 s. On copies of the deck at the ten corners, run
-with both solvers on 2026-12-24, every figure read the same to its printed
-digits, and vb1_off_v within 11 nV. Against the two benches of the clean-clone
-run of commit d7c76b2, the merged deck read the cell rows the same at every
-corner, because their transient is the same. Signed as merged less separate,
+ran the same run at tt in 28.5 s. Copies of the deck at the ten corners, on the
+extracted netlists of the clean-clone run of commit d7c76b2, were run with both
+solvers on 2026-12-24: every figure read the same to its printed digits, except
+vb1_off_v, within 11 nV, and cell_veb where both solvers gave under 1e-35 V.
+Against the two benches of that clean-clone run, the merged deck read the cell
+rows the same at every corner, because their transient is the same. Signed as merged less separate,
 vb1_on_v read within -0.1 mV, vb2_on_v within +0.7 mV, icells_ma and ion_ma
 within 1 uA, ramp_ns and order_ns within 1 ns, and mos_vmax_v +9.1 mV at
 fastdev_slowpas, where the VCC ramp now counts, and within 0.3 mV at the other
@@ -642,8 +643,13 @@ Stress bench) holds both comparisons. ``signoff run`` on 8 cores on 2026-12-24
 took 546 s for the specification's runs, and summed over the ten corners
 ``stress`` took about 1988 s, ``tone`` 931 s, ``enable`` 422 s, ``bias`` 294 s
 and ``sp`` 69 s. Eight runs shared the cores there, so each run took longer
-than alone. The stress bench still runs its own enable transient and tone
-sweep, and does not share one deck with ``enable`` and ``tone``: the locked rows
+than alone. ``.ci/run`` on a clean clone of commit 58eaa03 beside a copy of
+shared/, pinned to two cores with ``taskset -c 0,1``, took 2230 s on 2026-12-24,
+under the 45 minutes at which the benches were to be shortened. Of that the
+specification's runs took 1759 s, the faults 343 s and the tests 105 s. Summed
+over the ten corners, ``stress`` took about 1971 s, ``tone`` 810 s, ``bias``
+315 s, ``enable`` 295 s and ``sp`` 93 s. The stress bench still runs its own
+enable transient and tone sweep, and does not share one deck with ``enable`` and ``tone``: the locked rows
 name the three benches, and ``signoff`` runs each in a run folder of its own.
 
 Review of the bias reference
