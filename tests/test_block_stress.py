@@ -107,6 +107,17 @@ def test_burst_holds_en_high_for_20_ns_before_the_tone_sweep(default_point):
     assert burst < lines.index(next(line for line in lines if line.startswith("* the tone sweep")))
 
 
+def test_enable_state_follows_the_turn_off_for_1_5_us(default_point):
+    # EN falls 205 ns into the run; the cells ran on for up to 1.2 us after it at fastdev_slowpas
+    text = (CASES / "tone" / "cubic.spice").read_text()
+    deck = netlist.render(netlist.TEMPLATES / "stress.sp.j2", default_point, own=["dpa"], tone=FREQUENCY, netlists={"dpa": text})
+    lines = deck.splitlines()
+    state = lines.index(next(line for line in lines if line.startswith("* the enable transient of the enable bench")))
+    assert lines[state + 1] == "tran 20p 1.705u"
+    assert "ven en 0 DC 0 PULSE(0 1.2 5n 1n 1n 200n 1)" in lines
+    assert "wrdata stress_enable.txt" in deck
+
+
 def test_refuses_two_rows_and_an_unparsed_line(tmp_path):
     stress_files(tmp_path)
     names = columns()

@@ -172,6 +172,36 @@ def test_design_point_benches_hold_every_cell(tmp_path):
         assert "dpa_bias" in text
 
 
+
+def test_bias_bench_takes_every_state_in_one_run(tmp_path):
+    # the bias bench holds the states of the cells' stress and of the bias block: the DC point with EN
+    # low, then one run with the VCC ramp, both EN edges and the tail, on KLU
+    point = design.load(Path(__file__).parent.parent / "design" / "dpa.json")
+    cells = [name for name, _ in netlist.build_cells(point, tmp_path / "spice")]
+    blocks = dict(netlist.build_blocks(point, cells + ["inductor2"], tmp_path / "spice"))
+    netlists = {name: (tmp_path / "spice" / f"{name}.spice").read_text() for name in cells + list(blocks)}
+    benches = netlist.build_benches(point, cells + ["dpa"], tmp_path / "benches", tone=6e9, netlists=netlists)
+    assert "cell_stress.sp" not in [bench.name for bench in benches]
+    lines = (tmp_path / "benches" / "bias.sp").read_text().splitlines()
+    assert ".options klu" in lines
+    assert "vbias vccb 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
+    assert "vcells vcc 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
+    assert "ven en 0 DC 0 PULSE(0 1.2 3u 1n 1n 1.5u 20u)" in lines
+    assert "xb en vb1 vb2 vm vccb 0 dpa_bias" in lines
+    control = lines[lines.index(".control") :]
+    order = [" ".join(line.split()[:2]) for line in control if line == "op" or line.startswith(("tran ", "wrdata "))]
+    assert order == [
+        "op", "wrdata bias_off.txt", "wrdata stress_off.txt",
+        "tran 1n", "wrdata bias_tran.txt", "wrdata stress_tran.txt",
+    ]
+    assert "tran 1n 8u" in control
+    for name in ("bias_off.txt ng nm", "bias_tran.txt en vb1 vb2 ng nm icells ibias"):
+        assert f"wrdata {name}" in lines
+    stress = [line for line in lines if line.startswith("wrdata stress_")]
+    assert len(stress) == 2 and stress[0].split()[2:] == stress[1].split()[2:]
+    assert len(stress[0].split()[2:]) == 3 * (2 * point["block.cells"] + 4)
+
+
 BLOCK_MODELS = {"dpa_bias": 1, "dpa_cell": 8, "inductor2": 15, "rppd": 3, "cap_cmim": 4}
 
 

@@ -4,7 +4,8 @@
 {% set rise, on, step = 5e-9, 200e-9, 10e-12 %}
 {# the stress bench follows the turn-off with the tone for AFTER, because ENB's slow rise delays it
    by up to 1.2 us, on a STRESS_STEP of about 8 points a period of 6 GHz, which read the
-   state's highest values as 10 ps did (doc/block_schematic.rst, section Stress bench) #}
+   state's highest values as 10 ps did (The dpa block on the schematic, section Stress
+   bench) #}
 {% set after, stress_step = 1.5e-6, 20e-12 %}
 {# the tone-free run that follows the slow tail after EN falls: EN high for LONG_ON of LONG_STOP #}
 {% set long_on, long_stop, long_step = 1.5e-6, 5e-6, 0.5e-9 %}
