@@ -2,7 +2,7 @@ PYTHON ?= python3
 SPEC ?= signoff/dpa.limits.toml
 INSTALLED = build/.installed
 
-.PHONY: all check signoff clean
+.PHONY: all check signoff sequences clean
 
 all: $(INSTALLED)
 	$(PYTHON) -m luzline.cli size $(SPEC)
@@ -12,6 +12,9 @@ check: $(INSTALLED)
 
 signoff: all
 	signoff run signoff/dpa.toml
+
+sequences: all
+	$(PYTHON) -m luzline.sequence
 
 # the pinned packages, installed once for each change of pyproject.toml
 $(INSTALLED): pyproject.toml

@@ -5,8 +5,8 @@ The dpa block on the schematic
 ``build/spice/dpa.spice``, after it has sized the lines and drawn their loops.
 Until the block is laid out, ``signoff run`` holds the locked rows of the block
 to this schematic: the small-signal rows of the ``sp`` bench at the four corners,
-the six own corners and over 20 mismatch samples at tt, and the rows of the
-``tone``, ``enable`` and ``stress`` benches at the same ten corners.
+the seven own corners and over 20 mismatch samples at tt, and the rows of the
+``tone``, ``enable`` and ``stress`` benches at the same eleven corners.
 
 Schematic
 ---------
@@ -168,15 +168,23 @@ The ``enable`` bench drives the block in the fixture with a -30 dBm tone at
 6 GHz. Two operating points come first: EN at 1.2 V gives ion_ma, the supply
 current of VCC, and EN at 0 V gives ioff_ua, the supply current at the settled
 DC point with EN low. Then EN rises at 5 ns with the fixture's 1 ns edge, stays
-high for 200 ns and falls, in a transient to 225 ns with a 10 ps step (about 17
-points a period of the tone).
+high for 200 ns and falls, stays low for 1 us and rises again for 200 ns, in a
+transient to 1.426 us with a 10 ps step (about 17 points a period of the tone)
+over both pulses. The tone is gated off from the end of the first fall until
+5 ns before the second rise. The run pauses 400 ns after the first fall, once
+the turn-off is over, and just before the tone returns, and ngspice's step limit
+is lifted in between. With the limit lifted from the first fall on, ngspice
+stopped at tt with a timestep too small as the reference shut down, and a TMAX
+of 2 ns over the whole run moved settle_ns by 3.5 ns on the RC stand-in below,
+so neither is used.
 
-``python3 -m luzline.measure enable`` finds the EN edges at 50 % of the highest
-EN level and takes the envelope of the load voltage as the amplitude of the tone
-in each whole period after EN rises (32 points a period). The final level is the
-mean envelope over the last 10 ns before EN falls, and settle_ns is the time from
-EN's 50 % crossing to the end of the last period that lies outside 0.5 dB of that
-level. Where the output never rises 0.5 dB above its level with EN low, the
+``python3 -m luzline.measure enable`` finds the two pulses of EN at 50 % of the
+highest EN level, refuses any other number, and for each rise takes the envelope
+of the load voltage as the amplitude of the tone in each whole period after EN
+rises (32 points a period). The final level is the mean envelope over the last
+10 ns before that pulse's fall, the rise's settling time is the time from EN's
+50 % crossing to the end of the last period that lies outside 0.5 dB of that
+level, and settle_ns is the larger of settle_first_ns and settle_again_ns. Where the output never rises 0.5 dB above its level with EN low, the
 whole 200 ns is printed with the note "not settled"; where it still leaves the
 band in the last 10 ns, the figure is printed with that note. out_on_mv and
 out_off_mv give the final level and the highest envelope before EN rises.
@@ -213,24 +221,43 @@ terminals. It takes the highest value of each over these states, in the fixture:
 
 - the DC point with EN high and the DC point with EN low;
 - the enable transient of the enable bench with its -30 dBm tone, through both
-  edges and on for 1.5 us after EN falls, with a 20 ps step (about 8 points a
-  period of the tone), because the reference holds the cells on for up to 1.2 us
-  after EN falls;
+  edges and on for 600 ns after EN falls, twice the time that the off row allows,
+  with a 20 ps step (about 8 points a period of the tone). The deck writes the
+  supply current of this state and of the DC point with EN low, from which the
+  post script takes the tail and off figures;
 - the same edges without the tone, EN high for 1.5 us of a 5 us run with a
   0.5 ns step, over the slow tail after EN falls;
-- a burst cut short, EN high for 20 ns of a 2 us run with a 0.2 ns step and no
-  tone, so that EN falls before the cells have turned on;
+- a burst cut short, EN high for 38 ns of a 1.5 us run with a 0.2 ns step and no
+  tone, so that EN falls while the cells turn on (the worst width of section EN
+  sequences);
+- EN high for 200 ns, low for 130 ns and high again for 200 ns, in a 1.5 us run
+  with a 0.2 ns step and no tone (the worst gap of section EN sequences). A second
+  pulse source in series with EN carries the second pulse in this state alone;
 - the tone sweep of the tone bench, each level's highest values over its last
   4 ns.
 
-``python3 -m luzline.measure stress`` finds the 1 dB drive of the deck's own
+``python3 -m luzline.measure stress`` takes tail_ns, the integral of the supply
+current after EN's fall less the current at the DC point with EN low, divided by
+the mean supply current over the last 10 ns before the fall, and off_ns, the last
+time after the fall at which the supply current is at or above 1 % of that mean,
+interpolated between the simulator's points. A run that ends with the current
+still above 1 % is refused. It finds the 1 dB drive of the deck's own
 tone sweep as the tone bench does, and takes each figure at
 that drive as the highest over the levels below it and the value interpolated
 between the two levels that bracket it. It prints vce_max_v, vcb_max_v,
 veb_max_v and mos_vmax_v, each the highest over every device and state, with a
 note naming the device and the state.
 
-Until 2026-12-24 the enable state ran for 1 us after EN fell with a 10 ps step.
+tests/test_turnoff.py holds the turn-off figures to exponential decays of 5, 50
+and 200 ns (tail within 1 % of the time constant, off within 1 % of its ln 100
+multiple), decays just on each side of 150 and 300 ns, a current that dips under
+1 % and rises again (read at its last crossing), an EN-low current that is
+subtracted, unequal steps, and missing or garbled files. On the cubic stand-in,
+whose supply current follows EN, the deck gives the tail (0.125 ns) and off
+(0.49 ns) of a current that falls linearly over the second half of EN's 1 ns edge,
+worked out by hand.
+
+The enable state ran for 1.5 us after EN fell, and before that for 1 us.
 A probe of that transient at the ten corners, on copies of the decks of the
 clean-clone run of commit d7c76b2 with the supply current read at set times
 (ngspice, 2026-12-24), found the cells still drawing 3.76 mA 1 us after EN fell
@@ -259,9 +286,10 @@ at the 1 dB drive, worked out by hand.
 Results
 -------
 
-``signoff run signoff/dpa.toml`` in ``.ci/run`` on a clean clone of commit
-58eaa03 (2026-12-24, pinned to two cores) ran the four benches on
-the schematic at the ten corners, with the bias block of
+The tables below are those of ``signoff run signoff/dpa.toml`` in ``.ci/run`` on
+a clean clone of commit 58eaa03 (2026-12-24, pinned to two cores), before the
+turn-off of section Turn-off, the eleventh corner and the new states. That run
+ran the four benches on the schematic at the ten corners, with the bias block of
 *Design review of the dpa block* (section Bias reference), the middle-node hold
 and the clamp of VB2 to VB1 (attempt 31 below):
 
@@ -553,10 +581,9 @@ Time ns   EN      VB1 V   VB2 V   Middle V     Q1 VCE V     Q2 VCE V     Supply 
 At 30 ns the reference runs and the clamp has pulled VB2 from its EN-low level
 down towards VB1, while the middle node stays at VM. VB1 and VB2 then rise
 together, Q1's VCE peaks at 1.570 V just before the cells conduct, and the block
-reaches half its current at 51.4 ns. After EN falls, the reference keeps the
-cells on for about 300 ns more. The cells' current then falls over about 250 ns,
-with VB2 held by ``psw``'s bypass and the hold, and Q2's highest VCE on the
-turn-off is 1.301 V.
+reaches half its current at 51.4 ns. The EN-low rows of the table come from the
+bias block before the turn-off of section Turn-off, in which the reference kept
+the cells on for about 300 ns after EN fell.
 
 Attempts at the structure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -657,6 +684,66 @@ highest VCE of any cell over both edges.
        (2.112 V against 2.185 V), so the clamp device is 50 um and ``pm2``
        100 um, the widest pair that holds bias_vb2_on
 
+   * - 32
+     - a fast ENB from 136 kohm, ``pm1`` cut at its source and the replica's
+       collector or base opened at EN's fall, VB1 discharged through 40 or
+       80 kohm
+     - tail 25 to 89 ns and off 154 to 307 ns at nine corners, but a source
+       switch lowered ``pm1``'s gate drive (17.1 mA at tt against 19.9 mA), a
+       collector switch saturated the replica (31 mA), two corners did not
+       converge, and the choke's slope reached 0.98 mA/ns
+   * - 33
+     - ``pref``'s gate on a node of its own that EN high holds at 0.47 of VCC,
+       so that the old turn-off starts at once
+     - off 157 to 343 ns and bias ramp 58 to 189 ns over the corners, and the
+       cells carried 0.05 to 1.4 mA with EN high at four corners, where the
+       divider starved the reference
+   * - 34
+     - ``pm1``'s current dumped to VSS, the replica switched in its emitter or
+       base, VB2's source cut and the clamp to VB1 released at EN's fall
+     - Q2 1.68 to 1.93 V at 2.625 V late in the turn-off, because VB2 fell
+       with VB1 while Q1 still conducted, or with the clamp released fell to the
+       VCC-derived clamp (1.7 V at 85 C); the replica's base charge drew VB1 down
+       50 mV in 2 ns (59 mV at the load)
+   * - 35
+     - ``qk`` on VB1 holding ENB low until the cells are off
+     - with its collector on ENB, which NLS holds at 0.1 V, ``qk`` saturated and
+       drew 60 uA from VB1, 7 % of the cells' current; its base now reaches VB1
+       only after EN falls
+   * - 36
+     - ``pm1`` and the replica on ``vq`` behind one switch, VB2's bypass on until
+       ENB rises
+     - tail 35 to 62 ns, off 122 to 199 ns, slope at most 0.35 mA/ns, and VCE
+       as before the change on one pulse, but 1.639 V after a pulse of 35 ns at
+       slowmos_fasthbt, because VB2's bypass pushed VB2 to 2.37 V while the cells
+       were still off
+   * - 37
+     - as 36 with the clamp held until ENB rises, with and without an extra VBE
+       in the clamp after EN's fall
+     - Q1 1.62 to 1.74 V or Q2 1.83 to 1.93 V at 2.625 V: the clamp's drop at
+       the bypass current cannot serve both ends of the turn-off
+   * - 38
+     - as 36 with ``qk2``, which holds the clamp while VB1 is low, at one emitter
+       and 5.2 kohm, then four emitters and 520 ohm
+     - with one emitter ``qk2`` conducted half-way at VB1 of 0.74 V and gave
+       1.657 V after a pulse of 40 ns; with four, at most 1.591 V over pulses of
+       4 to 60 ns, but bias ramp 97.5 ns at slowdev_fastpas
+   * - 39
+     - as 38 with ENB's pull-up of 48 or 60 kohm, the clamp device split so
+       that 10 or 20 um stay after EN's fall, or the clamp's own enable removed
+     - bias ramp up to 124 ns, but 1.62 to 1.65 V after pulses of 36 to 38 ns,
+       1.61 to 1.63 V on Q1 with the split clamp, and 1.92 V with no enable
+   * - 40
+     - as 38 with ``qk`` undegenerated, so that ENB rises at a lower VB1,
+       cascodes on VM for both senses, ``vq`` pulled down with VB1, and
+       ``nkb`` of 2 um length
+     - built, with the figures in sections Turn-off and EN sequences. Without
+       the cascodes both senses stood the whole supply with EN low (2.63 V);
+       with the cascodes on a tap of the clamp divider ngspice stopped at the
+       fall at fastmos_slowhbt_high, without ``nvq`` the ``bias`` bench's
+       operating point did not converge at eight corners, and with ``nkb`` of
+       0.45 um a gap run stopped for a timestep too small at EN's fall
+
 The review of attempt 28 (*Design review of the dpa block*, section Review of
 the replica cascode) found four more cases that put a device over its limit:
 EN raised again 0.7 to 5 us after it fell, a VCC ramp of 100 ns or less with EN
@@ -668,6 +755,78 @@ Attempt 31 takes the second away in the cells themselves. With the middle node
 held to VM, VB2 may run ahead of the cells' current by some hundred millivolts,
 so a clamp to VB1 is enough where a replica was needed before, and the delay
 before VB1 moves could be cut without putting Q1 over its limit.
+
+Turn-off
+~~~~~~~~
+
+The turn-off starts at EN's fall. A fast inverse of EN (``enf``, an hv NMOS with
+100 kohm of rppd) drives two CMOS inverters (``enh`` at the level of EN,
+``enl`` its inverse), and ``enh`` opens the switch ``nb1`` that joins VB1 to
+``vq``, the node of ``pm1`` and the VB1 replica. VB1 then keeps its charge on the
+bypasses of the bias block and of the input lines and falls by its discharge
+through ``rdis`` (80 um of rppd, switched by ``enl``), ``rpd1`` and the cells'
+bases, a few mV/ns, so the cells' current falls in VBE from the first nanosecond.
+``pm1`` and the replica run on, so the bias block's own current drops only by
+``pm2``'s share, whose switch ``psw`` opens on ``enl``. The sense ``qk``, an
+npn13G2 whose base reaches VB1 through ``nkb`` only once EN has fallen, holds
+ENB low until VB1 has fallen to a few percent of the cells' current; ENB then
+rises through 40 kohm of rppd, ``pref`` shuts the reference, ``psb`` cuts
+``pm2``'s bypass, and ``nvb`` and ``nvq`` pull VB1 and ``vq`` to VSS. The second
+sense ``qk2`` (four emitters, so that it trips at a lower VB1) releases the clamp
+of VB2 to VB1 through ``ntr`` while VB1 is high and holds it once VB1 is low, so
+that VB2 rests on ``pm2``'s bypass and the clamp to the VCC-derived level while the
+cells still carry current, and follows VB1 when EN falls before the cells have
+turned on. Both senses keep their collectors behind hv cascodes on VM, because
+VCC across them with EN low would pass the VCE limit.
+
+The figures below come from probe decks of the block's schematic in the
+application fixture without the tone (EN high from 5 to 205 ns, 0.2 ns step,
+ngspice, 2026-12-24), with the supply current split into the choke's current,
+which is the cells', and the rest, which is the bias block's.
+
+====================  =======  =======  ===========  ===========  ==========  ==========
+Corner                tail ns  off ns   bias ramp    cells 10 %   cells 1 %   steepest
+                                        ns           ns           ns          mA/ns
+====================  =======  =======  ===========  ===========  ==========  ==========
+tt                    64.3     194.0    192.0        121.2        168.6       0.243
+slow_hot              66.1     214.7    209.5        128.5        192.5       0.252
+fast_cold             53.2     155.7    153.2        100.1        130.7       0.285
+fast_hot              59.5     188.8    186.2        113.2        160.4       0.308
+fast_hot_low          61.1     191.9    189.5        114.9        163.9       0.288
+fastmos_slowhbt       56.1     190.7    187.9        107.9        161.3       0.329
+slowdev_fastpas       49.5     143.1    142.9        92.7         122.7       0.314
+slowmos_fasthbt       66.5     183.3    180.7        122.1        159.9       0.207
+slow_cold             72.5     203.7    200.6        133.5        178.5       0.179
+fastdev_slowpas       74.8     216.7    213.3        141.1        185.9       0.175
+fastmos_slowhbt_high  64.0     221.2    215.4        125.6        186.4       0.278
+====================  =======  =======  ===========  ===========  ==========  ==========
+
+The bias ramp is the bias block's current from 90 % to 10 % of its step, read at
+the last crossings. The steepest slope of the cells' current, 0.33 mA/ns, kicks
+the 100 nH choke by 33 mV. The decade from 10 % to 1 % lasts 30 to 65 ns, and the
+one from 1 % to 0.1 % 11 to 37 ns, where ENB's rise ends it. 1.79 us after EN
+falls, VB1 is under 1 mV, VM within 1 mV of its EN-low level and the supply
+current under 10 uA at every corner, while VB2 still relaxes through the hold
+divider: 300 ns after the fall it lies at 1.53 (fast_hot_low) to 2.00 V
+(slowmos_fasthbt), 1 us after it at 1.40 to 1.87 V, against 1.39 to 1.82 V
+1.79 us after it.
+
+EN sequences
+~~~~~~~~~~~~
+
+Probe decks of the same schematic without the tone (0.2 ns step, ngspice,
+2026-12-24) ran single EN pulses of 4, 6, 8, 12, 20, 28 to 42 ns in 2 ns steps
+and 50 ns at the eleven corners, and pairs of a 200 ns pulse, a gap of 50 to
+500 ns and a second 200 ns pulse at the six corners of least margin. The worst
+width is 38 ns (1.592 V on Q2 of ``xa4`` at fastdev_slowpas, 1.578 V at
+slowdev_fastpas with 32 ns, 1.575 V at slowmos_fasthbt with 36 ns): EN falls while
+the cells turn on. The worst gap is 130 ns after a 200 ns pulse, 1.613 V on Q1 at
+slowmos_fasthbt (1.600 V at slowdev_fastpas with 100 ns, 1.582 V at
+fastdev_slowpas with 150 ns): EN rises again as ENB rises, with VB2 at the cold
+corners near 2.3 V. The ``stress`` bench holds both cases at every corner. The
+sweep command ``make sequences`` (``python3 -m luzline.sequence``) runs the
+grids that the plan names at every corner. Its full run on the committed design
+was stopped for time after 26 of its runs, so its tables are not reproduced here.
 
 Open items
 ----------
@@ -681,12 +840,13 @@ fast_cold in the tone state and 28 mV at slowdev_fastpas at EN rise.
 
 The ``enable`` bench holds EN high for 200 ns, so a turn-on slower than that is
 printed as the whole 200 ns with a note and not measured. The ``stress`` bench
-follows the turn-off with the tone for 1.5 us, by which the cells have stopped at
-every corner, and without it to 5 us, while the bias block's current ramps down
-over 146 to 369 ns (bias_ramp), so the slow tail is covered. It also runs a fall of EN 20 ns after its rise. Falls between 20 and
-200 ns after the rise and EN raised again soon after it fell are not benches;
-the review of the changed bias block ran them on copies (*Design review of the
-dpa block*, section Review of the changed bias block).
+follows the turn-off with the tone for 600 ns and without it to 5 us, and holds
+the worst width and gap of section EN sequences. EN raised again 130 ns after a
+200 ns pulse gives 1.613 V on Q1 at slowmos_fasthbt, over the vce limit, which
+signoff/pending lists. VB2 relaxes from 1.5 to 2.0 V to its hold through the
+300 kohm divider for microseconds after the turn-off, so it is not switched to
+its hold level within the turn-off. The enable bench's gap of 1 us has not been
+chosen from a sweep of the settling after a gap: the sweep was stopped for time.
 
 The line sizing still takes the
 loop capacitance as the 40 fF estimate, while the loop model gives each node

@@ -902,6 +902,71 @@ at 2.625 V (ss or fs MOS at -40 C, ff or sf MOS at 85 C) and 2.375 V (ff MOS at
      - minor
      - Held by bias_icells and ioff at the ten corners.
 
+Findings on the EN sequences
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Findings L1 to L4 and L8 of the plan's review concern the EN sequences and the
+turn-off, and the turn-off of *The dpa block on the schematic* (section
+Turn-off) answers them. The figures come from the probe decks of that section
+and from the ``stress`` bench, which now holds the worst width and gap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, status and cover
+   * - L1
+     - EN raised again during the slow wind-down put Q2 over its limit: a burst
+       of 20 ns with EN raised again 1 us later, 1.643 V at ff, wcs, wcs, wcs,
+       2.625 V, 85 C
+     - serious
+     - The turn-off ends within 221 ns, so a rise 1 us later starts from the
+       off state (at most 1.572 V there). That crossing is the own corner
+       fastmos_slowhbt_high. Open for gaps of 100 to 150 ns after a 200 ns
+       pulse, which EN raises as ENB rises: 1.613 V on Q1 at slowmos_fasthbt
+       with 130 ns. Covered by the ``stress`` bench's state of EN raised again
+       130 ns after 200 ns, which therefore misses vce
+   * - L2
+     - The cells kept their current long after EN fell: a tail of 411 to 910 ns
+       and 1 % of the on current only 0.5 to 1.1 us after the fall
+     - serious
+     - Fixed: VB1 leaves its source at EN's fall. Tail 49 to 75 ns and off 143
+       to 221 ns on the probe decks; the rows tail and off hold them on the
+       ``stress`` bench at every corner
+   * - L3
+     - The clamp fixes VCE(Q1), so Q2 takes the supply's span: 2 mV of vce
+       margin at fast_cold in the tone state
+     - moderate
+     - Open; the on state is as before the change
+   * - L4
+     - No single off state after the turn-off: VB2 returns to its hold only
+       through the divider
+     - moderate
+     - Partly fixed: VB1 (``nvb``), ``vq`` (``nvq``), the senses and VM reach
+       their EN-low levels within the turn-off, but VB2 rests at 1.5 to 2.0 V
+       and relaxes to 1.39 to 1.82 V over microseconds. Rises after gaps of
+       200 ns to 3 us gave at most the VCE of a rise from the off state at the
+       six corners of least margin
+   * - L8
+     - An EN pulse shorter than the wake-up put Q1 over its limit: 1.657 V after
+       10 ns at slowmos_fasthbt
+     - serious
+     - Fixed for 4 to 50 ns: at most 1.592 V (38 ns, fastdev_slowpas). The clamp
+       holds VB2 to VB1 while VB1 is low after EN falls. Covered by the
+       ``stress`` bench's burst of 38 ns
+
+K1 is covered by the ``bias`` bench, which now ramps VCC over 100 ns with EN
+high at every corner on the extracted cells. On the bias block before the
+turn-off change that state gave at most 1.464 V (slowdev_fastpas, ``signoff
+sim``, 2026-12-24), so no longer ramp is needed as an operating condition; the
+full run of the changed block holds it through the rows cell_vce, cell_vcb and
+cell_veb. K2's crossing is the own
+corner fastmos_slowhbt_high. K5 and K6 are fixed in so far as VM and VB1 reach
+their EN-low levels within 1.8 us after EN falls.
+
 Known weaknesses
 ----------------
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-STRESS_FILES = ("stress_off.txt", "stress_tran.txt")
+STRESS_FILES = ("stress_off.txt", "stress_tran.txt", "stress_ramp.txt")
 STRESS_KINDS = ("vce", "vcb", "veb")
 BIAS_FILE = "bias_tran.txt"
 BIAS_OFF_FILE = "bias_off.txt"
@@ -77,7 +77,8 @@ def worst(tables, kind):
 
 
 def cell_stress(folder):
-    """The highest VCE, reverse VCB and VEB of any npn13G2 at the DC point with EN low and over the run."""
+    """The highest VCE, reverse VCB and VEB of any npn13G2 at the DC point with EN low, over the run
+    with the VCC ramp and both EN edges, and over the VCC ramp with EN high."""
     tables = [read_table(Path(folder) / name) for name in STRESS_FILES]
     devices = {name[4:] for table in tables for name in table if name[:4] in {k + "_" for k in STRESS_KINDS}}
     for kind in STRESS_KINDS:
@@ -116,6 +117,11 @@ def value_at(times, values, when):
 
 def edges(times, enable, threshold):
     """Times of EN's rising and falling crossings of THRESHOLD; exactly one of each."""
+    return pulses(times, enable, threshold, 1)[0]
+
+
+def pulses(times, enable, threshold, count):
+    """EN's pulses as (rise, fall) times of its crossings of THRESHOLD; exactly COUNT of them."""
     rises, falls = [], []
     for index in range(1, len(times)):
         before, after = enable[index - 1], enable[index]
@@ -123,9 +129,10 @@ def edges(times, enable, threshold):
             rises.append(times[index])
         elif before >= threshold > after:
             falls.append(times[index])
-    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
-        raise MeasureError(f"EN must rise once and then fall once, not {len(rises)} rises and {len(falls)} falls")
-    return rises[0], falls[0]
+    if len(rises) != count or len(falls) != count or any(fall <= rise for rise, fall in zip(rises, falls)):
+        times_said = "once" if count == 1 else f"{count} times"
+        raise MeasureError(f"EN must rise {times_said} and then fall {times_said}, not {len(rises)} rises and {len(falls)} falls")
+    return list(zip(rises, falls))
 
 
 # settled on levels are read this long before EN falls
@@ -190,7 +197,7 @@ def bias(folder):
 
 def bias_bench(folder):
     """The bias bench's figures: those of the bias block and the cells' highest VCE, VCB and VEB,
-    from one run."""
+    from the files of one deck."""
     return {**bias(folder), **cell_stress(folder)}
 
 
@@ -472,7 +479,23 @@ def settling(ends, amplitudes, rise, fall, band_db=SETTLE_DB, final_read=FINAL_R
     return last - rise, bool(last > fall - final_read), level
 
 
+def settle_after(times, values, frequency, rise, fall, off):
+    """The settling after one rise of EN against the level OFF with EN low: the time from RISE, why
+    the output counts as not settled (None where it settled), and its final level."""
+    ends, amplitudes = envelope(times, values, frequency, rise, fall)
+    time, moving, level = settling(ends, amplitudes, rise, fall)
+    if level <= off * 10 ** (SETTLE_DB / 20):
+        # the output never left its level with EN low, so the whole time EN was high is reported
+        return fall - rise, "the output does not rise above its level with EN low before EN falls", level
+    if moving:
+        note = f"the output still leaves the {SETTLE_DB:g} dB band in the last {FINAL_READ * 1e9:g} ns before EN falls"
+        return time, note, level
+    return time, None, level
+
+
 def enable(folder):
+    """The settling after EN rises from the settled off state and after it rises again soon after it
+    fell, the larger of the two, and the output's levels on and off, from the first rise."""
     folder = Path(folder)
     setup = read_table(folder / ENABLE_SETUP)
     if "frequency" not in setup or len(setup["frequency"]) != 1 or setup["frequency"][0] <= 0:
@@ -482,28 +505,34 @@ def enable(folder):
     for name in ("time", "en", "vl"):
         if name not in table:
             raise MeasureError(f"{ENABLE_FILE}: no column {name}")
-    times = table["time"]
+    times, load = table["time"], table["vl"]
     if any(after <= before for before, after in zip(times, times[1:])):
         raise MeasureError(f"{ENABLE_FILE}: the times do not rise")
-    rise, fall = edges(times, table["en"], max(table["en"]) / 2)
-    _, off = envelope(times, table["vl"], frequency, rise - math.floor((rise - times[0]) * frequency) / frequency, rise)
-    ends, amplitudes = envelope(times, table["vl"], frequency, rise, fall)
-    time, moving, level = settling(ends, amplitudes, rise, fall)
-    figures = {"settle_ns": time * 1e9, "out_on_mv": level * 1e3, "out_off_mv": float(np.max(off)) * 1e3}
+    (rise, fall), (again, last) = pulses(times, table["en"], max(table["en"]) / 2, 2)
+    _, off = envelope(times, load, frequency, rise - math.floor((rise - times[0]) * frequency) / frequency, rise)
+    off = float(np.max(off))
+    first, first_note, level = settle_after(times, load, frequency, rise, fall, off)
+    second, second_note, _ = settle_after(times, load, frequency, again, last, off)
+
+    figures = {"settle_ns": max(first, second) * 1e9, "settle_first_ns": first * 1e9, "settle_again_ns": second * 1e9}
+    figures["out_on_mv"] = level * 1e3
+    figures["out_off_mv"] = off * 1e3
     figures["* tone"] = f"{frequency / 1e9:g} GHz"
-    if level <= float(np.max(off)) * 10 ** (SETTLE_DB / 20):
-        # the output never left its level with EN low, so the whole time EN was high is reported
-        figures["settle_ns"] = (fall - rise) * 1e9
-        figures["* not settled"] = "the output does not rise above its level with EN low before EN falls"
-    elif moving:
-        figures["* not settled"] = (
-            f"the output still leaves the {SETTLE_DB:g} dB band in the last {FINAL_READ * 1e9:g} ns before EN falls"
-        )
+    later = f"the rise {(again - fall) * 1e9:g} ns after EN fell"
+    if first == second:
+        figures["* settle_ns set by"] = "both rises"
+    else:
+        figures["* settle_ns set by"] = "the first rise" if first > second else later
+    notes = [(name, note) for name, note in (("the first rise", first_note), (later, second_note)) if note]
+    if len(notes) == 2 and first_note == second_note:
+        notes = [("both rises", first_note)]
+    if notes:
+        figures["* not settled"] = ", and ".join(f"{note}, after {name}" for name, note in notes)
     return figures
 
 
 # the states of the block's stress bench that are one row each; the tone sweep adds its levels
-BLOCK_STATES = ("on", "off", "enable", "tail", "burst")
+BLOCK_STATES = ("on", "off", "enable", "tail", "burst", "again")
 BLOCK_KINDS = {"vce": "vce_max_v", "vcb": "vcb_max_v", "veb": "veb_max_v", "mos": "mos_vmax_v"}
 
 
@@ -529,9 +558,81 @@ def at_drive(rows, index, fraction):
     return figures
 
 
+TURNOFF_FILE = "turnoff.txt"
+TURNOFF_OFF_FILE = "turnoff_off.txt"
+# the block counts as off once its supply current stays under this fraction of its on level
+OFF_FRACTION = 0.01
+
+
+def integral(times, values, start, stop):
+    """Integral of VALUES from START to STOP by the trapezoid rule on the samples between them, with
+    the values at START and STOP interpolated; TIMES must rise and cover both."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    sampled = np.concatenate(([np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)]))
+    return float(np.trapezoid(sampled, grid))
+
+
+def stays_under(times, values, level, start):
+    """The last time from START at which VALUES is at or above LEVEL, interpolated linearly to where
+    it falls through LEVEL; START if VALUES is under LEVEL from START on, and None if VALUES is still
+    at or above LEVEL at the last sample."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if values[-1] >= level:
+        return None
+    later = times > start
+    grid = np.concatenate(([start], times[later]))
+    sampled = np.concatenate(([np.interp(start, times, values)], values[later]))
+    above = np.nonzero(sampled >= level)[0]
+    if not len(above):
+        return start
+    index = above[-1]
+    t0, t1, v0, v1 = grid[index], grid[index + 1], sampled[index], sampled[index + 1]
+    return float(t0 + (t1 - t0) * (v0 - level) / (v0 - v1))
+
+
+def turnoff(folder):
+    """The block's turn-off after EN falls: the charge that the supply delivers over its current with
+    EN low, in ns of the on current, and the time until the supply current stays under OFF_FRACTION
+    of the on current. The on current is the time-weighted mean over ON_READ before EN falls."""
+    folder = Path(folder)
+    table = read_table(folder / TURNOFF_FILE)
+    for name in ("time", "en", "ivcc"):
+        if name not in table:
+            raise MeasureError(f"{TURNOFF_FILE}: no column {name}")
+    off = read_table(folder / TURNOFF_OFF_FILE)
+    if "ivcc" not in off:
+        raise MeasureError(f"{TURNOFF_OFF_FILE}: no column ivcc")
+    if len(off["ivcc"]) != 1:
+        raise MeasureError(f"{TURNOFF_OFF_FILE}: one row of the DC point expected")
+    times, current = table["time"], table["ivcc"]
+    if any(after <= before for before, after in zip(times, times[1:])):
+        raise MeasureError(f"{TURNOFF_FILE}: the times do not rise")
+    rise, fall = edges(times, table["en"], max(table["en"]) / 2)
+    start = fall - ON_READ
+    if start <= rise:
+        raise MeasureError(f"{TURNOFF_FILE}: EN is high for too short a time to read the on current")
+    if sum(start <= time <= fall for time in times) < 2:
+        raise MeasureError(f"{TURNOFF_FILE}: less than two samples in the last {ON_READ * 1e9:g} ns before EN falls")
+    on = integral(times, current, start, fall) / ON_READ
+    if on <= 0:
+        raise MeasureError(f"{TURNOFF_FILE}: the block draws no current with EN high")
+    level = off["ivcc"][0]
+    tail = (integral(times, current, fall, times[-1]) - level * (times[-1] - fall)) / on
+    settled = stays_under(times, current, OFF_FRACTION * on, fall)
+    if settled is None:
+        raise MeasureError(
+            f"{TURNOFF_FILE}: the supply current is still at or above {OFF_FRACTION:.0%} of its on level, "
+            f"{on * 1e3:.4g} mA, at the end of the run {(times[-1] - fall) * 1e9:g} ns after EN falls"
+        )
+    return {"tail_ns": tail * 1e9, "off_ns": (settled - fall) * 1e9}
+
+
 def stress(folder):
     """The block's highest VCE, reverse VCB and VEB of any npn13G2 and highest voltage across any
-    sg13_lv_nmos over the DC points, the enable transients and the tone at its 1 dB drive."""
+    sg13_lv_nmos over the DC points, the enable transients and the tone at its 1 dB drive, and the
+    tail and time of its turn-off after EN falls."""
     folder = Path(folder)
     states = {state: stress_row(folder / f"stress_{state}.txt") for state in BLOCK_STATES}
     levels, _ = tone_sweep(folder)
@@ -558,6 +659,7 @@ def stress(folder):
         value, device, state = worst(tables, kind)
         figures[figure] = value
         notes[f"* {kind} worst"] = f"{device} ({state})"
+    figures.update(turnoff(folder))
     figures.update(notes)
     return figures
 

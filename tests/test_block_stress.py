@@ -33,6 +33,12 @@ def stress_files(folder, states=None, tone_rows=None, npn=("q1", "q2")):
     for level in range(len(levels)):
         values = dict.fromkeys(names, 0.5) | (tone_rows or {}).get(level, {})
         write(folder / f"stress_tone_{level}.txt", ["state"] + names, [[0] + [values[n] for n in names]])
+    # a turn-off of 20 mA over 1 uA with a time constant of 50 ns, EN high from 5 to 205 ns, at 1 ns
+    write(folder / measure.TURNOFF_OFF_FILE, ["ivcc"], [[1e-6]])
+    times = [step * 1e-9 for step in range(1706)]
+    on = lambda t: 20e-3 * math.exp(-max(t - 205e-9, 0) / 50e-9) if t >= 5e-9 else 0
+    rows = [[t, 1.2 if 5e-9 <= t < 205e-9 else 0, 1e-6 + on(t)] for t in times]
+    write(folder / measure.TURNOFF_FILE, ["time", "en", "ivcc"], rows)
     return index
 
 
@@ -44,7 +50,7 @@ def test_worst_device_in_both_orders(tmp_path, first, second, worst):
     assert figures["* vce worst"] == f"{worst} (on)"
 
 
-@pytest.mark.parametrize("state", ["on", "off", "enable", "tail", "burst"])
+@pytest.mark.parametrize("state", ["on", "off", "enable", "tail", "burst", "again"])
 def test_worst_state_is_found_in_each(tmp_path, state):
     stress_files(tmp_path, {state: {"vcb_q2": 1.6001, "veb_q1": 0.9, "mos_m_gs": 1.33}})
     figures = measure.stress(tmp_path)
@@ -96,26 +102,43 @@ def test_refuses_a_missing_state(tmp_path, state):
         measure.stress(tmp_path)
 
 
-def test_burst_holds_en_high_for_20_ns_before_the_tone_sweep(default_point):
+def rendered_stress(default_point):
     text = (CASES / "tone" / "cubic.spice").read_text()
     deck = netlist.render(netlist.TEMPLATES / "stress.sp.j2", default_point, own=["dpa"], tone=FREQUENCY, netlists={"dpa": text})
-    lines = deck.splitlines()
+    return deck, deck.splitlines()
+
+
+def test_burst_holds_en_high_for_38_ns_before_the_tone_sweep(default_point):
+    deck, lines = rendered_stress(default_point)
     burst = lines.index(next(line for line in lines if line.startswith("* a burst cut short")))
-    assert lines[burst + 1] == "alter @ven[pulse] = [ 0 1.2 5n 1n 1n 20n 1 ]"
-    assert lines[burst + 2] == "tran 200p 2u"
+    assert lines[burst + 1] == "alter @ven[pulse] = [ 0 1.2 5n 1n 1n 38n 1 ]"
+    assert lines[burst + 2] == "tran 200p 1.5u"
     assert lines[burst + 3].startswith("let vce_") and "wrdata stress_burst.txt" in deck
     assert burst < lines.index(next(line for line in lines if line.startswith("* the tone sweep")))
 
 
-def test_enable_state_follows_the_turn_off_for_1_5_us(default_point):
-    # EN falls 205 ns into the run; the cells ran on for up to 1.2 us after it at fastdev_slowpas
-    text = (CASES / "tone" / "cubic.spice").read_text()
-    deck = netlist.render(netlist.TEMPLATES / "stress.sp.j2", default_point, own=["dpa"], tone=FREQUENCY, netlists={"dpa": text})
-    lines = deck.splitlines()
+def test_en_is_raised_again_130_ns_after_a_pulse_of_200_ns(default_point):
+    # the second source adds the second pulse to EN in this state alone and is zero again after it
+    deck, lines = rendered_stress(default_point)
+    assert "ven en again DC 0 PULSE(0 1.2 5n 1n 1n 200n 1)" in lines
+    assert "vagain again 0 DC 0 PULSE(0 0 0 1n 1n 1 1)" in lines
+    state = lines.index(next(line for line in lines if line.startswith("* EN high for 200 ns and raised again 130 ns")))
+    assert lines[state + 1] == "alter @ven[pulse] = [ 0 1.2 5n 1n 1n 200n 1 ]"
+    assert lines[state + 2] == "alter @vagain[pulse] = [ 0 1.2 336n 1n 1n 200n 1 ]"
+    assert lines[state + 3] == "tran 200p 1.5u"
+    written = lines.index(next(line for line in lines if line.startswith("wrdata stress_again.txt")))
+    assert lines[written + 1] == "alter @vagain[pulse] = [ 0 0 0 1n 1n 1 1 ]"
+    assert written < lines.index(next(line for line in lines if line.startswith("* the tone sweep")))
+
+
+def test_enable_state_follows_the_turn_off_for_600_ns_with_the_supply_current(default_point):
+    deck, lines = rendered_stress(default_point)
     state = lines.index(next(line for line in lines if line.startswith("* the enable transient of the enable bench")))
-    assert lines[state + 1] == "tran 20p 1.705u"
-    assert "ven en 0 DC 0 PULSE(0 1.2 5n 1n 1n 200n 1)" in lines
+    assert lines[state + 1] == "tran 20p 805n"
+    assert lines[state + 2:state + 5] == ["let en = v(en)", "let ivcc = -vcc#branch", "wrdata turnoff.txt en ivcc"]
     assert "wrdata stress_enable.txt" in deck
+    off = lines.index(next(line for line in lines if line.startswith("* the DC point with EN low")))
+    assert lines[off + 1:off + 5] == ["alter ven dc = 0", "op", "let ivcc = -vcc#branch", "wrdata turnoff_off.txt ivcc"]
 
 
 def test_refuses_two_rows_and_an_unparsed_line(tmp_path):
@@ -162,6 +185,11 @@ def test_stress_bench_on_the_cubic_stand_in(tmp_path, default_point, default_spe
     crest = corner.vdd + transfer * (GM * low + G3 * low**3)
     assert figures["mos_vmax_v"] == pytest.approx(crest, rel=0.02)
     assert figures["* mos worst"].startswith("xdut_xm_") and figures["* mos worst"].endswith("(tone)")
+
+    # the supply current follows EN over its 1 ns edge, so after EN's 50 % point it falls linearly
+    # from half its on level within 0.5 ns: a tail of 0.125 ns and 1 % at 0.49 ns
+    assert figures["tail_ns"] == pytest.approx(0.125, abs=0.03)
+    assert figures["off_ns"] == pytest.approx(0.49, abs=0.03)
 
 
 def test_refuses_a_block_without_an_lv_nmos(tmp_path):

@@ -53,7 +53,7 @@ def test_size_of_the_default_design(tmp_path, monkeypatch, capsys):
     for path in ("spice/inductor2.lib", "spice/dpa_drain_loop.spice", "gds/dpa_drain_loop.gds", "extract/dpa_drain_loop.spice"):
         assert (tmp_path / "build" / path).is_file()
 
-    assert "gain budget at tt: gm_eff 14.64 to 19.30 mS" in printed
+    assert "gain budget at tt: gm_eff 14.61 to 19.24 mS" in printed
     assert "output line termination: 75 ohm, rppd w 10 um, l 2.62 um" in printed
     assert "lines.sized unchanged" in printed
     assert point.read_text() == (ROOT / "design" / "dpa.json").read_text()
@@ -113,7 +113,7 @@ def test_size_with_a_line_inductor_too_large_to_draw(tmp_path, monkeypatch, caps
     assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(point)]) == 1
 
     captured = capsys.readouterr()
-    assert "la1     702.6  not drawn" in captured.out
+    assert "la1     702.5  not drawn" in captured.out
     assert "the block needs every line inductor as a loop, and la1, la2, la3, lb1, lb2, lb3 cannot be drawn" in captured.err
     assert json.loads(point.read_text()) == data
 

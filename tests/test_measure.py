@@ -11,10 +11,15 @@ def write(path, names, rows):
     return path
 
 
-def stress_files(folder, off, tran):
-    names = ["time", "vce_a", "vcb_a", "veb_a", "vce_b", "vcb_b", "veb_b"]
-    write(folder / "stress_off.txt", names, [[0] + off])
-    write(folder / "stress_tran.txt", names, [[index * 1e-9] + row for index, row in enumerate(tran)])
+STRESS_NAMES = ["time", "vce_a", "vcb_a", "veb_a", "vce_b", "vcb_b", "veb_b"]
+
+
+def stress_files(folder, off, tran, ramp=None):
+    """The three stress files; the ramp with EN high stays at 0 V unless RAMP gives its rows."""
+    write(folder / "stress_off.txt", STRESS_NAMES, [[0] + off])
+    write(folder / "stress_tran.txt", STRESS_NAMES, [[index * 1e-9] + row for index, row in enumerate(tran)])
+    ramp = ramp or [[0.0] * len(off)]
+    write(folder / "stress_ramp.txt", STRESS_NAMES, [[index * 1e-9] + row for index, row in enumerate(ramp)])
 
 
 def test_read_table(tmp_path):
@@ -81,6 +86,34 @@ def test_stress_refuses_a_missing_file_or_column(tmp_path):
     write(tmp_path / "stress_off.txt", ["time", "vce_a", "vcb_a", "veb_a", "vce_b", "vcb_b"], [[0] + [1.0] * 5])
     with pytest.raises(measure.MeasureError, match="veb_b"):
         measure.cell_stress(tmp_path)
+
+
+def test_stress_refuses_a_missing_ramp_file(tmp_path):
+    stress_files(tmp_path, [1.0] * 6, [[1.0] * 6])
+    (tmp_path / "stress_ramp.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="stress_ramp.txt"):
+        measure.cell_stress(tmp_path)
+
+
+def test_stress_refuses_a_device_missing_from_the_ramp(tmp_path):
+    stress_files(tmp_path, [1.0] * 6, [[1.0] * 6])
+    write(tmp_path / "stress_ramp.txt", STRESS_NAMES[:4], [[0, 1.0, 0.1, 0.1]])
+    with pytest.raises(measure.MeasureError, match="stress_ramp.txt: no column vce_b"):
+        measure.cell_stress(tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["vce", "vcb", "veb"])
+@pytest.mark.parametrize("tran, ramp, worst", [(1.55, 1.58, "b"), (1.58, 1.55, "a")])
+def test_stress_takes_the_ramp_only_when_it_is_higher(tmp_path, kind, tran, ramp, worst):
+    # device a peaks in the run with the EN edges, device b in the ramp with EN high
+    column = measure.STRESS_KINDS.index(kind)
+    tran_row, ramp_row = [0.1] * 6, [0.1] * 6
+    tran_row[column] = tran
+    ramp_row[3 + column] = ramp
+    stress_files(tmp_path, [0.1] * 6, [tran_row], ramp=[[0.1] * 6, ramp_row])
+    figures = measure.cell_stress(tmp_path)
+    assert figures[f"{kind}_max_v"] == max(tran, ramp)
+    assert figures[f"* {kind} worst"] == worst
 
 
 def bias_rows(vb2_late=0.0, fall_time=200e-9, mirror=(0.5, 0.3)):

@@ -148,11 +148,45 @@ def test_design_point_cells(tmp_path):
     assert ".subckt dpa_bias EN VB1 VB2 VM VCC VSS" in lines
     assert "xpts vt1 enb VB2 VB2 sg13_hv_pmos w=80u l=450n ng=8" in lines
     assert "xpt vt2 VB1 vt1 vt1 sg13_hv_pmos w=50u l=1u ng=10" in lines
-    assert "xnt vt2 vr VSS VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
+    assert "xnt vt2 vr vt3 VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
+    assert "xntr vt3 rl VSS VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
     assert "xpv VSS vmg VM VM sg13_hv_pmos w=40u l=450n ng=4" in lines
     assert "xpm2 VB2 pg vs2 VCC sg13_hv_pmos w=100u l=1u ng=10" in lines
     pull_up = [line for line in lines if line.startswith("xrvm")]
     assert len(pull_up) == 22 and pull_up[0].startswith("xrvm1 VCC ") and pull_up[-1].startswith("xrvm22 rvm_21 VM ")
+
+
+def test_design_point_turn_off(tmp_path):
+    # pm1 and the replica sit on vq, which one switch joins to VB1 while EN is high; after EN falls
+    # qk holds ENB low and qk2 lets the clamp go while VB1 is high, both behind VM cascodes
+    point = design.load(Path(__file__).parent.parent / "design" / "dpa.json")
+    lines = dict(netlist.build_cells(point, tmp_path))["dpa_bias"].read_text().splitlines()
+    expected = [
+        "xnfi enf EN VSS VSS sg13_hv_nmos w=1u l=450n ng=1",
+        "xpfi enh enf VCC VCC sg13_hv_pmos w=2u l=450n ng=1",
+        "xnfh enh enf VSS VSS sg13_hv_nmos w=1u l=450n ng=1",
+        "xpfd enl enh VCC VCC sg13_hv_pmos w=4u l=450n ng=1",
+        "xnfd enl enh VSS VSS sg13_hv_nmos w=2u l=450n ng=1",
+        "xpm1 vq pg VCC VCC sg13_hv_pmos w=88u l=1u ng=22",
+        "xqr1 vq rb er VSS npn13G2 Nx=2",
+        "xnb1 vq enh VB1 VSS sg13_hv_nmos w=80u l=450n ng=16",
+        "xpsw vs2 enl VCC VCC sg13_hv_pmos w=64u l=450n ng=16",
+        "xpsb sb enb VCC VCC sg13_hv_pmos w=4u l=450n ng=1",
+        "xrsb sb vs2 VSS rppd w=1u l=20u",
+        "xnkb VB1 enl kqb VSS sg13_hv_nmos w=1u l=2u ng=1",
+        "xnkd kqb enh VSS VSS sg13_hv_nmos w=1u l=450n ng=1",
+        "xqk kc kqb ek VSS npn13G2 Nx=1",
+        "xnkc enb VM kc VSS sg13_hv_nmos w=4u l=450n ng=1",
+        "xqk2 kc2 kqb ek2 VSS npn13G2 Nx=4",
+        "xnkc2 rl VM kc2 VSS sg13_hv_nmos w=4u l=450n ng=1",
+        "xndis vd enl VSS VSS sg13_hv_nmos w=2u l=450n ng=1",
+        "xnvb VB1 enb VSS VSS sg13_hv_nmos w=1u l=2u ng=1",
+        "xrpu1 VCC enb VSS rppd w=500n l=77u",
+    ]
+    for line in expected:
+        assert line in lines, line
+    assert not any(line.startswith("xpm1 VB1 ") or line.startswith("xqr1 VB1 ") for line in lines)
+    assert [line.split()[1:3] for line in lines if line.startswith("xrdis")] == [["VB1", "rdis_1"], ["rdis_1", "vd"]]
 
 
 def test_design_point_benches_hold_every_cell(tmp_path):
@@ -173,16 +207,20 @@ def test_design_point_benches_hold_every_cell(tmp_path):
 
 
 
-def test_bias_bench_takes_every_state_in_one_run(tmp_path):
-    # the bias bench holds the states of the cells' stress and of the bias block: the DC point with EN
-    # low, then one run with the VCC ramp, both EN edges and the tail, on KLU
+def bias_deck(folder):
     point = design.load(Path(__file__).parent.parent / "design" / "dpa.json")
-    cells = [name for name, _ in netlist.build_cells(point, tmp_path / "spice")]
-    blocks = dict(netlist.build_blocks(point, cells + ["inductor2"], tmp_path / "spice"))
-    netlists = {name: (tmp_path / "spice" / f"{name}.spice").read_text() for name in cells + list(blocks)}
-    benches = netlist.build_benches(point, cells + ["dpa"], tmp_path / "benches", tone=6e9, netlists=netlists)
+    cells = [name for name, _ in netlist.build_cells(point, folder / "spice")]
+    blocks = dict(netlist.build_blocks(point, cells + ["inductor2"], folder / "spice"))
+    netlists = {name: (folder / "spice" / f"{name}.spice").read_text() for name in cells + list(blocks)}
+    benches = netlist.build_benches(point, cells + ["dpa"], folder / "benches", tone=6e9, netlists=netlists)
     assert "cell_stress.sp" not in [bench.name for bench in benches]
-    lines = (tmp_path / "benches" / "bias.sp").read_text().splitlines()
+    return point, (folder / "benches" / "bias.sp").read_text().splitlines()
+
+
+def test_bias_bench_takes_every_state_in_one_deck(tmp_path):
+    # the bias bench holds the states of the cells' stress and of the bias block: the DC point with EN
+    # low, one run with the VCC ramp, both EN edges and the tail, and one VCC ramp with EN high, on KLU
+    point, lines = bias_deck(tmp_path)
     assert ".options klu" in lines
     assert "vbias vccb 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
     assert "vcells vcc 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
@@ -193,13 +231,31 @@ def test_bias_bench_takes_every_state_in_one_run(tmp_path):
     assert order == [
         "op", "wrdata bias_off.txt", "wrdata stress_off.txt",
         "tran 1n", "wrdata bias_tran.txt", "wrdata stress_tran.txt",
+        "tran 1n", "wrdata stress_ramp.txt",
     ]
     assert "tran 1n 8u" in control
     for name in ("bias_off.txt ng nm", "bias_tran.txt en vb1 vb2 ng nm icells ibias"):
         assert f"wrdata {name}" in lines
     stress = [line for line in lines if line.startswith("wrdata stress_")]
-    assert len(stress) == 2 and stress[0].split()[2:] == stress[1].split()[2:]
+    assert len(stress) == 3 and all(line.split()[2:] == stress[0].split()[2:] for line in stress)
     assert len(stress[0].split()[2:]) == 3 * (2 * point["block.cells"] + 4)
+
+
+def test_bias_bench_ramps_both_supplies_with_en_high(tmp_path):
+    # after the run with the EN edges, EN is high from 0 and both supplies ramp from 0 V to their DC
+    # value of vdd over RAMP_ON, followed for 1.5 us at the same step
+    _, lines = bias_deck(tmp_path)
+    start = next(index for index, line in enumerate(lines) if line.startswith("wrdata stress_tran.txt"))
+    second = [line for line in lines[start + 1 :] if line and not line.startswith(("*", "let v"))]
+    assert second[:5] == [
+        "let supply = @vcells[dc]",
+        "alter @ven[pwl] = [ 0 1.2 ]",
+        "alter @vbias[pwl] = [ 0 0 100n $&supply ]",
+        "alter @vcells[pwl] = [ 0 0 100n $&supply ]",
+        "tran 1n 1.6u",
+    ]
+    assert second[5].startswith("wrdata stress_ramp.txt vce_xc1_q1 ")
+    assert "vcells vcc 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
 
 
 BLOCK_MODELS = {"dpa_bias": 1, "dpa_cell": 8, "inductor2": 15, "rppd": 3, "cap_cmim": 4}
@@ -223,9 +279,9 @@ def test_block_lines_and_cells(tmp_path, default_point):
     (_, path), = netlist.build_blocks(default_point, ["dpa_cell", "dpa_bias", "inductor2"], tmp_path)
     lines = path.read_text().splitlines()
     assert "xcin RFIN rfj cap_cmim w=80u l=80u" in lines
-    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=125.91u nr_r=1" in lines
-    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=125.91u nr_r=1" in lines
-    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=222.58u nr_r=1" in lines
+    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=125.9u nr_r=1" in lines
+    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=125.9u nr_r=1" in lines
+    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=222.57u nr_r=1" in lines
     assert "xrta ta VB1 VSS rppd w=4u l=1.275u" in lines
     assert "xrbt bt VCC VSS rppd w=10u l=2.62u" in lines
     assert "xlo0 bt o1 VSS inductor2 w=10u s=5u d=81.4u nr_r=1" in lines
@@ -295,13 +351,14 @@ def test_flatten_finds_every_watched_device_of_the_block(tmp_path, default_point
     texts = {name: path.read_text() for name, path in (cells | blocks).items()}
     devices = netlist.flatten(texts, "dpa", "xdut", ["rfin", "rfout", "vcc", "en", "0"])
     models = [device.model for device in devices]
-    assert models.count("npn13g2") == 2 * default_point["block.cells"] + 4
+    assert models.count("npn13g2") == 2 * default_point["block.cells"] + 6
     assert models.count("sg13_lv_nmos") == 6
     found = {device.path: device for device in devices}
     assert found["xdut.xa1.xq2"].nodes == {"c": "xdut.o1", "b": "xdut.xa1.b2", "e": "xdut.xa1.mid"}
     assert found["xdut.xb4.xq1"].nodes == {"c": "xdut.xb4.mid", "b": "xdut.b4", "e": "xdut.xb4.e1"}
     assert found["xdut.xbias.xqa"].nodes["e"] == "0"
     assert found["xdut.xbias.xm1a"].name == "xdut_xbias_xm1a"
+    assert found["xdut.xbias.xqk"].nodes == {"c": "xdut.xbias.kc", "b": "xdut.xbias.kqb", "e": "xdut.xbias.ek"}
 
 
 STANDIN = """.subckt top A B

@@ -1,13 +1,19 @@
-dpa_bias bench: the bias block and the cells in the output bias tee of the fixture, VB1 and VB2 on and off, their order, the ramp-down, the off current, and every npn13G2's VCE, VCB and VEB over a VCC ramp and both EN edges
+dpa_bias bench: the bias block and the cells in the output bias tee of the fixture, VB1 and VB2 on and off, their order, the ramp-down, the off current, and every npn13G2's VCE, VCB and VEB over a VCC ramp with EN low, both EN edges and a VCC ramp with EN high
 {% from "fixture.inc.j2" import fixture, input %}
 {% set f = d.fixture %}
 {% set cells = d.block.cells | whole %}
 {# VCC ramps up with EN low, EN rises after EN_RISE, stays high for EN_ON, and the run follows the
    slow tail after EN falls up to STOP, on STEP #}
 {% set ramp, en_rise, en_on, stop, step = 1e-6, 3e-6, 1.5e-6, 8e-6, 1e-9 %}
+{# the second run ramps both supplies over RAMP_ON with EN high from the start and follows them for
+   SETTLE. RAMP_ON is the shortest ramp tried at which every npn13G2 holds its limits at every corner #}
+{% set ramp_on, settle = 100e-9, 1.5e-6 %}
 * KLU factors the extracted netlists' matrix about nine times faster than ngspice's default solver,
 * with the same figures at every corner (Design review of the dpa block, section Bench run time)
 .options klu
+* with KLU the operating point with EN low did not converge on the extracted cells at fast_hot and
+* fast_hot_low without a start for the turn-off's nodes that open switches isolate with EN low
+.nodeset v(xb.kc)=0.6 v(xb.kc2)=0.6 v(xb.vs2)={vdd} v(xb.sb)={vdd} v(xb.vq)=0
 * the bias block and the cells on their own supplies, which ramp together from 0 V
 vbias vccb 0 DC {vdd} PWL(0 0 {{ ramp | spice }} {vdd})
 vcells vcc 0 DC {vdd} PWL(0 0 {{ ramp | spice }} {vdd})
@@ -64,5 +70,14 @@ let ibias = -i(vbias)
 wrdata bias_tran.txt en vb1 vb2 ng nm icells ibias
 {{ stress() -}}
 wrdata stress_tran.txt {{ columns }}
+
+* both supplies ramp from 0 V over {{ ramp_on | spice }}s with EN high from the start
+let supply = @vcells[dc]
+alter @ven[pwl] = [ 0 {{ f.en_high | spice }} ]
+alter @vbias[pwl] = [ 0 0 {{ ramp_on | spice }} $&supply ]
+alter @vcells[pwl] = [ 0 0 {{ ramp_on | spice }} $&supply ]
+tran {{ step | spice }} {{ (ramp_on + settle) | spice }}
+{{ stress() -}}
+wrdata stress_ramp.txt {{ columns }}
 .endc
 .end

@@ -1,7 +1,7 @@
-stress bench: every npn13G2 and sg13_lv_nmos of the dpa block in the application fixture, with EN high and low, over the enable transient and a burst of 20 ns, and at the tone's 1 dB compression drive
+stress bench: every npn13G2 and sg13_lv_nmos of the dpa block in the application fixture, with EN high and low, over the enable transient, a short burst and EN raised again after it, and at the tone's 1 dB compression drive, with the supply current over the turn-off
 {% from "fixture.inc.j2" import tee %}
 {% from "tone.inc.j2" import source, sweep, small, levels, level_stop, level_step, level_window %}
-{% from "enable.inc.j2" import pulse, rise, on, after, stress_step, long_on, long_stop, long_step, burst_on, burst_stop, burst_step %}
+{% from "enable.inc.j2" import pulse, rise, on, after, stress_step, long_on, long_stop, long_step, burst_on, burst_stop, burst_step, again_first, again_gap, again_on, again_stop, again_step %}
 {% set f = d.fixture %}
 {% set devices = flatten(netlists, "dpa", "xdut", ["rfin", "rfout", "vcc", "en", "0"]) %}
 {% set columns = stress_columns(devices) %}
@@ -19,7 +19,9 @@ let {{ column }} = {$source}.{{ column }}
 wrdata stress_{{ name }}.txt {{ columns | map("first") | join(" ") }}
 {% endmacro %}
 vcc vcc 0 DC {vdd}
-ven en 0 DC 0 {{ pulse(d, on) }}
+ven en again DC 0 {{ pulse(d, on) }}
+* the second rise of EN in the state of EN raised again, 0 V in every other state
+vagain again 0 DC 0 PULSE(0 0 0 {{ f.edge | spice }} {{ f.edge | spice }} 1 1)
 {{ source(d, tone, small) -}}
 xdut rfin rfout vcc en 0 dpa
 {{ tee(d, "vcc", "rfout", "load") -}}
@@ -36,10 +38,15 @@ op
 * the DC point with EN low
 alter ven dc = 0
 op
+let ivcc = -vcc#branch
+wrdata turnoff_off.txt ivcc
 {{ write("off", false) -}}
 
 * the enable transient of the enable bench, with its small tone, through both edges
 tran {{ stress_step | spice }} {{ (rise + on + after) | spice }}
+let en = v(en)
+let ivcc = -vcc#branch
+wrdata turnoff.txt en ivcc
 {{ write("enable", true) -}}
 
 * the same edges without the tone, EN high for {{ long_on * 1e6 }} us, over the slow tail after EN falls
@@ -48,10 +55,17 @@ alter @ven[pulse] = [ 0 {{ f.en_high | spice }} {{ rise | spice }} {{ f.edge | s
 tran {{ long_step | spice }} {{ long_stop | spice }}
 {{ write("tail", true) -}}
 
-* a burst cut short: EN high for {{ burst_on * 1e9 }} ns, before the cells have turned on, then low
+* a burst cut short: EN high for {{ (burst_on * 1e9) | round | int }} ns, while the cells are turning on, then low
 alter @ven[pulse] = [ 0 {{ f.en_high | spice }} {{ rise | spice }} {{ f.edge | spice }} {{ f.edge | spice }} {{ burst_on | spice }} 1 ]
 tran {{ burst_step | spice }} {{ burst_stop | spice }}
 {{ write("burst", true) -}}
+
+* EN high for {{ (again_first * 1e9) | round | int }} ns and raised again {{ (again_gap * 1e9) | round | int }} ns after it falls, for {{ (again_on * 1e9) | round | int }} ns
+alter @ven[pulse] = [ 0 {{ f.en_high | spice }} {{ rise | spice }} {{ f.edge | spice }} {{ f.edge | spice }} {{ again_first | spice }} 1 ]
+alter @vagain[pulse] = [ 0 {{ f.en_high | spice }} {{ (rise + again_first + f.edge + again_gap) | spice }} {{ f.edge | spice }} {{ f.edge | spice }} {{ again_on | spice }} 1 ]
+tran {{ again_step | spice }} {{ again_stop | spice }}
+{{ write("again", true) -}}
+alter @vagain[pulse] = [ 0 0 0 {{ f.edge | spice }} {{ f.edge | spice }} 1 1 ]
 
 * the tone sweep of the tone bench with EN high, each level's highest values
 alter ven dc = {{ f.en_high | spice }}
