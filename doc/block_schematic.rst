@@ -820,10 +820,13 @@ and 50 ns at the eleven corners, and pairs of a 200 ns pulse, a gap of 50 to
 500 ns and a second 200 ns pulse at the six corners of least margin. The worst
 width is 38 ns (1.592 V on Q2 of ``xa4`` at fastdev_slowpas, 1.578 V at
 slowdev_fastpas with 32 ns, 1.575 V at slowmos_fasthbt with 36 ns): EN falls while
-the cells turn on. The worst gap is 130 ns after a 200 ns pulse, 1.613 V on Q1 at
-slowmos_fasthbt (1.600 V at slowdev_fastpas with 100 ns, 1.582 V at
-fastdev_slowpas with 150 ns): EN rises again as ENB rises, with VB2 at the cold
-corners near 2.3 V. The ``stress`` bench holds both cases at every corner. The
+the cells turn on. Before ``nth`` closed the clamp on EN's rise, the worst gap was 130 ns after a
+200 ns pulse, 1.613 V on Q1 at slowmos_fasthbt (1.600 V at slowdev_fastpas with
+100 ns): EN rose again as ENB rose, ``rl`` recovered through ``rrl`` only after
+tens of nanoseconds, and VB2 ran ahead of VB1 to 2.55 V (finding M1 of *Design
+review of the dpa block*). With ``nth``, gaps of 100 to 160 ns after a 200 ns
+pulse give the VCE of a rise from the off state at slowdev_fastpas (1.570 V) and
+slowmos_fasthbt (1.566 V), and pulses of 30 to 38 ns at most 1.595 V. The ``stress`` bench holds both cases at every corner. The
 sweep command ``make sequences`` (``python3 -m luzline.sequence``) runs the
 grids that the plan names at every corner. Its full run on the committed design
 was stopped for time after 26 of its runs, so its tables are not reproduced here.
@@ -842,8 +845,8 @@ The ``enable`` bench holds EN high for 200 ns, so a turn-on slower than that is
 printed as the whole 200 ns with a note and not measured. The ``stress`` bench
 follows the turn-off with the tone for 600 ns and without it to 5 us, and holds
 the worst width and gap of section EN sequences. EN raised again 130 ns after a
-200 ns pulse gives 1.613 V on Q1 at slowmos_fasthbt, over the vce limit, which
-signoff/pending lists. VB2 relaxes from 1.5 to 2.0 V to its hold through the
+200 ns pulse, the state's gap from before ``nth``, is kept as the bench's worst
+gap. VB2 relaxes from 1.5 to 2.0 V to its hold through the
 300 kohm divider for microseconds after the turn-off, so it is not switched to
 its hold level within the turn-off. The enable bench's gap of 1 us has not been
 chosen from a sweep of the settling after a gap: the sweep was stopped for time.

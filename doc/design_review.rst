@@ -925,10 +925,10 @@ and from the ``stress`` bench, which now holds the worst width and gap.
      - serious
      - The turn-off ends within 221 ns, so a rise 1 us later starts from the
        off state (at most 1.572 V there). That crossing is the own corner
-       fastmos_slowhbt_high. Open for gaps of 100 to 150 ns after a 200 ns
-       pulse, which EN raises as ENB rises: 1.613 V on Q1 at slowmos_fasthbt
-       with 130 ns. Covered by the ``stress`` bench's state of EN raised again
-       130 ns after 200 ns, which therefore misses vce
+       fastmos_slowhbt_high. Gaps of 100 to 150 ns after a 200 ns pulse gave
+       1.613 V on Q1 at slowmos_fasthbt until ``nth`` closed the clamp on EN's
+       rise (M1 below). Covered by the ``stress`` bench's state of EN raised
+       again 130 ns after 200 ns
    * - L2
      - The cells kept their current long after EN fell: a tail of 411 to 910 ns
        and 1 % of the on current only 0.5 to 1.1 us after the fall
@@ -966,6 +966,75 @@ full run of the changed block holds it through the rows cell_vce, cell_vcb and
 cell_veb. K2's crossing is the own
 corner fastmos_slowhbt_high. K5 and K6 are fixed in so far as VM and VB1 reach
 their EN-low levels within 1.8 us after EN falls.
+
+Review of the turn-off
+~~~~~~~~~~~~~~~~~~~~~~
+
+A separate review, given only the requirements and the change, ran about 330
+transients of copies of the block's schematic netlists in the application
+fixture on 2026-12-24: the eleven corners and composed crossings (A: ss, typ,
+typ, bcs, 2.625 V, 85 C; B: ss, wcs, wcs, bcs, 2.625 V, -40 C; C: ss, bcs, bcs,
+bcs, 2.625 V, -40 C; ss, wcs, wcs, wcs, 2.625 V, -40 C), gaps of 10 to 300 ns,
+pulses of 2 to 45 ns, VCC ramps of 100 ns with EN high and low at seven corners,
+the EN-low operating points at 15 corners and two runs with the tone. It did not
+run mismatch, EN changing during a VCC ramp, or gaps over 300 ns before a second
+pulse. The supply current with EN low (1.39 to 3.98 uA), the tail (at most
+64.9 ns), the time to 1 % (at most 236 ns), the bias ramp (at least 120.9 ns), the
+decades below 10 % (at least 13.6 ns), VB1 and VB2 on, reverse VCB and VEB and the
+sg13_lv_nmos held everywhere that it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+   * - M1
+     - EN raised again late in a turn-off: 1.646 V on Q1 at A with a 170 ns gap
+       after a 200 ns pulse (1.636 V at slowmos_fasthbt), because ``rl``
+       recovers through 272 kohm and keeps the clamp open while ``psw`` restores
+       VB2's source
+     - serious
+     - Fixed by ``nth``, which closes the clamp with ``enh``. The designer's
+       probe decks at slowdev_fastpas and slowmos_fasthbt then gave the VCE of a
+       rise from the off state for gaps of 100 to 160 ns; the composed
+       crossings were not run again
+   * - M2
+     - A pulse of 39 ns at A: 1.611 V on Q1, with VB1 near ``qk``'s trip so that
+       ENB rises slowly and ``pm2`` keeps its bypass
+     - serious
+     - Open, outside the corners (the corners stay at 1.595 V at most)
+   * - M3
+     - A VCC ramp of 100 ns with EN high at A: 1.621 V on Q1 (1.604 V at
+       slowmos_fasthbt), on the schematic; the bias block before the change
+       gave 1.619 V
+     - serious
+     - Open. The ``bias`` bench ramps on the extracted cells, where the same
+       state read 1.455 V at slowmos_fasthbt before the change
+   * - M4
+     - At fastmos_slowhbt_high ngspice stopped 3.3 ns after EN's fall on
+       pulses of 300 to 500 ns for a timestep too small at ``qa``
+     - moderate
+     - The pass ``nkb`` of 2 um length cleared the same stop in a gap run of
+       the sweep; the review's longer pulses were not run again
+   * - M5
+     - Nodes left on leakage after the turn-off: ``rl``, ``vs2``, ``vq``
+       (0.72 V), ``kc``, ``kc2``, and from before the change ``pg``, ``vt1`` and
+       ``pc``
+     - moderate
+     - ``nvq`` now pulls ``vq`` down once ENB rises; the rest is open
+   * - M6
+     - The start-up node ``st`` falls to -0.57 V as ``vr`` collapses, because
+       ENB now rises through 40 kohm
+     - minor
+     - Open
+   * - M7
+     - VB2 is at 2.18 V when the supply falls under 1 % and 1.865 V 1 us after
+       the fall at slowmos_fasthbt, against its hold of 1.699 V
+     - moderate
+     - Open (finding L4)
 
 Known weaknesses
 ----------------

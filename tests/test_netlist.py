@@ -150,6 +150,7 @@ def test_design_point_cells(tmp_path):
     assert "xpt vt2 VB1 vt1 vt1 sg13_hv_pmos w=50u l=1u ng=10" in lines
     assert "xnt vt2 vr vt3 VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
     assert "xntr vt3 rl VSS VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
+    assert "xnth vt3 enh VSS VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
     assert "xpv VSS vmg VM VM sg13_hv_pmos w=40u l=450n ng=4" in lines
     assert "xpm2 VB2 pg vs2 VCC sg13_hv_pmos w=100u l=1u ng=10" in lines
     pull_up = [line for line in lines if line.startswith("xrvm")]

@@ -95,6 +95,9 @@ xcf VCC vref cap_cmim w={{ b.clamp_cap.width | spice }} l={{ b.clamp_cap.length 
 {{ mos("pt", "vt2", "VB1", "vt1", "vt1", "sg13_hv_pmos", b.track_follower) -}}
 {{ mos("nt", "vt2", "vr", "vt3", "VSS", "sg13_hv_nmos", b.track_switch) -}}
 {{ mos("ntr", "vt3", "rl", "VSS", "VSS", "sg13_hv_nmos", b.track_release) -}}
+* EN high closes the clamp at once, because rl recovers through rrl only after tens of ns and EN
+* raised again late in a turn-off let VB2 run ahead of VB1
+{{ mos("nth", "vt3", "enh", "VSS", "VSS", "sg13_hv_nmos", b.track_release) -}}
 * turn-off: VB1 is left to its bypass and discharged through rdis, the cells' bases and rpd1 at a few
 * mV/ns; qk holds ENB low and so the reference on until VB1 has fallen to a few percent of the cells'
 * current, and qk2, which trips lower, releases the clamp to VB1 while VB1 is above that. Both see VB1
