@@ -12,8 +12,9 @@ dpa_bias bench: the bias block and the cells in the output bias tee of the fixtu
 * with the same figures at every corner (Design review of the dpa block, section Bench run time)
 .options klu
 * with KLU the operating point with EN low did not converge on the extracted cells at fast_hot and
-* fast_hot_low without a start for the turn-off's nodes that open switches isolate with EN low
-.nodeset v(xb.kc)=0.6 v(xb.kc2)=0.6 v(xb.vs2)={vdd} v(xb.sb)={vdd} v(xb.vq)=0
+* fast_hot_low without a start for the turn-off's nodes that open switches isolate with EN low; a
+* nodeset takes no parameter, so VB2's source starts at 2.5 V
+.nodeset v(xb.kc)=0.6 v(xb.kc2)=0.6 v(xb.vs2)=2.5 v(xb.sb)=2.5 v(xb.vq)=0
 * the bias block and the cells on their own supplies, which ramp together from 0 V
 vbias vccb 0 DC {vdd} PWL(0 0 {{ ramp | spice }} {vdd})
 vcells vcc 0 DC {vdd} PWL(0 0 {{ ramp | spice }} {vdd})
