@@ -225,7 +225,8 @@ def test_bias_bench_takes_every_state_in_one_deck(tmp_path):
     assert ".options klu" in lines
     # numbers only: ngspice leaves a parameter in a nodeset unread, and the start then fails at fast_hot
     nodeset = next(line for line in lines if line.startswith(".nodeset"))
-    assert nodeset == ".nodeset v(xb.kc)=0.6 v(xb.kc2)=0.6 v(xb.vs2)=2.5 v(xb.sb)=2.5 v(xb.vq)=0"
+    assert "{" not in nodeset and "v(xb.vs2)=2.6" in nodeset and "v(xb.kc2)=0.6" in nodeset
+    assert ".options method=gear" in lines
     assert "vbias vccb 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
     assert "vcells vcc 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
     assert "ven en 0 DC 0 PULSE(0 1.2 3u 1n 1n 1.5u 20u)" in lines

@@ -11,10 +11,12 @@ dpa_bias bench: the bias block and the cells in the output bias tee of the fixtu
 * KLU factors the extracted netlists' matrix about nine times faster than ngspice's default solver,
 * with the same figures at every corner (Design review of the dpa block, section Bench run time)
 .options klu
+.options method=gear
 * with KLU the operating point with EN low did not converge on the extracted cells at fast_hot and
-* fast_hot_low without a start for the turn-off's nodes that open switches isolate with EN low; a
-* nodeset takes no parameter, so VB2's source starts at 2.5 V
-.nodeset v(xb.kc)=0.6 v(xb.kc2)=0.6 v(xb.vs2)=2.5 v(xb.sb)=2.5 v(xb.vq)=0
+* slowmos_fasthbt without a start for the bias block's nodes that open switches isolate with EN low,
+* and with the trapezoid rule the run stopped at EN's fall at fast_hot_low; a nodeset takes no
+* parameter, so the nodes near VCC start at 2.6 V
+.nodeset v(xb.kc)=0.6 v(xb.kc2)=0.6 v(xb.vs2)=2.6 v(xb.sb)=2.6 v(xb.vq)=0 v(xb.rl)=2.6 v(xb.vt1)=1.5 v(xb.vt2)=0.5 v(xb.vt3)=0 v(xb.enb)=2.6 v(xb.enf)=2.6 v(xb.enh)=0 v(xb.enl)=2.6 v(xb.kqb)=0 v(xb.vd)=0
 * the bias block and the cells on their own supplies, which ramp together from 0 V
 vbias vccb 0 DC {vdd} PWL(0 0 {{ ramp | spice }} {vdd})
 vcells vcc 0 DC {vdd} PWL(0 0 {{ ramp | spice }} {vdd})
