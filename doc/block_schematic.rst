@@ -226,7 +226,10 @@ terminals. It takes the highest value of each over these states, in the fixture:
   supply current of this state and of the DC point with EN low, from which the
   post script takes the tail and off figures;
 - the same edges without the tone, EN high for 1.5 us of a 5 us run with a
-  0.5 ns step, over the slow tail after EN falls;
+  0.2 ns step, over the slow tail after EN falls. With a 0.5 ns step ngspice
+  stopped 5 ns after EN's fall at fast_hot_low for a timestep too small at the
+  core's ``qa`` (``signoff run``, 2026-12-24); a copy of that run with a 0.2 ns
+  step went through;
 - a burst cut short, EN high for 38 ns of a 1.5 us run with a 0.2 ns step and no
   tone, so that EN falls while the cells turn on (the worst width of section EN
   sequences);

@@ -292,7 +292,11 @@ the cells' base currents lower their own drive. ``pm1`` and ``qr1`` were doubled
 (``qr1`` of two emitters, its base and emitter resistors of twice the width), so
 that VB1 charges its bypasses in half the time at the same level, and ``pm1``
 was then trimmed to 88 um to keep bias_icells inside its window on the extracted
-cells. ``pm2`` shares the gate of ``pm1`` and draws its supply through a switch of
+cells. With the turn-off's switch ``nb1`` between ``vq`` and VB1, the cells drew
+22.98 mA at fast_hot (``signoff sim signoff/dpa.toml bias --corner fast_hot``,
+2026-12-24), over the window's 22 mA; ``pm1`` is now 21 fingers of 3.9 um
+(81.9 um), because 21 fingers of 4 um left 22.13 mA at fast_hot and 20 fingers
+would take slow_cold under 15.5 mA by the same run's slope. ``pm2`` shares the gate of ``pm1`` and draws its supply through a switch of
 its own, ``psw``, whose gate is ENB like that of ``pref``, with
 ``vb2_switch_bypass`` (rppd, about 5.2 kohm) across it. When EN falls, ENB opens
 both switches together, so VB2 loses most of its source as the reference loses
@@ -617,7 +621,7 @@ follower, the pull-up chain of 22 segments and the clamp.
 fixture, and ngspice spent most of each run factoring their matrix of 2520
 equations with its default solver: 202 of 256 s for 8 us at tt (``rusage all``
 on a copy of the deck, 2026-12-24). Since 2026-12-24 one ``bias`` deck takes
-the states of both. It takes the DC point with EN low, then one run of 8 us with
+the states of both. It took the DC point with EN low, then one run of 8 us with
 a 1 ns step that ramps VCC from 0 over 1 us, raises EN at 3 us and lowers it
 1.5 us later, and its post script prints the bias figures and the cells'
 highest VCE, VCB and VEB. The rows cell_vce, cell_vcb and cell_veb now read
@@ -651,6 +655,76 @@ over the ten corners, ``stress`` took about 1971 s, ``tone`` 810 s, ``bias``
 315 s, ``enable`` 295 s and ``sp`` 93 s. The stress bench still runs its own
 enable transient and tone sweep, and does not share one deck with ``enable`` and ``tone``: the locked rows
 name the three benches, and ``signoff`` runs each in a run folder of its own.
+
+EN-low point of the bias bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``bias`` bench took its EN-low point from ngspice's operating point, and on
+the extracted cells of the turn-off that operating point was not found at every
+corner: CI on the turn-off's first commits stopped at fastmos_slowhbt, and with
+``pm1`` trimmed to 81.9 um ``signoff sim signoff/dpa.toml bias`` stopped at
+slow_hot, slowdev_fastpas and fastmos_slowhbt_high (2026-12-24), each time with
+Newton's method, both gmin steppings, source stepping and the transient start
+failing. Copies of the deck cut after the operating point were run at the
+eleven corners on those extracted netlists (probe decks, 2026-12-24). Each of
+these left one to eleven corners unsolved, and a different set each time: the
+deck's start values, ``rshunt`` of 1 Tohm, more iterations and steps, ngspice's
+``optran``, and a DC sweep of VCC from 0 V. A resistor of 1 Gohm from each of
+``vt1`` and ``vt2`` to VSS solved all eleven. With EN low and ENB high, ``pts``
+and ``nt`` are both open, so the two nodes between them had no level of their
+own (finding K8). ``nvt1`` and ``nvt2``, 1 um by 2 um hv NMOS switches with
+ENB on their gates, now hold them at VSS once the turn-off has ended. With
+them the operating point still failed at one corner, and a different one from
+copy to copy. A transient from power-up found the EN-low state at every corner
+of the same copies.
+
+The bench now takes the EN-low point from the end of a third run, which ramps
+both supplies over 100 ns with EN held low and follows them for 300 us on a
+0.5 us step. The post script refuses the run where VB2 moves more than 0.2 mV
+over its last 20 us. In ``signoff run`` of 2026-12-24 on the committed design
+point, the operating point did converge at all eleven corners on copies of the
+same decks, and the run's end read the supply current at most 0.12 % and VB2
+0.02 to 0.39 mV above it (probe decks, 2026-12-24). VB2 still falls by about
+0.1 mV over the last 20 us there, because ``pg``, the gate of the PMOS sources,
+rests on the weak inversion of ``pd`` alone with the reference supply down. A
+pull-up of ``pg`` to VCC with ``vr`` on its gate (``ppg``, 1 um by 2 um) left
+VB2 moving under 1 uV over the last 5 us of a 60 us run on probe copies, but it raised cell_vce at fastmos_slowhbt_high from
+1.591 V to 1.601 V on EN's rise (``signoff sim signoff/dpa.toml bias``, four
+corners, 2026-12-24), so it was not kept. The highest mirror voltage and the
+stress figures of the EN-low state are now taken over the whole run, the ramp
+included.
+
+VB2 on, the clamp and the burst
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``pm1`` at 81.9 um, VB2 on read 2.097 V at fastmos_slowhbt in ``signoff
+run`` of 2026-12-24, under bias_vb2_on's 2.1 V. VB2 on is one source-gate drop
+of the clamp ``pt`` above VB1, so the clamp's width sets it at every corner, and
+the ``stress`` bench's burst of 38 ns puts Q1 nearest 1.6 V where that drop is
+largest (slowmos_fasthbt). The attempts, each run with ``signoff sim
+signoff/dpa.toml`` on copies of the project (``bias`` at the corners named,
+``stress`` at slowmos_fasthbt and slowdev_fastpas, 2026-12-24):
+
+=======  ========================================  ============================================
+Attempt  Change                                    Outcome
+=======  ========================================  ============================================
+1        ``pt`` 50 um (10 fingers of 5 um)         VB2 on 2.097 V at fastmos_slowhbt, missed;
+                                                   cell_vce 1.602 V at fastmos_slowhbt_high
+                                                   with ``ppg`` in place
+2        ``pt`` 45 um (9 fingers of 5 um)          VB2 on 2.103 V, cell_vce 1.591 V, but the
+                                                   burst put Q1 of ``xb4`` at 1.6037 V at
+                                                   slowmos_fasthbt, over vce's 1.6 V
+3        ``pt`` 45 um, ``vb2_switch_bypass`` 30    burst 1.6034 and 1.6033 V, no help
+         or 40 um long in place of 20 um
+4        ``pt`` 47.5 um (10 fingers of 4.75 um)    VB2 on 2.1006 V at fastmos_slowhbt,
+                                                   cell_vce 1.5914 V at fastmos_slowhbt_high,
+                                                   burst 1.5946 V at slowmos_fasthbt; kept
+=======  ========================================  ============================================
+
+Attempt 4 leaves 0.6 mV on bias_vb2_on and 5.4 mV on vce, which no mismatch
+draw has scored. Any MOS-based offset in the clamp path moves VB2 more at the
+slow MOS corner than at the fast one, which is the wrong way for this pair; a
+turn-off that keeps VB2 down while VB1 falls would free the trade.
 
 Review of the bias reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -894,7 +968,10 @@ at 2.625 V (ss or fs MOS at -40 C, ff or sf MOS at 85 C) and 2.375 V (ff MOS at
        0.95 V by history), and ``vt1``'s charge is shared onto VB2 when ``pts``
        closes.
      - minor
-     - Open.
+     - Fixed: ``nvt1`` and ``nvt2`` hold both at VSS while ENB is high
+       (section EN-low point of the bias bench); covered by the ``bias``
+       bench's EN-low run at every corner and by a test of the rendered
+       netlist.
    * - K9
      - The cells' current with EN high is 15.84 mA at ss, wcs, 2.375 V, -40 C
        on the schematic, 0.34 mA above bias_icells' floor, and the supply
@@ -1024,7 +1101,10 @@ sg13_lv_nmos held everywhere that it ran.
        (0.72 V), ``kc``, ``kc2``, and from before the change ``pg``, ``vt1`` and
        ``pc``
      - moderate
-     - ``nvq`` now pulls ``vq`` down once ENB rises; the rest is open
+     - ``nvq`` pulls ``vq`` down once ENB rises, and ``nvt1`` and ``nvt2``
+       hold ``vt1`` and ``vt2`` at VSS. ``pg`` still rests on ``pd``'s weak
+       inversion (section EN-low point of the bias bench); ``rl``, ``vs2``,
+       ``kc``, ``kc2`` and ``pc`` were not examined again
    * - M6
      - The start-up node ``st`` falls to -0.57 V as ``vr`` collapses, because
        ENB now rises through 40 kohm
@@ -1056,7 +1136,7 @@ In the extracted ``dpa_bias`` of attempt 22, the sources of the 24 fingers of
 the VB1 source ``pm1`` sat 42 to 46 mV under the source of the diode ``pd``
 (an ngspice operating point at tt of that extraction with the schematic's cells,
 2026-12-23), because the device generator joins the source strips of a MOS with
-one Metal1 bar and takes it up one column. ``pm1`` now has 22 fingers of 4 um and
+one Metal1 bar and takes it up one column. ``pm1`` now has 21 fingers of 3.9 um and
 was sized on the extracted cells, whose current lies within the window
 (bias_icells, 16.10 to 21.90 mA), but the same wiring limits any wider source.
 

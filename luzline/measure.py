@@ -143,20 +143,41 @@ VB2_BAND = 0.05
 RELEASE = 0.1
 
 
+# the EN-low run stands for the DC point only where VB2, the slowest node, moves less than
+# OFF_SETTLED over the last OFF_READ of it
+OFF_SETTLED = 0.2e-3
+OFF_READ = 20e-6
+
+
+def off_settled(off):
+    """Refuse an EN-low run whose end has not settled, or that is too short to tell."""
+    times, vb2 = off["time"], off["vb2"]
+    if any(after <= before for before, after in zip(times, times[1:])):
+        raise MeasureError(f"{BIAS_OFF_FILE}: the times do not rise")
+    start = times[-1] - OFF_READ
+    if start <= times[0]:
+        raise MeasureError(f"{BIAS_OFF_FILE}: the EN-low run is shorter than the {OFF_READ * 1e6:g} us read at its end")
+    moved = abs(vb2[-1] - value_at(times, vb2, start))
+    if moved > OFF_SETTLED:
+        raise MeasureError(
+            f"{BIAS_OFF_FILE}: VB2 still moves {moved * 1e3:.3g} mV in the last {OFF_READ * 1e6:g} us of the "
+            "EN-low run, so its end is not the DC point"
+        )
+
+
 def bias(folder):
     """VB1 and VB2 on and off, their order, the ramp-down of the bias current, the currents, and
-    the highest voltage across the level shift's mirror at the DC point with EN low and over the run."""
+    the highest voltage across the level shift's mirror over the EN-low run and the EN run."""
     table = read_table(Path(folder) / BIAS_FILE)
     needed = ("time", "en", "vb1", "vb2", "ng", "nm", "icells", "ibias")
     for name in needed:
         if name not in table:
             raise MeasureError(f"{BIAS_FILE}: no column {name}")
     off = read_table(Path(folder) / BIAS_OFF_FILE)
-    for name in ("ng", "nm"):
+    for name in ("time", "vb2", "ng", "nm"):
         if name not in off:
             raise MeasureError(f"{BIAS_OFF_FILE}: no column {name}")
-    if len(off["ng"]) != 1:
-        raise MeasureError(f"{BIAS_OFF_FILE}: one row of the DC point expected")
+    off_settled(off)
     times = table["time"]
     high = max(table["en"])
     rise, fall = edges(times, table["en"], high / 2)

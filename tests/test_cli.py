@@ -48,12 +48,12 @@ def test_size_of_the_default_design(tmp_path, monkeypatch, capsys):
     assert (tmp_path / "build" / "spice" / "dpa_lines.cir").is_file()
 
     assert "single-turn loops on TopMetal2, w 10 um, s 5 um" in printed
-    assert "lo4      76.0    41.14    19.1   0.55" in printed
-    assert "loop cell dpa_drain_loop: lo1, w=10u s=5u d=121.94u nr_r=1" in printed
+    assert "lo4      76.0    41.13    19.1   0.55" in printed
+    assert "loop cell dpa_drain_loop: lo1, w=10u s=5u d=121.92u nr_r=1" in printed
     for path in ("spice/inductor2.lib", "spice/dpa_drain_loop.spice", "gds/dpa_drain_loop.gds", "extract/dpa_drain_loop.spice"):
         assert (tmp_path / "build" / path).is_file()
 
-    assert "gain budget at tt: gm_eff 14.61 to 19.24 mS" in printed
+    assert "gain budget at tt: gm_eff 14.42 to 18.87 mS" in printed
     assert "output line termination: 75 ohm, rppd w 10 um, l 2.62 um" in printed
     assert "lines.sized unchanged" in printed
     assert point.read_text() == (ROOT / "design" / "dpa.json").read_text()
@@ -99,7 +99,7 @@ def test_size_keeps_committed_values_within_two_steps(tmp_path, monkeypatch, cap
     assert written["output"]["diameters"] == sized["output"]["diameters"]
     assert written["input"]["termination_length"] == sized["input"]["termination_length"]
     assert written["output"]["inductors"][1] > sized["output"]["inductors"][1]
-    assert "xlo1 o1 o2 VSS inductor2 w=10u s=5u d=121.96u nr_r=1" in (tmp_path / "build" / "spice" / "dpa.spice").read_text()
+    assert "xlo1 o1 o2 VSS inductor2 w=10u s=5u d=121.94u nr_r=1" in (tmp_path / "build" / "spice" / "dpa.spice").read_text()
 
 
 def test_size_with_a_line_inductor_too_large_to_draw(tmp_path, monkeypatch, capsys):
@@ -113,7 +113,7 @@ def test_size_with_a_line_inductor_too_large_to_draw(tmp_path, monkeypatch, caps
     assert cli.main(["size", str(ROOT / "signoff" / "dpa.limits.toml"), "--design", str(point)]) == 1
 
     captured = capsys.readouterr()
-    assert "la1     702.5  not drawn" in captured.out
+    assert "la1     702.1  not drawn" in captured.out
     assert "the block needs every line inductor as a loop, and la1, la2, la3, lb1, lb2, lb3 cannot be drawn" in captured.err
     assert json.loads(point.read_text()) == data
 

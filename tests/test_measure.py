@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -142,9 +143,20 @@ def bias_rows(vb2_late=0.0, fall_time=200e-9, mirror=(0.5, 0.3)):
 BIAS_NAMES = ["time", "en", "vb1", "vb2", "ng", "nm", "icells", "ibias"]
 
 
-def bias_files(folder, rows, off=(0.1, 0.05), names=BIAS_NAMES):
-    """bias_tran.txt with ROWS and bias_off.txt with the mirror's two nodes OFF at the DC point."""
-    write(folder / "bias_off.txt", ["vcc", "ng", "nm"], [[2.5, *off]])
+def off_rows(off=(0.1, 0.05), drift=0.0, stop=300e-6, step=500e-9):
+    """The EN-low run: VB2 settles at 1.55 V with a time constant of 20 us and then moves DRIFT (V)
+    over the last 20 us, and the mirror's two nodes sit at OFF."""
+    rows = []
+    for index in range(round(stop / step) + 1):
+        time = index * step
+        vb2 = 1.55 + 0.2 * math.exp(-time / 20e-6) + drift * max(0.0, time - (stop - 20e-6)) / 20e-6
+        rows.append([time, vb2, *off])
+    return rows
+
+
+def bias_files(folder, rows, off=(0.1, 0.05), names=BIAS_NAMES, drift=0.0):
+    """bias_tran.txt with ROWS and bias_off.txt, the EN-low run, with the mirror's two nodes at OFF."""
+    write(folder / "bias_off.txt", ["time", "vb2", "ng", "nm"], off_rows(off, drift))
     write(folder / "bias_tran.txt", names, rows)
 
 
@@ -186,8 +198,40 @@ def test_bias_mirror_voltage_just_past_the_limit_at_the_off_point(tmp_path):
     assert measure.bias(tmp_path)["mos_vmax_v"] == pytest.approx(1.321)
 
 
-@pytest.mark.parametrize("text", [None, "vcc ng\n2.5 0.1\n", "vcc ng nm\n2.5 0.1 0.05\n2.5 0.1 0.05\n", "vcc ng nm\n2.5 x 0.05\n"])
+@pytest.mark.parametrize("drift, settled", [(0.19e-3, True), (-0.19e-3, True), (0.21e-3, False), (-0.21e-3, False)])
+def test_bias_off_run_must_have_settled(tmp_path, drift, settled):
+    # VB2 may move at most 0.2 mV, up or down, over the last 20 us of the EN-low run
+    bias_files(tmp_path, bias_rows(), drift=drift)
+    if settled:
+        assert measure.bias(tmp_path)["mos_vmax_v"] == pytest.approx(0.5)
+    else:
+        with pytest.raises(measure.MeasureError, match="bias_off.txt: VB2 still moves 0.21 mV"):
+            measure.bias(tmp_path)
+
+
+def test_bias_off_run_settling_like_a_decay_of_20_us(tmp_path):
+    # 0.2 V decaying with 20 us moves 0.2 V * exp(-(t - 20 us)/20 us) * (1 - exp(-1)) over the last
+    # 20 us of a run that ends at t: 0.313 mV at 140 us, 0.190 mV at 150 us (the file holds 6 digits)
+    write(tmp_path / "bias_tran.txt", BIAS_NAMES, bias_rows())
+    write(tmp_path / "bias_off.txt", ["time", "vb2", "ng", "nm"], off_rows(stop=140e-6))
+    with pytest.raises(measure.MeasureError, match=r"VB2 still moves 0\.3\d* mV in the last 20 us"):
+        measure.bias(tmp_path)
+    write(tmp_path / "bias_off.txt", ["time", "vb2", "ng", "nm"], off_rows(stop=150e-6))
+    assert measure.bias(tmp_path)["mos_vmax_v"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        None,
+        "time vb2 ng\n0 1.5 0.1\n3e-5 1.5 0.1\n",
+        "time vb2 ng nm\n0 1.5 0.1 0.05\n1.9e-5 1.5 0.1 0.05\n",
+        "time vb2 ng nm\n0 1.5 0.1 0.05\n3e-5 1.5 0.1 0.05\n3e-5 1.5 0.1 0.05\n",
+        "time vb2 ng nm\n0 1.5 x 0.05\n3e-5 1.5 0.1 0.05\n",
+    ],
+)
 def test_bias_refuses_a_missing_or_garbled_off_point(tmp_path, text):
+    # missing, no column nm, shorter than the 20 us read at its end, times that do not rise, garbled
     bias_files(tmp_path, bias_rows())
     if text is None:
         (tmp_path / "bias_off.txt").unlink()

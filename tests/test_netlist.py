@@ -147,10 +147,13 @@ def test_design_point_cells(tmp_path):
     lines = bias.splitlines()
     assert ".subckt dpa_bias EN VB1 VB2 VM VCC VSS" in lines
     assert "xpts vt1 enb VB2 VB2 sg13_hv_pmos w=80u l=450n ng=8" in lines
-    assert "xpt vt2 VB1 vt1 vt1 sg13_hv_pmos w=50u l=1u ng=10" in lines
+    assert "xpt vt2 VB1 vt1 vt1 sg13_hv_pmos w=47.5u l=1u ng=10" in lines
     assert "xnt vt2 vr vt3 VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
     assert "xntr vt3 rl VSS VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
     assert "xnth vt3 enh VSS VSS sg13_hv_nmos w=40u l=450n ng=4" in lines
+    # with ENB high pts and nt are open, and ENB holds the two nodes between them at VSS
+    assert "xnvt1 vt1 enb VSS VSS sg13_hv_nmos w=1u l=2u ng=1" in lines
+    assert "xnvt2 vt2 enb VSS VSS sg13_hv_nmos w=1u l=2u ng=1" in lines
     assert "xpv VSS vmg VM VM sg13_hv_pmos w=40u l=450n ng=4" in lines
     assert "xpm2 VB2 pg vs2 VCC sg13_hv_pmos w=100u l=1u ng=10" in lines
     pull_up = [line for line in lines if line.startswith("xrvm")]
@@ -168,7 +171,7 @@ def test_design_point_turn_off(tmp_path):
         "xnfh enh enf VSS VSS sg13_hv_nmos w=1u l=450n ng=1",
         "xpfd enl enh VCC VCC sg13_hv_pmos w=4u l=450n ng=1",
         "xnfd enl enh VSS VSS sg13_hv_nmos w=2u l=450n ng=1",
-        "xpm1 vq pg VCC VCC sg13_hv_pmos w=88u l=1u ng=22",
+        "xpm1 vq pg VCC VCC sg13_hv_pmos w=81.9u l=1u ng=21",
         "xqr1 vq rb er VSS npn13G2 Nx=2",
         "xnb1 vq enh VB1 VSS sg13_hv_nmos w=80u l=450n ng=16",
         "xpsw vs2 enl VCC VCC sg13_hv_pmos w=64u l=450n ng=16",
@@ -223,9 +226,8 @@ def test_bias_bench_takes_every_state_in_one_deck(tmp_path):
     # low, one run with the VCC ramp, both EN edges and the tail, and one VCC ramp with EN high, on KLU
     point, lines = bias_deck(tmp_path)
     assert ".options klu" in lines
-    # numbers only: ngspice leaves a parameter in a nodeset unread, and the start then fails at fast_hot
-    nodeset = next(line for line in lines if line.startswith(".nodeset"))
-    assert "{" not in nodeset and "v(xb.vs2)=2.6" in nodeset and "v(xb.kc2)=0.6" in nodeset
+    # no start values: with EN low every node of the bias block has a level of its own (nvt1, nvt2)
+    assert not [line for line in lines if line.startswith(".nodeset")]
     assert ".options method=gear" in lines
     assert "vbias vccb 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
     assert "vcells vcc 0 DC {vdd} PWL(0 0 1u {vdd})" in lines
@@ -234,12 +236,19 @@ def test_bias_bench_takes_every_state_in_one_deck(tmp_path):
     control = lines[lines.index(".control") :]
     order = [" ".join(line.split()[:2]) for line in control if line == "op" or line.startswith(("tran ", "wrdata "))]
     assert order == [
-        "op", "wrdata bias_off.txt", "wrdata stress_off.txt",
         "tran 1n", "wrdata bias_tran.txt", "wrdata stress_tran.txt",
         "tran 1n", "wrdata stress_ramp.txt",
+        "tran 500n", "wrdata bias_off.txt", "wrdata stress_off.txt",
     ]
+    # the EN-low point is the end of a run of 300 us with EN held low, since Newton's method from zero
+    # did not find the DC point at every corner
+    assert "op" not in control
+    settle = control.index("tran 500n 300u")
+    assert control[settle - 1] == "alter @ven[pwl] = [ 0 0 ]"
+    assert "let ioff_ua = -(i(vbias)[last] + i(vcells)[last]) * 1e6" in control[settle:]
+    assert "wrdata bias_off.txt vb2 ng nm" in control[settle:]
     assert "tran 1n 8u" in control
-    for name in ("bias_off.txt ng nm", "bias_tran.txt en vb1 vb2 ng nm icells ibias"):
+    for name in ("bias_off.txt vb2 ng nm", "bias_tran.txt en vb1 vb2 ng nm icells ibias"):
         assert f"wrdata {name}" in lines
     stress = [line for line in lines if line.startswith("wrdata stress_")]
     assert len(stress) == 3 and all(line.split()[2:] == stress[0].split()[2:] for line in stress)
@@ -284,13 +293,13 @@ def test_block_lines_and_cells(tmp_path, default_point):
     (_, path), = netlist.build_blocks(default_point, ["dpa_cell", "dpa_bias", "inductor2"], tmp_path)
     lines = path.read_text().splitlines()
     assert "xcin RFIN rfj cap_cmim w=80u l=80u" in lines
-    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=125.9u nr_r=1" in lines
-    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=125.9u nr_r=1" in lines
-    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=222.57u nr_r=1" in lines
+    assert "xla0 rfj a1 VSS inductor2 w=10u s=5u d=125.83u nr_r=1" in lines
+    assert "xla4 a4 ta VSS inductor2 w=10u s=5u d=125.83u nr_r=1" in lines
+    assert "xlb2 b2 b3 VSS inductor2 w=10u s=5u d=222.44u nr_r=1" in lines
     assert "xrta ta VB1 VSS rppd w=4u l=1.275u" in lines
     assert "xrbt bt VCC VSS rppd w=10u l=2.62u" in lines
-    assert "xlo0 bt o1 VSS inductor2 w=10u s=5u d=81.4u nr_r=1" in lines
-    assert "xlo4 o4 RFOUT VSS inductor2 w=10u s=5u d=41.14u nr_r=1" in lines
+    assert "xlo0 bt o1 VSS inductor2 w=10u s=5u d=81.38u nr_r=1" in lines
+    assert "xlo4 o4 RFOUT VSS inductor2 w=10u s=5u d=41.13u nr_r=1" in lines
     assert "xb4 b4 o4 VB1 VB2 VM VCC VSS dpa_cell" in lines
 
 

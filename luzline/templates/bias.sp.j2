@@ -8,15 +8,13 @@ dpa_bias bench: the bias block and the cells in the output bias tee of the fixtu
 {# the second run ramps both supplies over RAMP_ON with EN high from the start and follows them for
    SETTLE. RAMP_ON is the shortest ramp tried at which every npn13G2 holds its limits at every corner #}
 {% set ramp_on, settle = 100e-9, 1.5e-6 %}
+{# the EN-low run ramps like the second one and follows the supplies for OFF_SETTLE on OFF_STEP #}
+{% set off_settle, off_step = 300e-6, 500e-9 %}
 * KLU factors the extracted netlists' matrix about nine times faster than ngspice's default solver,
 * with the same figures at every corner (Design review of the dpa block, section Bench run time)
 .options klu
+* Gear integration, because with the trapezoid rule the run stopped at EN's fall at fast_hot_low
 .options method=gear
-* with KLU the operating point with EN low did not converge on the extracted cells at fast_hot and
-* slowmos_fasthbt without a start for the bias block's nodes that open switches isolate with EN low,
-* and with the trapezoid rule the run stopped at EN's fall at fast_hot_low; a nodeset takes no
-* parameter, so the nodes near VCC start at 2.6 V
-.nodeset v(xb.kc)=0.6 v(xb.kc2)=0.6 v(xb.vs2)=2.6 v(xb.sb)=2.6 v(xb.vq)=0 v(xb.rl)=2.6 v(xb.vt1)=1.5 v(xb.vt2)=0.5 v(xb.vt3)=0 v(xb.enb)=2.6 v(xb.enf)=2.6 v(xb.enh)=0 v(xb.enl)=2.6 v(xb.kqb)=0 v(xb.vd)=0
 * the bias block and the cells on their own supplies, which ramp together from 0 V
 vbias vccb 0 DC {vdd} PWL(0 0 {{ ramp | spice }} {vdd})
 vcells vcc 0 DC {vdd} PWL(0 0 {{ ramp | spice }} {vdd})
@@ -49,18 +47,6 @@ let veb_xb_ql = v(xb.fl) - v(vb2)
 {% endmacro %}
 {% set columns %}{% for cell in range(1, cells + 1) %}vce_xc{{ cell }}_q1 vcb_xc{{ cell }}_q1 veb_xc{{ cell }}_q1 vce_xc{{ cell }}_q2 vcb_xc{{ cell }}_q2 veb_xc{{ cell }}_q2 {% endfor %}vce_xb_qa vcb_xb_qa veb_xb_qa vce_xb_qb vcb_xb_qb veb_xb_qb vce_xb_qr1 vcb_xb_qr1 veb_xb_qr1 vce_xb_ql vcb_xb_ql veb_xb_ql{% endset %}
 
-* the settled DC point with EN low and VCC up, which the sources' DC values give
-op
-let ioff_ua = -(i(vbias) + i(vcells)) * 1e6
-let vb1_off_v = v(vb1)
-let vb2_off_v = v(vb2)
-print ioff_ua vb1_off_v vb2_off_v
-let ng = v(xb.ng)
-let nm = v(xb.nm)
-wrdata bias_off.txt ng nm
-{{ stress() -}}
-wrdata stress_off.txt {{ columns }}
-
 * VCC ramps up over {{ ramp * 1e6 }} us with EN low, EN rises at {{ en_rise * 1e6 }} us and falls {{ en_on * 1e6 }} us later
 tran {{ step | spice }} {{ stop | spice }}
 let en = v(en)
@@ -82,5 +68,23 @@ alter @vcells[pwl] = [ 0 0 {{ ramp_on | spice }} $&supply ]
 tran {{ step | spice }} {{ (ramp_on + settle) | spice }}
 {{ stress() -}}
 wrdata stress_ramp.txt {{ columns }}
+
+* the EN-low point: both supplies ramp from 0 V over {{ ramp_on | spice }}s with EN held low, and the run
+* follows them for {{ off_settle | spice }}s on steps of {{ off_step | spice }}s, by when every node has
+* settled; its last point stands for the DC point, which Newton's method from zero did not find at
+* every corner on the extracted cells
+alter @ven[pwl] = [ 0 0 ]
+tran {{ off_step | spice }} {{ off_settle | spice }}
+let last = length(time) - 1
+let ioff_ua = -(i(vbias)[last] + i(vcells)[last]) * 1e6
+let vb1_off_v = v(vb1)[last]
+let vb2_off_v = v(vb2)[last]
+print ioff_ua vb1_off_v vb2_off_v
+let vb2 = v(vb2)
+let ng = v(xb.ng)
+let nm = v(xb.nm)
+wrdata bias_off.txt vb2 ng nm
+{{ stress() -}}
+wrdata stress_off.txt {{ columns }}
 .endc
 .end

@@ -98,6 +98,10 @@ xcf VCC vref cap_cmim w={{ b.clamp_cap.width | spice }} l={{ b.clamp_cap.length 
 * EN high closes the clamp at once, because rl recovers through rrl only after tens of ns and EN
 * raised again late in a turn-off let VB2 run ahead of VB1
 {{ mos("nth", "vt3", "enh", "VSS", "VSS", "sg13_hv_nmos", b.track_release) -}}
+* once the turn-off has ended ENB opens pts, and vt1 and vt2 would float between off devices: ENB
+* holds both at VSS, so that the next rise starts from the same state
+{{ mos("nvt1", "vt1", "enb", "VSS", "VSS", "sg13_hv_nmos", b.track_pull_down_switch) -}}
+{{ mos("nvt2", "vt2", "enb", "VSS", "VSS", "sg13_hv_nmos", b.track_pull_down_switch) -}}
 * turn-off: VB1 is left to its bypass and discharged through rdis, the cells' bases and rpd1 at a few
 * mV/ns; qk holds ENB low and so the reference on until VB1 has fallen to a few percent of the cells'
 * current, and qk2, which trips lower, releases the clamp to VB1 while VB1 is above that. Both see VB1

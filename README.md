@@ -23,7 +23,7 @@ The design point design/dpa.json holds every device size. luzline renders the ce
 | Cell | Ports | Contents |
 |---|---|---|
 | `dpa_cell` | IN OUT VB1 VB2 VM VCC VSS | the half-size npn13G2 cascode, its emitter drop of rppd and its bypass, the base feeds, the split VB2 bypass and the hold of the middle node to VM |
-| `dpa_bias` | EN VB1 VB2 VM VCC VSS | the EN level shift and reference switch, a fast inverse of EN with two CMOS inverters, a delta-VBE core with its start-up and a VBE/R branch whose currents add into the sg13_lv_nmos mirror with dummies, the hv cascodes and PMOS sources, the VB1 replica with its base resistor on a node of its own that a switch joins to VB1 while EN is high, the VB2 source with its own switches, the clamp that holds VB2 one source-gate drop above VB1, the turn-off (VB1's discharge, the two VB1 senses that hold ENB and release the clamp, and VB1's pull-down), the VB2 clamp to a VCC-derived level, the VB2 hold divider and the VM follower |
+| `dpa_bias` | EN VB1 VB2 VM VCC VSS | the EN level shift and reference switch, a fast inverse of EN with two CMOS inverters, a delta-VBE core with its start-up and a VBE/R branch whose currents add into the sg13_lv_nmos mirror with dummies, the hv cascodes and PMOS sources, the VB1 replica with its base resistor on a node of its own that a switch joins to VB1 while EN is high, the VB2 source with its own switches, the clamp that holds VB2 one source-gate drop above VB1 and the two switches that hold its inner nodes at VSS once ENB is high, the turn-off (VB1's discharge, the two VB1 senses that hold ENB and release the clamp, and VB1's pull-down), the VB2 clamp to a VCC-derived level, the VB2 hold divider and the VM follower |
 | `dpa_drain_loop` | LA LB VSS | the largest drain loop of the output line, a single-turn TopMetal2 loop with the kit's inductor marker, and a substrate tie |
 | `dpa` | RFIN RFOUT VCC EN VSS | the block: the bias block, the DC block at RFIN, two input lines of loops terminated to VB1, eight gain cells, and the output line of loops from its back termination on VCC to RFOUT. Schematic only, no layout yet |
 
@@ -37,7 +37,7 @@ The `sp` bench runs the block's schematic in the application fixture from 0.1 to
 
 Three more benches run the block's schematic in the same fixture at the specification's tone frequency. `tone` steps the available power of a 50 ohm source until past 1 dB compression, and `python3 -m luzline.measure tone` prints the output 1 dB compression point and the PAE there. `enable` raises EN with a small tone and lowers it again, prints the supply current with EN high and with EN low, and `python3 -m luzline.measure enable` prints the time from EN at 50 % until the output stays within 0.5 dB of its final level. `enable` raises EN a second time 1 us after it fell and takes the larger settling time of the two rises. `stress` takes every npn13G2 and sg13_lv_nmos of the block through the DC points with EN high and low, the enable transient with its tone, a longer one without it, a burst of 38 ns, EN raised again 130 ns after a pulse of 200 ns, and the tone sweep, and `python3 -m luzline.measure stress` prints the highest VCE, reverse VCB and VEB of any npn13G2 and the highest voltage across any sg13_lv_nmos, the tone sweep counted up to its 1 dB drive, and from the enable transient's supply current the tail (the charge drawn after EN falls, less the EN-low current, in ns of the on current) and the time until the supply current stays under 1 % of its on level. `signoff` holds the locked rows op1db, settle, ioff, vce, vcb, veb and mos and the project's rows tail and off to them on the schematic. The reference *The dpa block on the schematic* (doc/) describes the four benches, their checks and results.
 
-One more bench, `bias`, runs on the cells and the bias block extracted with wire resistance at the four corners and the seven crossings that signoff/dpa.toml adds, in the application fixture (100 nH to VCC, 100 pF to 50 ohm). Its fixture also holds the DC path of the input lines, whose loops join each line's bases to its termination and bypass on VB1. It takes the DC point with EN low, then ramps VCC with EN low, raises EN and lowers it again in one run, and ramps VCC over 100 ns with EN already high in a second run. `python3 -m luzline.measure bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage, the off and on currents, the cells' current with EN high, which the project's row bias_icells holds to 15.5 to 22 mA, and the highest VCE, VCB and VEB of every npn13G2, which the rows cell_vce, cell_vcb and cell_veb hold. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run.
+One more bench, `bias`, runs on the cells and the bias block extracted with wire resistance at the four corners and the seven crossings that signoff/dpa.toml adds, in the application fixture (100 nH to VCC, 100 pF to 50 ohm). Its fixture also holds the DC path of the input lines, whose loops join each line's bases to its termination and bypass on VB1. It ramps VCC with EN low, raises EN and lowers it again in one run, ramps VCC over 100 ns with EN already high in a second run, and takes the EN-low point from the end of a third run that follows a VCC ramp of 100 ns with EN held low for 300 us; the post script refuses that point where VB2 still moves more than 0.2 mV in the run's last 20 us. `python3 -m luzline.measure bias` prints VB1 and VB2 on and off, the turn-on order, the turn-off ramp of the bias current, the highest sg13_lv_nmos voltage, the off and on currents, the cells' current with EN high, which the project's row bias_icells holds to 15.5 to 22 mA, and the highest VCE, VCB and VEB of every npn13G2, which the rows cell_vce, cell_vcb and cell_veb hold. The reference *Design review of the dpa block* (doc/) holds the review findings, their fixes and the figures of the last full run.
 
 ## Sign-off
 
