@@ -656,6 +656,17 @@ over the ten corners, ``stress`` took about 1971 s, ``tone`` 810 s, ``bias``
 enable transient and tone sweep, and does not share one deck with ``enable`` and ``tone``: the locked rows
 name the three benches, and ``signoff`` runs each in a run folder of its own.
 
+``.ci/run`` on a clean clone of commit dcd16d6 beside a copy of shared/, with
+an empty HOME and pinned to two cores with ``taskset -c 0,1`` (2026-12-24, six
+other cores busy with a second ``signoff run``), took 4521 s (75 min), over the
+60 minutes that CI may take: the specification's runs took 3001 s and pex 418 s.
+Summed over the eleven corners from the run folders' times, ``stress`` took
+about 2365 s, ``enable`` 1283 s, ``tone`` 1012 s, ``bias`` 771 s and ``sp``
+96 s. ``enable`` more than quadrupled because it now follows EN's second rise
+1 us after the fall with its tone on a 10 ps step through the whole gap, and
+``stress`` grew with its burst, its re-raised EN and its tail run's 0.2 ns
+step. Shortening the enable bench's gap run is open.
+
 EN-low point of the bias bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
