@@ -692,12 +692,13 @@ of the same copies.
 The bench now takes the EN-low point from the end of a third run, which ramps
 both supplies over 100 ns with EN held low and follows them for 300 us on a
 0.5 us step. The post script refuses the run where VB2 moves more than 0.2 mV
-over its last 20 us. In ``signoff run`` of 2026-12-24 on the committed design
-point, the operating point did converge at all eleven corners on copies of the
-same decks, and the run's end read the supply current at most 0.12 % and VB2
-0.02 to 0.39 mV above it (probe decks, 2026-12-24). VB2 still falls by about
-0.1 mV over the last 20 us there, because ``pg``, the gate of the PMOS sources,
-rests on the weak inversion of ``pd`` alone with the reference supply down. A
+over its last 20 us. In a ``signoff run`` of 2026-12-24 with the clamp ``pt``
+at 45 um (attempt 2 of section VB2 on, the clamp and the burst), the operating
+point did converge at all eleven corners on copies of the same decks, and the
+run's end read the supply current at most 0.12 % and VB2 0.02 to 0.39 mV above
+it (probe decks, 2026-12-24). In the clean-clone CI run of commit dcd16d6, VB2
+still fell by up to 0.027 mV (slow_hot) over the run's last 20 us, because
+``pg``, the gate of the PMOS sources, rests on the weak inversion of ``pd`` alone with the reference supply down. A
 pull-up of ``pg`` to VCC with ``vr`` on its gate (``ppg``, 1 um by 2 um) left
 VB2 moving under 1 uV over the last 5 us of a 60 us run on probe copies, but it raised cell_vce at fastmos_slowhbt_high from
 1.591 V to 1.601 V on EN's rise (``signoff sim signoff/dpa.toml bias``, four
