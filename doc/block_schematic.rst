@@ -17,8 +17,9 @@ Port     Direction  Description
 RFIN     input      RF input, DC-blocked on chip
 RFOUT    output     RF output, the collectors' DC enters through the
                     external bias tee
-VCC      supply     2.5 V, feeds the bias block and is the AC ground of
-                    the back termination
+VCC      supply     2.5 V, rising from 0 V over 100 ns or longer, feeds
+                    the bias block and is the AC ground of the back
+                    termination
 EN       input      1.2 V enable, high is on
 VSS      supply     ground and substrate
 =======  =========  ===================================================
@@ -374,8 +375,9 @@ The schematic's cells carry 2 % (tt) to 4 % (slow_hot) more current than the
 cells extracted with wire resistance, because the bottom emitter resistor was
 widened from 3 to 3.5 um to make up for the emitter wiring of the layout
 (*Design review of the dpa block*, section Wire resistance, which names the
-run). The figures above are therefore a little
-above what the block will give once it is laid out and held to its extraction.
+run). With the cells and bias extracted, VB2 and the middle nodes lie lower and
+the cells turn on later, so vce fails in the tone state at fast_cold and
+fast_hot, and settle fails at slow_hot.
 
 The gain budget n gm_eff Z0_out, with gm_eff the \|Y21\| of the cell from its
 operating-point network, came to 11.69 dB at tt and 8.64 dB at slow_hot over the
@@ -837,7 +839,10 @@ was stopped for time after 26 of its runs, so its tables are not reproduced here
 Open items
 ----------
 
-Every binding row is met on the schematic only. The block has no layout yet, so
+Every binding row is met on the schematic only. With the cells and bias
+extracted, vce fails in the tone state at fast_cold and fast_hot and on EN
+raised again 1 us after a burst at fastmos_slowhbt_high, and settle fails at
+slow_hot. The block has no layout yet, so
 the locked rows themselves stay on the pending list, and settle and vce are held
 to the schematic like the other rows. The planted fault of an undersized enable
 switch (tests/faults/slow_enable.patch) is a fault of signoff/dpa.toml that

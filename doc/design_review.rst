@@ -974,7 +974,8 @@ at 2.625 V (ss or fs MOS at -40 C, ff or sf MOS at 85 C) and 2.375 V (ff MOS at
      - A VCC ramp of 10 ns gave 1.669 V (Q2, ff, wcs, bcs, bcs, 2.625 V, 85 C)
        and 1.639 V (Q1, ss, bcs, wcs, wcs, 2.625 V, -40 C).
      - minor
-     - Open; faster than any ramp that the requirements name.
+     - Open. VCC must rise over 100 ns or longer (port table of *The dpa
+       block on the schematic*).
    * - K8
      - With EN low the clamp's inner nodes ``vt1`` and ``vt2`` float (0.04 to
        0.95 V by history), and ``vt1``'s charge is shared onto VB2 when ``pts``
