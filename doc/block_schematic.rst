@@ -841,8 +841,8 @@ Open items
 
 Every binding row is met on the schematic only. With the cells and bias
 extracted, vce fails in the tone state at fast_cold and fast_hot and on EN
-raised again 1 us after a burst at fastmos_slowhbt_high, and settle fails at
-slow_hot. The block has no layout yet, so
+raised again 1 us after a pulse of 300 ns at fastmos_slowhbt_high, and settle
+fails at slow_hot. The block has no layout yet, so
 the locked rows themselves stay on the pending list, and settle and vce are held
 to the schematic like the other rows. The planted fault of an undersized enable
 switch (tests/faults/slow_enable.patch) is a fault of signoff/dpa.toml that
